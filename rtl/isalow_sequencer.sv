@@ -1,9 +1,11 @@
 // Access sequencer of the isalow macro.
 //
-// The input latches are open only while the precharge is on (PRE_B low), so nothing an access uses can move while it
-// runs. PRE_B rises with CLK and falls only once CLK is low and the array reports the latch enable and both replica
-// wordlines down (BUSY). A phase line and LAT_EN rise when the released precharge is seen at the far end (PRE_FB), and
-// every one of them falls with CLK.
+// The input latches are open only while CLK is low and the precharge is on (PRE_B low). They close at the rising CLK
+// edge through one gate, so a register clocked by the same edge can drive the inputs, and they open again only once
+// the array reports the latch enable and both replica wordlines down (BUSY). A phase line and LAT_EN rise when the
+// released precharge is seen at the far end (PRE_FB), and every one of them falls with CLK or with RST_N. Reset ends
+// an access the way the falling clock does: the precharge and the input latches wait for BUSY, and reset clears only
+// the requests, never the address or data that an open wordline uses.
 module isalow_sequencer (
   input  logic        CLK,
   input  logic        RST_N,
@@ -24,6 +26,8 @@ module isalow_sequencer (
 );
 
   logic busy;
+  logic clocked;
+  logic latch_open;
   logic run;
   logic re_q;
   logic we_q;
@@ -31,29 +35,36 @@ module isalow_sequencer (
   logic read;
 
   // Precharge interlock
-  assign busy  = LAT_FB | RWL_FB | WWL_FB;
-  assign PRE_B = RST_N & (CLK | busy);
+  assign busy    = LAT_FB | RWL_FB | WWL_FB;
+  assign clocked = CLK & RST_N;
+  assign PRE_B   = clocked | busy;
 
   // Input latches
-  // The address and data latches are cleared by reset as well, so the outputs are known under reset.
+  // The gate is a module of its own so that synthesis keeps it as one NOR of CLK and PRE_B. Its delay into the 22
+  // latch gates is the hold time of the inputs.
+  isalow_latch_gate gate (.CLK(CLK), .PRE_B(PRE_B), .OPEN(latch_open));
+
   always_latch begin
     if (!RST_N) begin
       re_q <= 1'b0;
       we_q <= 1'b0;
-      A_Q  <= '0;
-      D_Q  <= '0;
-    end else if (!PRE_B) begin
+    end else if (latch_open) begin
       re_q <= RE;
       we_q <= WE;
-      A_Q  <= A;
-      D_Q  <= D;
+    end
+  end
+
+  always_latch begin
+    if (latch_open) begin
+      A_Q <= A;
+      D_Q <= D;
     end
   end
 
   // Start after reset
-  // RUN sets only while CLK is low. A reset released in a high phase lets WE_Q follow WE before PRE_B rises and
-  // closes the latch, and without RUN that phase could start a write or a runt one. RUN loads RST_N rather than a
-  // constant because synthesis otherwise folds the clear into the enable, which races when reset is released.
+  // RUN sets only while CLK is low, so a reset released in a high phase starts no access in that phase. RUN loads
+  // RST_N rather than a constant because synthesis otherwise folds the clear into the enable, which races when reset
+  // is released.
   always_latch begin
     if (!RST_N)
       run <= 1'b0;
@@ -62,10 +73,20 @@ module isalow_sequencer (
   end
 
   // Phase lines
-  assign access = CLK & PRE_FB & run;
+  assign access = clocked & PRE_FB & run;
   assign read   = re_q & ~we_q;
   assign RD_PH  = access & read;
   assign LAT_EN = access & read;
   assign WR_PH  = access & we_q;
+
+endmodule
+
+module isalow_latch_gate (
+  input  logic CLK,
+  input  logic PRE_B,
+  output logic OPEN
+);
+
+  assign OPEN = ~(CLK | PRE_B);
 
 endmodule

@@ -7,10 +7,19 @@ lassign $argv rtl liberty output
 # released. read_verilog keeps it as a clear, so the latches map to cells with RESET_B.
 read_verilog -sv $rtl
 read_liberty -lib $liberty
+
+# The latch gate stays a module of its own until it is mapped, so that logic optimisation cannot fold it into the
+# interlock or copy it for every latch.
+setattr -mod -set keep_hierarchy 1 isalow_latch_gate
 synth -top isalow_sequencer -flatten
 
-# Latches and logic
-dfflibmap -liberty $liberty
+# Latches
+# The run latch opens on CLK low (GATE_N). The input latches open on the latch gate, active high, and must not take a
+# GATE_N cell, which would put an inverter between the gate and the latches.
+dfflibmap -liberty $liberty isalow_sequencer/w:run %ci1
+dfflibmap -liberty $liberty -dont_use sg13g2_dll*
+
+# Logic
 # No gate with three or more devices in series: with every input off, the middle nodes of such a stack float a
 # fraction of a millivolt apart, and ngspice stops on them with "Timestep too small".
 abc -liberty $liberty -dont_use *_4 -dont_use *_8 -dont_use *_16 -dont_use sg13g2_dlygate* \
@@ -19,28 +28,30 @@ abc -liberty $liberty -dont_use *_4 -dont_use *_8 -dont_use *_16 -dont_use sg13g
     -dont_use sg13g2_a221oi* -dont_use sg13g2_mux4*
 opt_clean
 
+# Latch gate
+# One nor2 of CLK and PRE_B drives the 22 input latches. It takes the double-width cell, whose NMOS close the latches
+# at the rising CLK edge into about 35 fF of latch gates.
+set gate_cells [tee -q -s result.string select -list isalow_latch_gate/t:*]
+if {[llength $gate_cells] != 1 || [llength [tee -q -s result.string select -list isalow_latch_gate/t:sg13g2_nor2_1]] != 1} {
+    error "the latch gate is not one sg13g2_nor2_1: $gate_cells"
+}
+chtype -set sg13g2_nor2_2 isalow_latch_gate/t:sg13g2_nor2_1
+setattr -mod -unset keep_hierarchy isalow_latch_gate
+flatten -noscopeinfo
+hierarchy -top isalow_sequencer
+opt_clean
+# Flattening leaves the gate output with two names, its own and latch_open.
+set gate_net "isalow_sequencer/w:latch_open isalow_sequencer/w:gate.OPEN %u"
+set latches [tee -q -s result.string select -list {*}$gate_net %co1:+\[GATE\] isalow_sequencer/t:sg13g2_dlh* %i]
+set all_latches [tee -q -s result.string select -list isalow_sequencer/t:sg13g2_dlh*]
+if {[llength $latches] != 22 || [llength $all_latches] != 22} {
+    error "expected 22 input latches on the latch gate, found [llength $latches] of [llength $all_latches]"
+}
+
 # Output drivers
 # RD_PH and LAT_EN are the same function and would share one net, so each output gets a buffer of its own.
 iopadmap -bits -outpad sg13g2_buf_2 A:X isalow_sequencer/w:PRE_B isalow_sequencer/w:RD_PH \
     isalow_sequencer/w:WR_PH isalow_sequencer/w:LAT_EN
-
-# Latch gates
-# The input latches get a buffer of their own beside the PRE_B driver. On one net their 22 gates slowed the release of
-# the precharge by about 0.1 ns at the typical corner.
-set driver [string trim [tee -q -s result.string select -list isalow_sequencer/w:PRE_B %ci1:+\[X\] %ci1:+\[A\] \
-    isalow_sequencer/w:* %i isalow_sequencer/w:PRE_B %d]]
-set latches [tee -q -s result.string select -list $driver %co1:+\[GATE_N\] isalow_sequencer/t:sg13g2_dllrq_1 %i]
-if {[llength $latches] != 22} {
-    error "expected 22 input latches on the precharge, found [llength $latches]"
-}
-yosys cd isalow_sequencer
-add -wire latch_gate 1
-connect -set latch_gate [file tail $driver]
-foreach latch $latches {
-    connect -nomap -port [file tail $latch] GATE_N latch_gate
-}
-yosys cd
-insbuf -buf sg13g2_buf_2 A X isalow_sequencer/w:latch_gate
 
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean
