@@ -9,14 +9,10 @@ isalow read bench: access of the farthest word, every bit changing both ways
 + v(q14) v(q15) v(xdut.a_q0) v(xdut.a_q1) v(xdut.a_q2) v(xdut.a_q3) v(xdut.d_q0) v(xdut.d_q1) v(xdut.d_q2)
 + v(xdut.d_q3) v(xdut.d_q4) v(xdut.d_q5) v(xdut.d_q6) v(xdut.d_q7) v(xdut.d_q8) v(xdut.d_q9) v(xdut.d_q10)
 + v(xdut.d_q11) v(xdut.d_q12) v(xdut.d_q13) v(xdut.d_q14) v(xdut.d_q15) v(xdut.pre_b0) v(xdut.pre_fb)
-+ v(xdut.xarray.rwl0_far_l) v(xdut.xarray.rwl1_far_l) v(xdut.xarray.rwl2_far_l) v(xdut.xarray.rwl3_far_l)
-+ v(xdut.xarray.rwl4_far_l) v(xdut.xarray.rwl5_far_l) v(xdut.xarray.rwl6_far_l) v(xdut.xarray.rwl7_far_l)
-+ v(xdut.xarray.rwl8_far_l) v(xdut.xarray.rwl9_far_l) v(xdut.xarray.rwl10_far_l) v(xdut.xarray.rwl11_far_l)
-+ v(xdut.xarray.rwl12_far_l) v(xdut.xarray.rwl13_far_l) v(xdut.xarray.rwl14_far_l) v(xdut.xarray.rwl15_far_l)
-+ v(xdut.xarray.wwl0_far_l) v(xdut.xarray.wwl1_far_l) v(xdut.xarray.wwl2_far_l) v(xdut.xarray.wwl3_far_l)
-+ v(xdut.xarray.wwl4_far_l) v(xdut.xarray.wwl5_far_l) v(xdut.xarray.wwl6_far_l) v(xdut.xarray.wwl7_far_l)
-+ v(xdut.xarray.wwl8_far_l) v(xdut.xarray.wwl9_far_l) v(xdut.xarray.wwl10_far_l) v(xdut.xarray.wwl11_far_l)
-+ v(xdut.xarray.wwl12_far_l) v(xdut.xarray.wwl13_far_l) v(xdut.xarray.wwl14_far_l) v(xdut.xarray.wwl15_far_l)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
++ v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
++ v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
++ v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 
 .control
 set wr_singlescale
@@ -26,13 +22,9 @@ wrdata read.txt v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(
 + v(q13) v(q14) v(q15) v(xdut.a_q0) v(xdut.a_q1) v(xdut.a_q2) v(xdut.a_q3) v(xdut.d_q0) v(xdut.d_q1)
 + v(xdut.d_q2) v(xdut.d_q3) v(xdut.d_q4) v(xdut.d_q5) v(xdut.d_q6) v(xdut.d_q7) v(xdut.d_q8) v(xdut.d_q9)
 + v(xdut.d_q10) v(xdut.d_q11) v(xdut.d_q12) v(xdut.d_q13) v(xdut.d_q14) v(xdut.d_q15) v(xdut.pre_b0)
-+ v(xdut.pre_fb) v(xdut.xarray.rwl0_far_l) v(xdut.xarray.rwl1_far_l) v(xdut.xarray.rwl2_far_l)
-+ v(xdut.xarray.rwl3_far_l) v(xdut.xarray.rwl4_far_l) v(xdut.xarray.rwl5_far_l) v(xdut.xarray.rwl6_far_l)
-+ v(xdut.xarray.rwl7_far_l) v(xdut.xarray.rwl8_far_l) v(xdut.xarray.rwl9_far_l) v(xdut.xarray.rwl10_far_l)
-+ v(xdut.xarray.rwl11_far_l) v(xdut.xarray.rwl12_far_l) v(xdut.xarray.rwl13_far_l) v(xdut.xarray.rwl14_far_l)
-+ v(xdut.xarray.rwl15_far_l) v(xdut.xarray.wwl0_far_l) v(xdut.xarray.wwl1_far_l) v(xdut.xarray.wwl2_far_l)
-+ v(xdut.xarray.wwl3_far_l) v(xdut.xarray.wwl4_far_l) v(xdut.xarray.wwl5_far_l) v(xdut.xarray.wwl6_far_l)
-+ v(xdut.xarray.wwl7_far_l) v(xdut.xarray.wwl8_far_l) v(xdut.xarray.wwl9_far_l) v(xdut.xarray.wwl10_far_l)
-+ v(xdut.xarray.wwl11_far_l) v(xdut.xarray.wwl12_far_l) v(xdut.xarray.wwl13_far_l) v(xdut.xarray.wwl14_far_l)
-+ v(xdut.xarray.wwl15_far_l)
++ v(xdut.pre_fb) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6)
++ v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14)
++ v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6)
++ v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14)
++ v(xdut.wwl15)
 .endc

@@ -7,14 +7,14 @@ from pathlib import Path
 from . import sequence
 from .current import average
 from .pattern import access_time, bit_errors, clock_edges
-from .pattern_post import columns, ordering
+from .pattern_post import MACRO, columns, ordering
 from .readport import held_one_margin, sense_trip
 from .timing import MeasureError, crossings
 from .waves import read_wrdata
 
 
-def table_of(folder, name):
-    return read_wrdata(Path(folder) / f"{name}.txt")
+def table_of(folder, name, names=None):
+    return read_wrdata(Path(folder) / f"{name}.txt", names)
 
 
 def supply_of(table):
@@ -22,7 +22,7 @@ def supply_of(table):
 
 
 def read(folder):
-    table = table_of(folder, "read")
+    table = table_of(folder, "read", MACRO)
     vdd = supply_of(table)
     cycles = sequence.read_access()
     reads = sequence.reads(cycles)

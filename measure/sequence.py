@@ -51,6 +51,11 @@ def pattern():
     return cycles
 
 
+def pattern_contents():
+    """The inverse of the checkerboard, so the first writes flip every cell."""
+    return [inverse(checkerboard(word)) for word in range(WORDS)]
+
+
 def reads(cycles):
     """(cycle index, address, expected word) of every read."""
     return [(index, cycle.address, cycle.data) for index, cycle in enumerate(cycles) if cycle.op == "read"]
@@ -95,6 +100,10 @@ def supply():
         cycles += [Cycle("write", word, checkerboard(word)), Cycle("read", word - 1, checkerboard(word - 1))]
     cycles.append(Cycle("idle"))
     return cycles
+
+
+def supply_contents():
+    return pattern_contents()
 
 
 SUPPLY_WARM_UP = 3  # cycles before the averaged ones: the idle one that leaves reset and two warm-up accesses

@@ -61,14 +61,22 @@ def pwl(name, changes):
     return lines + [line + ")"]
 
 
+def storage_nodes(row, column):
+    """The Q and QB nets of one cell, as the macro benches name them."""
+    cell = f"xdut.xarray.xc{row}_{column}"
+    return f"{cell}.q", f"{cell}.qb"
+
+
 def initial(contents):
     """.ic lines that start every cell with the given words (Q of row r, column c is bit c of word r)."""
+    if len(contents) != sequence.WORDS or any(not 0 <= word <= sequence.MASK for word in contents):
+        raise ValueError(f"the initial contents must be {sequence.WORDS} words of {sequence.BITS} bits")
     lines = []
     for row, word in enumerate(contents):
         for column in range(sequence.BITS):
             bit = word >> column & 1
-            lines.append(f".ic v(xdut.xarray.xc{row}_{column}.q)={{{'vdd' if bit else '0'}}} "
-                         f"v(xdut.xarray.xc{row}_{column}.qb)={{{'0' if bit else 'vdd'}}}")
+            q, qb = storage_nodes(row, column)
+            lines.append(f".ic v({q})={{{'vdd' if bit else '0'}}} v({qb})={{{'0' if bit else 'vdd'}}}")
     return lines
 
 
@@ -95,5 +103,9 @@ if __name__ == "__main__":
     builder = getattr(sequence, sys.argv[1], None)
     if builder is None:
         sys.exit(f"no sequence named {sys.argv[1]}")
+    # A cell left without a stored word can start at its metastable point and resolve in the transient,
+    # which stops the KLU solver, so every macro bench names its words at the start.
     contents = getattr(sequence, sys.argv[1] + "_contents", None)
-    write(builder(), sys.argv[2], contents() if contents else None)
+    if contents is None:
+        sys.exit(f"no initial words for {sys.argv[1]} (sequence.{sys.argv[1]}_contents)")
+    write(builder(), sys.argv[2], contents())

@@ -58,3 +58,35 @@ def test_unknown_sequence_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr("sys.argv", ["gen_stimulus.py", "nokit_sequence", str(tmp_path / "x.inc")])
     with pytest.raises(SystemExit):
         exec(compile(Path(spec.origin).read_text(), spec.origin, "exec"), {"__name__": "__main__", "__file__": spec.origin})
+
+
+@pytest.mark.parametrize("name", ["pattern", "read_access", "rbl_leak", "standby", "supply", "reset"])
+def test_every_macro_bench_starts_from_stored_words(name, tmp_path):
+    contents = getattr(sequence, f"{name}_contents")()
+    path = tmp_path / "stim.inc"
+    gen_stimulus.write(getattr(sequence, name)(), path, contents)
+    assert sum(line.startswith(".ic ") for line in path.read_text().splitlines()) == 256
+
+
+def test_pattern_starts_from_the_inverse_of_its_first_writes():
+    first = {cycle.address: cycle.data for cycle in reversed(sequence.pattern()) if cycle.op == "write"}
+    assert all(sequence.pattern_contents()[word] ^ first[word] == sequence.MASK for word in range(16))
+
+
+def test_storage_nodes_name_both_sides():
+    assert gen_stimulus.storage_nodes(2, 11) == ("xdut.xarray.xc2_11.q", "xdut.xarray.xc2_11.qb")
+
+
+def test_initial_words_must_cover_the_array():
+    with pytest.raises(ValueError):
+        gen_stimulus.initial([0] * 15)
+    with pytest.raises(ValueError):
+        gen_stimulus.initial([0] * 15 + [0x10000])
+
+
+def test_a_sequence_without_initial_words_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(sequence, "bare", lambda: [sequence.Cycle("idle")], raising=False)
+    monkeypatch.setattr("sys.argv", ["gen_stimulus.py", "bare", str(tmp_path / "x.inc")])
+    with pytest.raises(SystemExit):
+        exec(compile(Path(spec.origin).read_text(), spec.origin, "exec"), {"__name__": "__main__", "__file__": spec.origin})
+    assert not (tmp_path / "x.inc").exists()
