@@ -3,6 +3,7 @@
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 YOSYS ?= yosys
 PYTHON ?= python3
+KLAYOUT ?= klayout
 BUILD ?= build
 
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -16,7 +17,9 @@ STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
 .PHONY: all clean test
 
-all: $(SEQUENCER).spice $(STIMULUS_FILES)
+ARRAY_GDS = $(BUILD)/gds/isalow_array.gds
+
+all: $(SEQUENCER).spice $(STIMULUS_FILES) $(ARRAY_GDS)
 
 # Sequencer
 $(SEQUENCER).json: $(SEQUENCER_RTL) scripts/synth_sequencer.tcl
@@ -29,6 +32,13 @@ $(SEQUENCER).spice: $(SEQUENCER).json scripts/sequencer_spice.py
 # Bench inputs
 $(BUILD)/stim/%.inc: scripts/gen_stimulus.py measure/sequence.py
 	$(PYTHON) scripts/gen_stimulus.py $* $@
+
+# Drawn array
+$(ARRAY_GDS): scripts/array_layout.py
+	mkdir -p $(dir $@)
+	rm -f $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd output=$@ -r scripts/array_layout.py
+	test -s $@
 
 test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
