@@ -12,7 +12,7 @@ STDCELL_LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQUENCER_RTL = rtl/isalow_sequencer.sv
 SEQUENCER = $(BUILD)/rtl/isalow_sequencer
 
-STIMULI = pattern read_access rbl_leak standby supply reset
+STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
 .PHONY: all clean test

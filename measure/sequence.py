@@ -20,12 +20,15 @@ class Cycle:
     data: int = 0
     reset_release: float = 0.25  # where in the cycle RST_N rises after a reset cycle, in periods
     input_lead: float = INPUT_LEAD  # how long before the cycle starts its inputs move, in periods
+    reset_pulse: float | None = None  # where in the cycle an RST_N pulse of RESET_PULSE starts, in periods
 
     def __post_init__(self):
         if self.op not in ("reset", "idle", "read", "write", "both"):
             raise ValueError(f"unknown cycle kind {self.op!r}")
         if not 0 <= self.address < WORDS or not 0 <= self.data <= MASK:
             raise ValueError(f"cycle {self} is out of range")
+        if self.reset_pulse is not None and (self.op == "reset" or not 0 < self.reset_pulse < 1):
+            raise ValueError(f"cycle {self} cannot take a reset pulse")
 
 
 def checkerboard(word):
@@ -132,3 +135,64 @@ def reset():
 
 def reset_contents():
     return [checkerboard(word) ^ (word * 0x0101) for word in range(WORDS)]
+
+
+# Sequences whose inputs come from kit flip-flops clocked by CLK. Their sources lead by one more period, because the
+# flip-flops present each request one clock edge after they sample it.
+REGISTERED = ("hold",)
+
+
+def hold():
+    """Requests presented by flip-flops on the clock edge that closes the input latches.
+
+    Each request differs from the next one, so an input latch that takes the next request shows up as bit errors:
+    the read of word 14 would return word 15, the read of 15 would become a write and keep the old Q, the writes
+    would land in the other word or with the other data, and the read before an idle cycle would keep the old Q.
+    """
+    lead = INPUT_LEAD + 1.0
+    steps = [("idle", 0, 0), ("read", 14, 0x5555), ("read", 15, 0xAAAA), ("write", 15, 0x5555),
+             ("write", 14, 0xAAAA), ("read", 15, 0x5555), ("idle", 0, 0), ("read", 14, 0xAAAA), ("idle", 0, 0)]
+    return [Cycle(op, address, data, input_lead=lead) for op, address, data in steps]
+
+
+def hold_contents():
+    return [0x0F0F] * (WORDS - 2) + [0x5555, 0xAAAA]
+
+
+# Reset pulses in an access
+STORAGE_CHECKED = ("reset_pulse",)  # sequences whose benches write every cell's storage nodes
+RESET_PULSE = 2e-9  # seconds
+INTERRUPTED = 5  # the word whose write the high-phase pulse cuts short
+
+
+def reset_pulse():
+    """An RST_N pulse in the high phase of a write, then one in the low phase before another write.
+
+    The interrupted word is undefined afterwards. The write after it and the write whose low phase takes the
+    second pulse must both land, and no other word may change.
+    """
+    stored = reset_pulse_contents()
+    return [Cycle("idle"),
+            Cycle("write", INTERRUPTED, inverse(stored[INTERRUPTED]), reset_pulse=0.6),
+            Cycle("write", 7, inverse(stored[7])),
+            Cycle("write", 10, inverse(stored[10]), reset_pulse=0.2),
+            Cycle("idle"),
+            Cycle("idle")]
+
+
+def reset_pulse_contents():
+    return [checkerboard(word) ^ (word * 0x0101) for word in range(WORDS)]
+
+
+def expected_words(cycles, contents):
+    """The stored words after the cycles, with None for a word whose write a high-phase reset pulse cuts short."""
+    words = list(contents)
+    for cycle in cycles:
+        if cycle.op not in ("write", "both"):
+            continue
+        if cycle.reset_pulse is not None and cycle.reset_pulse >= RISE_AT:
+            words[cycle.address] = None
+        else:
+            words[cycle.address] = cycle.data
+    return words
+

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import sequence  # noqa: E402
 
-EDGE = "1e-10"
+EDGE = 1e-10
 
 
 def levels(cycles):
@@ -41,7 +41,28 @@ def moves(cycles, name):
             at = index - cycle.input_lead
         out.append((max(at, 0.0) if out else 0.0, row[name]))
         previous = row[name]
+    if name == "RST_N":
+        out = with_pulses(cycles, out)
     return out
+
+
+def with_pulses(cycles, changes):
+    """RST_N changes with the pulses of sequence.RESET_PULSE that cycles ask for."""
+    pulses = []
+    for index, cycle in enumerate(cycles):
+        if cycle.reset_pulse is None:
+            continue
+        if any(index <= at <= index + 1 for at, _ in changes):
+            raise ValueError(f"the reset pulse of cycle {index} meets another move of RST_N")
+        pulses += [(index + cycle.reset_pulse, 0), ((index + cycle.reset_pulse, sequence.RESET_PULSE), 1)]
+    return sorted(changes + pulses, key=lambda change: change[0] if isinstance(change[0], float) else change[0][0])
+
+
+def instant(at, later=0.0):
+    """A PWL time: at is in periods, or a pair of periods and seconds."""
+    periods, seconds = at if isinstance(at, tuple) else (at, 0.0)
+    seconds += later
+    return f"{{period_ns*1e-9*{periods:g}+{seconds:g}}}" if seconds else f"{{period_ns*1e-9*{periods:g}}}"
 
 
 def pwl(name, changes):
@@ -50,8 +71,7 @@ def pwl(name, changes):
         return [f"V{name} {name}_SRC 0 DC {level(changes[0][1])}"]
     points = [f"0 {level(changes[0][1])}"]
     for at, bit in changes[1:]:
-        start = f"{{period_ns*1e-9*{at:g}}}"
-        points += [f"{start} {level(1 - bit)}", f"{{period_ns*1e-9*{at:g}+{EDGE}}} {level(bit)}"]
+        points += [f"{instant(at)} {level(1 - bit)}", f"{instant(at, EDGE)} {level(bit)}"]
     lines, line = [], f"V{name} {name}_SRC 0 PWL("
     for point in points:
         if len(line) + len(point) > 110:
@@ -80,7 +100,18 @@ def initial(contents):
     return lines
 
 
-def write(cycles, path, contents=None):
+def storage_vectors(name="storage"):
+    """.save lines for every cell's storage nodes, and a .control block that lists them in the variable name."""
+    lines = [".control", f"set {name} = ( )"]
+    nodes = [f"v({node})" for row in range(sequence.WORDS) for column in range(sequence.BITS)
+             for node in storage_nodes(row, column)]
+    for start in range(0, len(nodes), 8):
+        lines.append(f"set {name} = ( ${name} {' '.join(nodes[start:start + 8])} )")
+    lines.append(".endc")
+    return [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)] + lines
+
+
+def write(cycles, path, contents=None, registered=False, storage=False):
     names = ["RST_N", "RE", "WE", *(f"A{i}" for i in range(4)), *(f"D{i}" for i in range(16))]
     lines = [f"* Input sources for {len(cycles)} cycles, written by scripts/gen_stimulus.py; do not edit.",
              f".param stop_periods={len(cycles)}",
@@ -90,9 +121,18 @@ def write(cycles, path, contents=None):
     for name in names:
         lines += pwl(name, moves(cycles, name))
     lines += ["", "* kit buffers on the bench supply give the macro real edges"]
-    lines += [f"XB{name} {name} {name}_SRC VBENCH 0 sg13g2_buf_1" for name in ["CLK", *names]]
+    if registered:
+        # A buf_4 drives CLK, because the flip-flops add 22 clock pins to the macro's
+        lines += ["XBCLK CLK CLK_SRC VBENCH 0 sg13g2_buf_4", "XBRST_N RST_N RST_N_SRC VBENCH 0 sg13g2_buf_1"]
+        lines += [f"XB{name} {name}_D {name}_SRC VBENCH 0 sg13g2_buf_1" for name in names[1:]]
+        lines += ["", "* flip-flops clocked by CLK drive the inputs, with no hold buffer"]
+        lines += [f"XF{name} {name} {name}_QN CLK {name}_D RST_N VBENCH 0 sg13g2_dfrbp_1" for name in names[1:]]
+    else:
+        lines += [f"XB{name} {name} {name}_SRC VBENCH 0 sg13g2_buf_1" for name in ["CLK", *names]]
     if contents is not None:
         lines += ["", "* stored words at the start"] + initial(contents)
+    if storage:
+        lines += ["", "* storage nodes of every cell, for the check at the end"] + storage_vectors()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -108,4 +148,5 @@ if __name__ == "__main__":
     contents = getattr(sequence, sys.argv[1] + "_contents", None)
     if contents is None:
         sys.exit(f"no initial words for {sys.argv[1]} (sequence.{sys.argv[1]}_contents)")
-    write(builder(), sys.argv[2], contents())
+    write(builder(), sys.argv[2], contents(), registered=sys.argv[1] in sequence.REGISTERED,
+          storage=sys.argv[1] in sequence.STORAGE_CHECKED)

@@ -66,3 +66,50 @@ def test_bad_cycles_are_refused():
         sequence.Cycle("write", 16, 0)
     with pytest.raises(ValueError):
         sequence.Cycle("write", 0, 1 << 16)
+
+
+def run_late(cycles, contents, late):
+    """Words read back when the fields in late are taken from the next cycle's request, as a slow latch would."""
+    words, held, out = list(contents), None, []
+    for index, cycle in enumerate(cycles):
+        following = cycles[index + 1] if index + 1 < len(cycles) else cycle
+        op = following.op if "op" in late else cycle.op
+        address = following.address if "address" in late else cycle.address
+        data = following.data if "data" in late and following.op == "write" else cycle.data
+        if op == "write":
+            words[address] = data
+        elif op == "read":
+            held = words[address]
+        if cycle.op == "read":
+            out.append(held)
+    return out
+
+
+@pytest.mark.parametrize("late", [(), ("op",), ("address",), ("data",), ("op", "address", "data")])
+def test_hold_sequence_shows_every_late_capture(late):
+    cycles, contents = sequence.hold(), sequence.hold_contents()
+    want = [data for _, _, data in sequence.reads(cycles)]
+    got = run_late(cycles, contents, late)
+    wrong = sum(bin(((g if g is not None else ~w) ^ w) & 0xFFFF).count("1") for g, w in zip(got, want))
+    assert (wrong == 0) == (late == ())
+
+
+def test_hold_reads_differ_from_the_word_before_them():
+    reads = [data for _, _, data in sequence.reads(sequence.hold())]
+    assert all(a != b for a, b in zip(reads, reads[1:]))
+
+
+def test_expected_words_leave_the_interrupted_write_undefined():
+    contents = sequence.reset_pulse_contents()
+    words = sequence.expected_words(sequence.reset_pulse(), contents)
+    assert words[sequence.INTERRUPTED] is None
+    assert words[7] == sequence.inverse(contents[7])
+    assert words[10] == sequence.inverse(contents[10])
+    assert [word for index, word in enumerate(words) if index not in (sequence.INTERRUPTED, 7, 10)] == \
+        [word for index, word in enumerate(contents) if index not in (sequence.INTERRUPTED, 7, 10)]
+
+
+def test_expected_words_keep_a_write_whose_pulse_is_in_the_low_phase():
+    cycles = [sequence.Cycle("write", 2, 0x1234, reset_pulse=0.2), sequence.Cycle("write", 3, 0x4321, reset_pulse=0.7)]
+    words = sequence.expected_words(cycles, [0] * 16)
+    assert words[2] == 0x1234 and words[3] is None

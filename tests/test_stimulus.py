@@ -60,7 +60,7 @@ def test_unknown_sequence_is_refused(tmp_path, monkeypatch):
         exec(compile(Path(spec.origin).read_text(), spec.origin, "exec"), {"__name__": "__main__", "__file__": spec.origin})
 
 
-@pytest.mark.parametrize("name", ["pattern", "read_access", "rbl_leak", "standby", "supply", "reset"])
+@pytest.mark.parametrize("name", ["pattern", "read_access", "rbl_leak", "standby", "supply", "reset", "hold", "reset_pulse"])
 def test_every_macro_bench_starts_from_stored_words(name, tmp_path):
     contents = getattr(sequence, f"{name}_contents")()
     path = tmp_path / "stim.inc"
@@ -90,3 +90,52 @@ def test_a_sequence_without_initial_words_is_refused(tmp_path, monkeypatch):
     with pytest.raises(SystemExit):
         exec(compile(Path(spec.origin).read_text(), spec.origin, "exec"), {"__name__": "__main__", "__file__": spec.origin})
     assert not (tmp_path / "x.inc").exists()
+
+
+def test_a_reset_pulse_lasts_its_width_inside_its_cycle():
+    cycles = [sequence.Cycle("idle"), sequence.Cycle("write", 5, 1, reset_pulse=0.6), sequence.Cycle("idle")]
+    assert gen_stimulus.moves(cycles, "RST_N") == [(0.0, 0), (0.25, 1), (1.6, 0), ((1.6, sequence.RESET_PULSE), 1)]
+    source = " ".join(gen_stimulus.pwl("RST_N", gen_stimulus.moves(cycles, "RST_N"))).replace(" + ", " ")
+    assert "{period_ns*1e-9*1.6} {vdd} {period_ns*1e-9*1.6+1e-10} 0" in source
+    assert "{period_ns*1e-9*1.6+2e-09} 0 {period_ns*1e-9*1.6+2.1e-09} {vdd}" in source
+
+
+def test_a_reset_pulse_cannot_meet_a_reset_cycle():
+    with pytest.raises(ValueError):
+        sequence.Cycle("reset", reset_pulse=0.5)
+    with pytest.raises(ValueError):
+        sequence.Cycle("write", 1, 1, reset_pulse=1.0)
+    cycles = [sequence.Cycle("reset"), sequence.Cycle("write", 1, 1, reset_pulse=0.6)]
+    with pytest.raises(ValueError):
+        gen_stimulus.moves(cycles, "RST_N")
+
+
+def test_registered_inputs_come_from_flip_flops_on_clk(tmp_path):
+    path = tmp_path / "stim.inc"
+    gen_stimulus.write(sequence.hold(), path, sequence.hold_contents(), registered=True)
+    lines = path.read_text().splitlines()
+    flops = [line for line in lines if line.startswith("XF")]
+    assert len(flops) == 22
+    assert "XFA3 A3 A3_QN CLK A3_D RST_N VBENCH 0 sg13g2_dfrbp_1" in flops
+    assert "XBA3 A3_D A3_SRC VBENCH 0 sg13g2_buf_1" in lines
+    assert "XBCLK CLK CLK_SRC VBENCH 0 sg13g2_buf_4" in lines
+    assert "XBRST_N RST_N RST_N_SRC VBENCH 0 sg13g2_buf_1" in lines
+    assert not any(line.startswith("XBA3 A3 ") for line in lines)
+
+
+def test_registered_sources_lead_by_one_more_period():
+    cycles = sequence.hold()
+    assert gen_stimulus.moves(cycles, "WE") == [(0.0, 0), (1.75, 1), (3.75, 0)]
+
+
+def test_storage_block_lists_every_cell_in_order(tmp_path):
+    path = tmp_path / "stim.inc"
+    gen_stimulus.write(sequence.reset_pulse(), path, sequence.reset_pulse_contents(), storage=True)
+    text = path.read_text()
+    control = text[text.index(".control"):text.index(".endc")]
+    nodes = [word[2:-1] for word in control.split() if word.startswith("v(")]
+    assert len(nodes) == 512
+    assert nodes[:2] == list(gen_stimulus.storage_nodes(0, 0))
+    assert nodes[-2:] == list(gen_stimulus.storage_nodes(15, 15))
+    saved = [word for line in text.splitlines() if line.startswith(".save") for word in line.split()[1:]]
+    assert saved == [f"v({node})" for node in nodes]
