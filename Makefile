@@ -15,7 +15,7 @@ SEQUENCER = $(BUILD)/rtl/isalow_sequencer
 STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
-.PHONY: all clean test
+.PHONY: all clean test crossings
 
 ARRAY_GDS = $(BUILD)/gds/isalow_array.gds
 
@@ -32,6 +32,12 @@ $(SEQUENCER).spice: $(SEQUENCER).json scripts/sequencer_spice.py
 # Bench inputs
 $(BUILD)/stim/%.inc: scripts/gen_stimulus.py measure/sequence.py
 	$(PYTHON) scripts/gen_stimulus.py $* $@
+
+# Crossing corners, outside sign-off, three runs at a time. The table is written even when runs fail.
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	$(PYTHON) scripts/crossings_table.py commands $(BUILD)/crossings | xargs -P 3 -I{} sh -c '{}'; \
+	status=$$?; $(PYTHON) scripts/crossings_table.py table $(BUILD)/crossings doc/crossings.rst && exit $$status
 
 # Drawn array
 $(ARRAY_GDS): scripts/array_layout.py
