@@ -4,6 +4,7 @@ PDK_ROOT ?= $(error PDK_ROOT is not set)
 YOSYS ?= yosys
 PYTHON ?= python3
 KLAYOUT ?= klayout
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 BUILD ?= build
 
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -15,7 +16,7 @@ SEQUENCER = $(BUILD)/rtl/isalow_sequencer
 STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
-.PHONY: all clean test crossings
+.PHONY: all clean test crossings layout-png
 
 ARRAY_GDS = $(BUILD)/gds/isalow_array.gds
 
@@ -45,6 +46,10 @@ $(ARRAY_GDS): scripts/array_layout.py
 	rm -f $@
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd output=$@ -r scripts/array_layout.py
 	test -s $@
+
+# Layout pictures for the documents, committed and not rebuilt by all
+layout-png: $(ARRAY_GDS) scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(ARRAY_GDS) doc
 
 test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
