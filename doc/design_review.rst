@@ -96,3 +96,24 @@ is not built yet and stands in ``signoff/pending``.
      - In place: ``tests/test_sequence.py`` replays the pattern on a memory with each of the four possible aliased
        address bits and finds errors in every case, and on a sound decoder with none. The transistor pattern runs
        count every bit read back.
+   * - DR10
+     - loses data
+     - With A, RE, WE and D moving 50 ps after CLK, as a register on the same edge drives them, every access at
+       ss_cold 1.08 V and ff_hot 1.32 V took the request presented after the edge: a read of word 14 became a read of
+       15, a read of 15 a write of 15, and an idle cycle a read. The input latches closed on the buffered PRE_B, 0.49
+       to 0.51 ns after CLK at ss_cold.
+     - The input latches open only while CLK is low and PRE_B is low, and close at the rising CLK edge through two
+       sg13g2_nor2_2 gates of CLK and PRE_B, each driving 11 latch gates.
+     - In place: the hold bench, whose inputs come from sg13g2_dfrbp_1 flip-flops on the macro's CLK with no hold
+       buffer, in rows ``hold_1v08`` (every corner) and ``hold_1v32`` (ff_hot). It also prints the flip-flop's
+       clock-to-output, the latch gates' closing delay and their difference.
+   * - DR11
+     - risks data
+     - A 2 ns RST_N pulse in the high phase of a write cleared the address and data latches under the open write
+       wordline, and the precharge came on 241 ps (ff_hot, 1.32 V) and 565 ps (fs_hot, 0.9 V) before that wordline
+       was down.
+     - RST_N enters every phase line and LAT_EN beside CLK, PRE_B = (RST_N and CLK) or BUSY_FB, and reset clears
+       only RE_Q and WE_Q. The word under an interrupted write is undefined.
+     - In place: the reset pulse bench (a pulse in the high phase of a write and one in a low phase, every cell's
+       storage nodes checked at the end) in rows ``reset_pulse_words_*``, ``reset_pulse_wordlines_*`` and
+       ``reset_pulse_clearance_*`` at every corner, at 1.08 V and 50 MHz and at 0.9 V and 10 MHz.

@@ -15,18 +15,18 @@ from .waves import read_wrdata
 
 PINS = ["v(re)", "v(we)"] + [f"v(a{i})" for i in range(4)] + [f"v(d{i})" for i in range(16)]
 OUTPUTS = [f"v(q{i})" for i in range(16)]
-GATE = "v(xdut.xseq.gate_open)"
+GATES = ["v(xdut.xseq.open_low)", "v(xdut.xseq.open_high)"]
 WORDLINES = [f"v(xdut.{port}wl{row})" for port in "rw" for row in range(16)]
 LATCHED = [f"v(xdut.a_q{i})" for i in range(4)] + [f"v(xdut.d_q{i})" for i in range(16)]
 PRECHARGE = ["v(xdut.pre_b0)", "v(xdut.pre_fb)"]
 
 
 def hold(folder):
-    table = read_wrdata(Path(folder) / "hold.txt", ["time", "v(clk)", "v(vdd)", GATE] + OUTPUTS + PINS)
+    table = read_wrdata(Path(folder) / "hold.txt", ["time", "v(clk)", "v(vdd)"] + GATES + OUTPUTS + PINS)
     time, clock, vdd = table["time"], table["v(clk)"], float(table["v(vdd)"].mean())
     errors = bit_errors(time, clock, [table[name] for name in OUTPUTS], sequence.reads(sequence.hold()), vdd)
     output = clock_to_output(time, clock, [table[name] for name in PINS], vdd)
-    close = latch_close(time, clock, table[GATE], vdd)
+    close = max(latch_close(time, clock, table[name], vdd) for name in GATES)
     print(f"bit_errors = {errors}")
     print(f"clock_to_output_ns = {output * 1e9:.4f}")
     print(f"latch_close_ns = {close * 1e9:.4f}")

@@ -27,7 +27,8 @@ module isalow_sequencer (
 
   logic busy;
   logic clocked;
-  logic latch_open;
+  logic open_low;
+  logic open_high;
   logic run;
   logic re_q;
   logic we_q;
@@ -40,25 +41,31 @@ module isalow_sequencer (
   assign PRE_B   = clocked | busy;
 
   // Input latches
-  // The gate is a module of its own so that synthesis keeps it as one NOR of CLK and PRE_B. Its delay into the 22
-  // latch gates is the hold time of the inputs.
-  isalow_latch_gate gate (.CLK(CLK), .PRE_B(PRE_B), .OPEN(latch_open));
+  // Each gate is a module of its own so that synthesis keeps it as one NOR of CLK and PRE_B. Two gates share the 22
+  // latches, because the delay from CLK into their gate pins is the hold time of the inputs.
+  isalow_latch_gate gate_low (.CLK(CLK), .PRE_B(PRE_B), .OPEN(open_low));
+  isalow_latch_gate gate_high (.CLK(CLK), .PRE_B(PRE_B), .OPEN(open_high));
 
   always_latch begin
     if (!RST_N) begin
       re_q <= 1'b0;
       we_q <= 1'b0;
-    end else if (latch_open) begin
+    end else if (open_low) begin
       re_q <= RE;
       we_q <= WE;
     end
   end
 
   always_latch begin
-    if (latch_open) begin
-      A_Q <= A;
-      D_Q <= D;
+    if (open_low) begin
+      A_Q      <= A;
+      D_Q[4:0] <= D[4:0];
     end
+  end
+
+  always_latch begin
+    if (open_high)
+      D_Q[15:5] <= D[15:5];
   end
 
   // Start after reset

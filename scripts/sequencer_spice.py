@@ -52,8 +52,8 @@ def net_names(module):
             names[bit] = bit_name(name, len(port["bits"]), index, 0)
             taken.add(names[bit].lower())
 
-    # Internal nets take their RTL name where there is one
-    for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
+    # Internal nets take their RTL name where there is one, ahead of the port names that flattening leaves
+    for name, net in sorted(module["netnames"].items(), key=lambda item: (item[1].get("hide_name", 0), "." in item[0])):
         if net.get("hide_name", 0):
             continue
         clean = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))

@@ -28,9 +28,9 @@ abc -liberty $liberty -dont_use *_4 -dont_use *_8 -dont_use *_16 -dont_use sg13g
     -dont_use sg13g2_a221oi* -dont_use sg13g2_mux4*
 opt_clean
 
-# Latch gate
-# One nor2 of CLK and PRE_B drives the 22 input latches. It takes the double-width cell, whose NMOS close the latches
-# at the rising CLK edge into about 35 fF of latch gates.
+# Latch gates
+# Two nor2 of CLK and PRE_B drive 11 input latches each. They take the double-width cell, whose NMOS close the
+# latches at the rising CLK edge.
 set gate_cells [tee -q -s result.string select -list isalow_latch_gate/t:*]
 if {[llength $gate_cells] != 1 || [llength [tee -q -s result.string select -list isalow_latch_gate/t:sg13g2_nor2_1]] != 1} {
     error "the latch gate is not one sg13g2_nor2_1: $gate_cells"
@@ -40,12 +40,17 @@ setattr -mod -unset keep_hierarchy isalow_latch_gate
 flatten -noscopeinfo
 hierarchy -top isalow_sequencer
 opt_clean
-# Flattening leaves the gate output with two names, its own and latch_open.
-set gate_net "isalow_sequencer/w:latch_open isalow_sequencer/w:gate.OPEN %u"
-set latches [tee -q -s result.string select -list {*}$gate_net %co1:+\[GATE\] isalow_sequencer/t:sg13g2_dlh* %i]
-set all_latches [tee -q -s result.string select -list isalow_sequencer/t:sg13g2_dlh*]
-if {[llength $latches] != 22 || [llength $all_latches] != 22} {
-    error "expected 22 input latches on the latch gate, found [llength $latches] of [llength $all_latches]"
+
+# Flattening leaves each gate output with two names, its own and the RTL's.
+foreach {gate net} {gate_low open_low gate_high open_high} {
+    set latches [tee -q -s result.string select -list isalow_sequencer/w:$net isalow_sequencer/w:$gate.OPEN %u \
+        %co1:+\[GATE\] isalow_sequencer/t:sg13g2_dlh* %i]
+    if {[llength $latches] != 11} {
+        error "expected 11 input latches on $net, found [llength $latches]"
+    }
+}
+if {[llength [tee -q -s result.string select -list isalow_sequencer/t:sg13g2_dlh*]] != 22} {
+    error "expected 22 input latches"
 }
 
 # Output drivers

@@ -93,7 +93,7 @@ run.
 | Port | Direction | Description |
 |---|---|---|
 | CLK | in | Clock. The high phase is the access, the low phase the precharge. 50% duty, 50 MHz at most at 1.08 V. |
-| RST_N | in | Asynchronous reset, active low. Precharge on, no wordline, latch closed, requests cleared. |
+| RST_N | in | Asynchronous reset, active low. Phase lines off at once, then precharge on once every wordline is down, requests cleared. |
 | RE, WE | in | Read and write requests for the next access. WE wins when both are high, and Q then holds. |
 | A[3:0] | in | Word address. |
 | D[15:0] | in | Write data. |
@@ -104,16 +104,24 @@ run.
 
 ## Operation
 
-The input latches are transparent only while the precharge is on (PRE_B low). At the rising edge of CLK the sequencer
-releases the precharge, and when the released PRE_B is seen at its far end one phase line rises, RD_PH for a read or
-WR_PH for a write. The phase line gates the predecoded address, so exactly one read or write wordline rises. In a read,
-LAT_EN opens the sense latches and the selected cells pull down the read bitlines of their zeros. In a write, WR_PH
-turns on one pull-down of each write bitline pair according to the data.
+The input latches are transparent only while CLK is low and the precharge is on (PRE_B low). They close at the rising
+edge of CLK through a single NOR of CLK and PRE_B, so a register clocked by the same edge can drive A, RE, WE and D
+with no hold buffer. The hold time is the delay from CLK to the latch gates less the delay from the pin to the latch
+data input, and the hold bench prints both sides of it. At the rising edge the sequencer also releases the precharge,
+and when the released PRE_B is seen at its far end one phase line rises, RD_PH for a read or WR_PH for a write. The
+phase line gates the predecoded address, so exactly one read or write wordline rises. In a read, LAT_EN opens the
+sense latches and the selected cells pull down the read bitlines of their zeros. In a write, WR_PH turns on one
+pull-down of each write bitline pair according to the data.
 
 Every phase line and LAT_EN falls with CLK. The precharge returns, and the input latches open again, only when the
 far end of LAT_EN and both replica wordlines (a replica row driver for each port with a dummy wordline load) are low:
 
-    PRE_B = RST_N and (CLK or BUSY_FB)
+    PRE_B = (RST_N and CLK) or BUSY_FB
+
+Reset ends an access the way the falling clock does. RST_N enters every phase line and LAT_EN beside CLK, so they fall
+at once, and the precharge and the input latches wait for BUSY_FB. Reset clears the request latches (RE_Q, WE_Q) but
+not the address and data latches, which the closing wordline still uses. The word under a write that reset interrupts
+is undefined, and every other word keeps its value.
 
 A run latch, cleared by reset and set only while CLK is low, holds off every access after reset until CLK has been low,
 so reset released in a high phase never starts a partial write.

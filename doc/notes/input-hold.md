@@ -1,0 +1,18 @@
+# Inputs taken after the clock edge
+
+With the inputs driven from a register on the same clock edge, every access at ss_cold 1.08 V and ff_hot 1.32 V
+took the next request. The input latches closed on the buffered PRE_B, which comes 0.49 to 0.51 ns after CLK at
+ss_cold and 0.23 ns at ff_hot, far longer than a flip-flop's clock-to-output.
+
+Fix: the latches are transparent while NOR(CLK, PRE_B) is high, so they close at the rising CLK edge through one gate
+and still open only once the precharge is back (after BUSY_FB). The hold time is the delay from CLK to the latch gate
+pins less the delay from the pin to the latch's data input.
+
+Two synthesis traps came with it. Left to ABC, the enable became NOR(CLK, BUSY) and was copied once for every latch
+(22 sg13g2_nor2b_1), and the request latches took sg13g2_dllrq_1 with an inverter ahead of GATE_N. The synthesis
+script now keeps the gate as a module of its own until it is mapped, maps the input latches to the active-high cells
+(sg13g2_dlhq_1, sg13g2_dlhrq_1) and upsizes the gate to sg13g2_nor2_2.
+
+One sg13g2_nor2_2 into all 22 latch gates closed them 0.108 ns after CLK at ff_hot 1.32 V against a flip-flop
+clock-to-output of 0.152 ns (schematic, hold bench), a margin of 44 ps. The latches are therefore split over two
+such gates of 11 latches each.

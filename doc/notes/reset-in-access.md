@@ -1,0 +1,13 @@
+# Reset in an access broke the interlock
+
+A 2 ns RST_N pulse in the high phase of a write cleared the address and data latches while the write wordline was
+still open, and the precharge came on 241 ps (ff_hot, 1.32 V, 20 ns) and 565 ps (fs_hot, 0.9 V, 100 ns) before that
+wordline fell below 10% of VDD. Reset acted on PRE_B and on every input latch at once, so it bypassed the wait for
+BUSY_FB that the falling clock obeys.
+
+Fix: reset ends an access the way the falling clock does. RST_N enters every phase line and LAT_EN beside CLK, PRE_B
+is (RST_N and CLK) or BUSY_FB, so the precharge and the input latches wait for the replica wordlines, and reset
+clears only the request latches (RE_Q, WE_Q). The address and data latches have no clear.
+
+In the reset pulse bench at tt 1.08 V (schematic, one latch gate) the interrupted write wordline crossed VDD/2 0.71 ns
+after RST_N fell, and the precharge gate 0.45 ns after that.
