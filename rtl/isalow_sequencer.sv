@@ -1,11 +1,10 @@
 // Access sequencer of the isalow macro.
 //
-// The input latches are open only while CLK is low and the precharge is on (PRE_B low). They close at the rising CLK
-// edge through one gate, so a register clocked by the same edge can drive the inputs, and they open again only once
-// the array reports the latch enable and both replica wordlines down (BUSY). A phase line and LAT_EN rise when the
-// released precharge is seen at the far end (PRE_FB), and every one of them falls with CLK or with RST_N. Reset ends
-// an access the way the falling clock does: the precharge and the input latches wait for BUSY, and reset clears only
-// the requests, never the address or data that an open wordline uses.
+// The input latches are open only while CLK is low and the precharge is on (PRE_B low), so they close at the rising
+// CLK edge through one gate and open again only once the array reports the latch enable and both replica wordlines
+// down (BUSY). A phase line and LAT_EN rise when the released precharge is seen at the far end (PRE_FB), and fall with
+// CLK or RST_N. Reset ends an access as the falling clock does, so the precharge and the input latches wait for BUSY,
+// and it clears only the requests, never the address or data that an open wordline uses.
 module isalow_sequencer (
   input  logic        CLK,
   input  logic        RST_N,
