@@ -82,9 +82,9 @@ def pwl(name, changes):
 
 
 def storage_nodes(row, column):
-    """The Q and QB nets of one cell, as the macro benches name them."""
+    """The Q and QB nets of one cell in the flat extraction of the drawn array, which every macro run simulates."""
     cell = f"xdut.xarray.xc{row}_{column}"
-    return f"{cell}.q", f"{cell}.qb"
+    return f"{cell}_q", f"{cell}_qb"
 
 
 def initial(contents):

@@ -42,8 +42,8 @@ def test_sources_and_initial_words(tmp_path):
     assert "VD3 D3_SRC 0 DC 0" in text
     ic = [line for line in text.splitlines() if line.startswith(".ic")]
     assert len(ic) == 256
-    assert ".ic v(xdut.xarray.xc15_7.q)={vdd} v(xdut.xarray.xc15_7.qb)={0}" in ic
-    assert ".ic v(xdut.xarray.xc3_7.q)={0} v(xdut.xarray.xc3_7.qb)={vdd}" in ic
+    assert ".ic v(xdut.xarray.xc15_7_q)={vdd} v(xdut.xarray.xc15_7_qb)={0}" in ic
+    assert ".ic v(xdut.xarray.xc3_7_q)={0} v(xdut.xarray.xc3_7_qb)={vdd}" in ic
 
 
 def test_clock_runs_for_the_cycles_only(tmp_path):
@@ -74,7 +74,7 @@ def test_pattern_starts_from_the_inverse_of_its_first_writes():
 
 
 def test_storage_nodes_name_both_sides():
-    assert gen_stimulus.storage_nodes(2, 11) == ("xdut.xarray.xc2_11.q", "xdut.xarray.xc2_11.qb")
+    assert gen_stimulus.storage_nodes(2, 11) == ("xdut.xarray.xc2_11_q", "xdut.xarray.xc2_11_qb")
 
 
 def test_initial_words_must_cover_the_array():
