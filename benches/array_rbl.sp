@@ -1,6 +1,10 @@
 isalow array bench: the read bitline's fall from the far cell under an open read wordline
 .param vdd=1.2
 
+* The row driver and read columns stay schematic, because the array is the one drawn block.
+.include ../spice/isalow_row_driver.spice
+.include ../spice/isalow_read_column.spice
+
 VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdd}
 
