@@ -111,7 +111,8 @@ with underscores, so the storage nodes of cell XC3_5 are ``xc3_5_q`` and ``xc3_5
 ``xc3_5_rdn``. A deck that writes the schematic names, for example ``v(xarray.xc3_5.q)``, has them rewritten to these
 by the sign-off tool when it runs the extracted array.
 
-Line capacitance from the extraction, wire and devices together, to every other net:
+Wire capacitance of a line in the extraction, summed over every other net. The transistors add their gate and
+junction capacitance through the models.
 
 .. list-table::
    :header-rows: 1
