@@ -29,10 +29,10 @@ def box(cell, name, left, bottom, right, top):
 
 
 def pcell(cell, name, x, y, **params):
-    device = layout.create_cell(name, "SG13_dev", {key: f"{value}u" if key in "wl" else str(value)
+    device = layout.create_cell(name, "SG13_dev", {key: f"{value}u" if key in ("w", "l") else str(value)
                                                    for key, value in params.items()})
-    # A PCell that raises inside KLayout still returns a cell, so check that it drew contacts.
-    # KLayout exits 0 from a script that raises, so the GDS is left unwritten and make fails on that.
+    # A PCell that raises inside KLayout still returns a cell, and KLayout exits 0 after a script raises.
+    # Stop before the GDS is written, so that make finds none.
     if device is None or pya.Region(device.begin_shapes_rec(layer["contact"])).is_empty():
         raise SystemExit(f"the kit's PCell {name} {params} drew no device")
     cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, y)))
