@@ -16,3 +16,14 @@ script now keeps the gate as a module of its own until it is mapped, maps the in
 One sg13g2_nor2_2 into all 22 latch gates closed them 0.108 ns after CLK at ff_hot 1.32 V against a flip-flop
 clock-to-output of 0.152 ns (schematic, hold bench), a margin of 44 ps. The latches are therefore split over two
 such gates of 11 latches each.
+
+With two gates the hold bench (schematic, 1.08 V unless given, 50 MHz) measured:
+
+| Corner | Flip-flop clock to pin | CLK to latch gates closed | Hold margin | Bit errors |
+|---|---|---|---|---|
+| tt | 0.296 ns | 0.143 ns | 0.153 ns | 0 |
+| ss_cold | 0.386 ns | 0.182 ns | 0.205 ns | 0 |
+| ff_hot, 1.32 V | 0.153 ns | 0.078 ns | 0.076 ns | 0 |
+
+The margin leaves out the latch's own hold, the one inverter by which its GATE input leads the turn-off of its input
+stage.
