@@ -25,5 +25,5 @@ With two gates the hold bench (schematic, 1.08 V unless given, 50 MHz) measured:
 | ss_cold | 0.386 ns | 0.182 ns | 0.205 ns | 0 |
 | ff_hot, 1.32 V | 0.153 ns | 0.078 ns | 0.076 ns | 0 |
 
-The margin leaves out the latch's own hold, the one inverter by which its GATE input leads the turn-off of its input
-stage.
+The margin leaves out the latch's own hold. Inside the latch the input stage turns off one or two inverters after GATE
+falls, while the data passes one inverter, so the true margin is smaller by up to about one inverter delay.
