@@ -47,3 +47,10 @@ on reset) moved the failure to another node at 122.9 ns; gmin 1e-10, abstol 1e-1
 help, and a shunt of 1e-9 S ran through three cycles with the same drift (-4 uV). The runs below 1 V therefore keep
 the sparse solver. A maximum step of 5 ns in place of 1 ns cut a 10-cycle sparse run at tt, 0.9 V by 13% only (490 s to
 425 s), so the maximum step stays at 1 ns and the time goes into the switching edges.
+
+The drift was the array, not the solver. The benches gave the cells no stored state, so at some corners the
+operating point left them at their metastable point (drawing 1.41 mA from VDDA at ff_hot and 0.9 V), and they
+resolved in the transient with a time constant near 1.4 ns at ss_cold and 0.9 V. That resolution is the drift
+described above. Every macro bench now starts every cell from a stated word with `.ic` on Q and QB, as a real
+power-up resolves them (scripts/gen_stimulus.py refuses a bench sequence without one), and every run takes KLU,
+the runs below 1 V included. The sparse switch in the pattern deck is gone.
