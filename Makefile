@@ -52,7 +52,7 @@ layout-png: $(ARRAY_GDS) scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(ARRAY_GDS) doc
 
 test:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout
 	$(PYTHON) -m pytest -q tests
 
 clean:
