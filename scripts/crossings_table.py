@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """The crossing runs, and doc/crossings.rst from their outputs.
 
-    crossings_table.py commands OUT      one signoff sim command a line, each with its own folder under OUT
-    crossings_table.py table OUT RST     the table of every run's figures, failed runs included
+    crossings_table.py commands OUT               one signoff sim command a line, each with its own folder
+    crossings_table.py table OUT RST [REVISION]   the figures of every run, failed runs included
 """
 
 import math
 import re
 import statistics
+import subprocess
 import sys
 from pathlib import Path
 
@@ -225,7 +226,18 @@ def bench_table(out, bench):
     return grid(header, rows)
 
 
-def table(out):
+def revision():
+    """The commit of the work tree, and whether it had local changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        sys.exit("not a git work tree: give the revision of the runs")
+    return commit.stdout.strip() + (" with local changes" if changes.stdout.strip() else "")
+
+
+def table(out, source):
     commands = "\n".join("    " + command("build/crossings", *entry).split(" >")[0]
                          for entry in runs() if entry[1:3] == CROSSINGS[0])
     lines = [
@@ -240,11 +252,14 @@ def table(out):
         "They are run with ``signoff sim`` on crossings/isalow_crossings.toml (``make crossings``), outside the",
         "sign-off configuration, on the schematic netlist: the schematic array with its estimated wire RC and the",
         "synthesised sequencer through the kit's cell netlists.",
+        f"The figures below come from the runs of {source}.",
         "",
         "Every status judges a figure against the specification's limit for it wherever it runs here, including",
         "supplies and temperatures at which the specification states no row, so a miss at a crossing is a finding",
         "to weigh and not by itself a missed row. The access limit is judged from 1.08 V up. Samples are",
-        f"{SAMPLES} mismatch draws with the tool's fixed seeds, and sigma is the sample standard deviation.",
+        f"{SAMPLES} mismatch draws with the tool's fixed seeds, and sigma is the sample standard deviation. WBL low",
+        "is the driven write bitline's highest level while the cell still holds against the write, and the 6T read",
+        "SNM is the butterfly with the write wordline on and both write bitlines at VDDA. Neither has a row.",
         "",
         ".. list-table:: Corners",
         "   :header-rows: 1",
@@ -264,10 +279,10 @@ def table(out):
 def main(argv):
     if len(argv) == 3 and argv[1] == "commands":
         print("\n".join(command(argv[2], *entry) for entry in runs()))
-    elif len(argv) == 4 and argv[1] == "table":
+    elif len(argv) in (4, 5) and argv[1] == "table":
         if not Path(argv[2]).is_dir():
             sys.exit(f"no run folder {argv[2]}")
-        Path(argv[3]).write_text(table(argv[2]) + "\n")
+        Path(argv[3]).write_text(table(argv[2], argv[4] if len(argv) == 5 else f"commit {revision()}") + "\n")
     else:
         sys.exit(__doc__)
 
