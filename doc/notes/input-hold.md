@@ -23,7 +23,13 @@ With two gates the hold bench (schematic, 1.08 V unless given, 50 MHz) measured:
 |---|---|---|---|---|
 | tt | 0.296 ns | 0.143 ns | 0.153 ns | 0 |
 | ss_cold | 0.386 ns | 0.182 ns | 0.205 ns | 0 |
+| ff_hot | 0.219 ns | 0.112 ns | 0.108 ns | 0 |
+| sf_cold | 0.303 ns | 0.149 ns | 0.154 ns | 0 |
+| fs_hot | 0.279 ns | 0.135 ns | 0.145 ns | 0 |
 | ff_hot, 1.32 V | 0.153 ns | 0.078 ns | 0.076 ns | 0 |
 
 The margin leaves out the latch's own hold. Inside the latch the input stage turns off one or two inverters after GATE
 falls, while the data passes one inverter, so the true margin is smaller by up to about one inverter delay.
+
+The same bench on the earlier netlist, whose latches closed on the buffered PRE_B, read 16 bits wrong at ss_cold
+1.08 V, so it sees the failure.

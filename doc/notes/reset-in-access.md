@@ -11,3 +11,7 @@ clears only the request latches (RE_Q, WE_Q). The address and data latches have 
 
 In the reset pulse bench at tt 1.08 V (schematic, one latch gate) the interrupted write wordline crossed VDD/2 0.71 ns
 after RST_N fell, and the precharge gate 0.45 ns after that.
+
+The reset pulse bench on the earlier netlist at ff_hot 1.08 V gave a precharge clearance of -0.364 ns and an order
+margin of -0.483 ns. With the fix the same run gave 0.248 ns and 0.447 ns, no other word changed, and the second
+highest wordline peaked at 5.3% of VDD.
