@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second reading of the plan and the specification added
-two cases (R1 and R2). Each finding below is kept with its failing case, its severity, the fix, and the test or run that
+two cases (R1 and R2). A second round at the first circuit's review ran sequences on its transistors that its benches
+did not contain, measured its run times and read the plan's new sections, and added DR10 to DR17. Each finding below is kept with its failing case, its severity, the fix, and the test or run that
 covers it. "In place" means the covering test or run exists and runs in CI now; "pending" means it waits for a part that
 is not built yet and stands in ``signoff/pending``.
 
@@ -117,3 +118,69 @@ is not built yet and stands in ``signoff/pending``.
      - In place: the reset pulse bench (a pulse in the high phase of a write and one in a low phase, every cell's
        storage nodes checked at the end) in rows ``reset_pulse_words_*``, ``reset_pulse_wordlines_*`` and
        ``reset_pulse_clearance_*`` at every corner, at 1.08 V and 50 MHz and at 0.9 V and 10 MHz.
+   * - DR12
+     - risks CI
+     - The first circuit's CI took 93 and 100 minutes of the 120 that a landing allows. The pattern runs below 1 V
+       took the sparse solver, because the pattern deck gave the cells no initial state: the operating point left them
+       at their metastable point at some corners (1.41 mA from VDDA at ff_hot and 0.9 V), they resolved in the
+       transient with a time constant near 1.4 ns, and KLU stopped there with "Timestep too small".
+     - Every macro bench starts every cell from a stated word (``.ic`` on Q and QB), and every run uses KLU. The
+       locked rows list the longest runs first. The macro benches run at reltol 1e-3, after the comparison with
+       5e-4 in ``doc/notes/reltol.md``. The read bench keeps 5e-4, because its precharge clearance moved by 3.9%
+       there, past the 3% stated before the runs.
+     - In place: the README's table of run times, from the clean-clone CI run.
+   * - DR13
+     - minor
+     - The write pull-downs were to leave at most 10 mV on the write bitline at 0.9 V, ss_cold. At sf_cold and 0.9 V
+       the write_margin bench prints 13.5 to 19.0 mV over 30 samples.
+     - The measured level is stated in place of the plan's 10 mV. With the stacked pull-downs at 2.0 um the
+       driven bitline sits at 8.7 to 17.5 mV at 0.9 V over the five corners (ss_cold lowest, ff_hot highest) and at
+       21.0 mV in the worst of 30 samples. It lifts the flipping wordline by the same few millivolts, and the write
+       margin row closes with over 80 mV to spare, so wider pull-downs would only load WR_PH.
+     - In place: ``wbl_low_mv``, printed by write_margin at every corner and sample.
+   * - DR14
+     - risks CI
+     - Counted bench by bench, the pattern runs, the other benches and the new ones (model, hold, reset, faults) came
+       to about 62 minutes on 8 perfectly packed cores, past the bound, and a reset bench that writes and reads back all
+       sixteen words would be 20 to 34 cycles long.
+     - ``.ic`` and KLU below 1 V, reltol 1e-3, and short new benches: the reset benches load the words with ``.ic``
+       and read the storage nodes.
+     - In place: the README's table of run times and the CI wall time.
+   * - DR15
+     - risks a check
+     - The C-only extraction has no RC ladder, so a probe of the estimate's far-end nodes (``rwl3_far_l``) finds no
+       node, which would void every macro run and both interlock figures. With no extracted resistance, an Elmore
+       ratio taken from the extraction's capacitance and the estimate's resistance is the capacitance ratio again.
+     - The benches probe the wordline nets of the plain array at the row drivers (``xdut.rwl3``, ``xdut.wwl3``). A
+       probe that finds no node fails its bench. The Elmore ratio takes the drawn length, width and vias of each line
+       with the kit's sheet and via resistance.
+     - In place: pattern and read on the extracted array, and the ratio table in ``doc/wire_rc.rst``, which CI
+       writes again from the extraction.
+   * - DR16
+     - risks a check
+     - A sequencer bench around a model with instant wordlines cannot see an interlock fault. With BUSY_FB dropped,
+       the phase lines and PRE_B fall together, every check on the phase lines passes and the stored words survive,
+       while on transistors the precharge overlaps the write wordline by about 0.6 ns.
+     - The model runs the sequencer's RTL with each wordline and replica line delayed after its phase line, and a word
+       whose wordline is open under the precharge, or under a moving latched address or data, becomes unknown.
+     - Pending: the model, its sequencer bench and the logic fault planted there.
+   * - DR17
+     - risks a check
+     - The stock flow synthesises the RTL again with its own mapping (stacks of three that our synthesis bars) and
+       repairs hold with buffers, so its slack describes a netlist that the macro never simulates. With default input
+       delays hold passes trivially.
+     - The flow starts from our mapped netlist (SYNTH_NETLIST_FILES), the inputs' minimum delay is the kit
+       flip-flop's clock-to-output time, and the script prints the cells that repair inserted.
+     - Pending: the flow script and its rows.
+
+6T read SNM and the interlock
+-----------------------------
+
+The pass gate (0.80 um) is stronger than the pull-down (0.50 um), a beta ratio of 0.63 chosen for write margin. A
+write wordline that opens while both write bitlines sit at VDDA (the precharge overlapping an open wordline, DR2 and
+DR11) reads the cell the 6T way, so the snm bench also prints that butterfly as ``read_snm_6t_mv``, with no row. At
+0.9 V it is 96 to 190 mV at the five corners, lowest at fs_hot, where the least of 30 samples is 67.5 mV and mean minus
+four sigma is 52 mV. Across the crossings the least sample is 52.8 mV (ff 85 C with worst-case passives, 1.32 V). So
+a cell survives a wordline opened under the precharge at DC, but with no more margin than a small disturbance takes.
+The interlock therefore stays a hard requirement: the rows ``precharge_clearance_*`` and ``reset_pulse_clearance_*``
+hold every overlap of an open wordline and a precharge gate below VDD/2 at zero.
