@@ -3,6 +3,10 @@ isalow read bench: access of the farthest word, every bit changing both ways
 .include ../build/stim/read_access.inc
 .param vdd=1.2 period_ns=20
 
+* The access time is the headline figure, so this bench keeps the tighter reltol of 5e-4 over the configuration's
+* 1e-3, under which the precharge clearance moved by 3.9% (doc/notes/reltol.md).
+.options reltol=5e-4
+
 * the maximum step stays at 1 ns whatever the period
 .tran 0.1n {stop_periods*period_ns*1e-9} 0 1n
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)

@@ -38,10 +38,11 @@ The cost of each run, with the time points counted as the rows of its transient 
 
 One figure moved more than we allowed: the read bench's precharge clearance, by 14 ps. A third run at reltol 2e-4
 gave 2.5449 ns, 0.7118 ns and 0.3664 ns (access, order margin, clearance) in 249 s, so against that reference the
-clearance is 1 ps low at 5e-4 and 16 ps low at 1e-3, while the access time is 1.8% high at both settings. We kept
-1e-3, because the clearance is judged against zero and its largest move here (24 ps in the pattern run) is 7% of
-the least clearance of these runs (0.35 ns), and because the CI bound is not met without it. A clearance that comes within about 50 ps of zero should
-be run again at 2e-4 before it is trusted.
+clearance is 1 ps low at 5e-4 and 16 ps low at 1e-3, while the access time is 1.8% high at both settings. So the read
+bench keeps 5e-4 with an `.options` line of its own, which costs about 23 s a run, and every other macro bench runs at
+1e-3 from the configuration. Run at ss_cold on the extracted array, with and without that line, the read bench gave
+the two read rows of the table above to the last digit, so the deck's own line takes effect. A clearance that comes
+within about 50 ps of zero in a 1e-3 run should be run again at 2e-4 before it is trusted.
 
 The spice options reach every run, so the DC benches (snm and write_margin) run at 1e-3 too. At 0.9 V at the five
 locked corners, nominal and 30 samples, write_margin printed the same write margin at both settings, and wbl_low_mv
