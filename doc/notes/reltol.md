@@ -1,10 +1,11 @@
 # reltol 1e-3 for the macro benches
 
 The macro benches took too long for the CI bound at reltol 5e-4. We ran each macro bench once at its worst corner at
-5e-4 and at 1e-3, with every cell started from a stored word (`.ic`) and KLU, on the schematic array with its
-estimated wire RC. The two runs of a pair used the same netlist. The pattern pair used the first circuit's sequencer,
-the rbl_leak, standby, supply and reset pairs the sequencer of commit 0070cd6, and the read pair (and a third read
-run at 2e-4) the sequencer of commit 2d43efc. Each run was one thread, with two to eight other ngspice runs on the
+5e-4 and at 1e-3, with every cell started from a stored word (`.ic`) and KLU. The two runs of a pair used the same
+netlist. The pattern pair used the first circuit's sequencer, the rbl_leak, standby, supply and reset pairs the
+sequencer of commit 0070cd6, all of them with the plain array (cells and nets, no wire load), which stood between the
+estimated array and the extracted one. The read pair (and a third read run at 2e-4) used the sequencer of commit
+2d43efc and the extracted array. Each run was one thread, with two to eight other ngspice runs on the
 machine.
 
 We stated these tolerances before the runs: 3% for times, 3 mV for margins, 2% for currents and no change in any bit.
