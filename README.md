@@ -8,7 +8,8 @@ read, and it is sized for write margin and leakage alone.
 
 Every analog block is hand-written SPICE from the kit's sg13_lv transistors, one block a file under `spice/`. The
 sequencer is SystemVerilog, synthesised by Yosys to the kit's standard cells, and the macro benches simulate it
-through the kit's transistor netlists of those cells, so no ideal logic sits in the macro.
+through the kit's transistor netlists of those cells, so no ideal logic sits in the macro. The bit cell array is drawn
+from the kit's PCells by a KLayout script, and every macro run simulates its extraction.
 
 ## Block diagram
 
@@ -39,54 +40,72 @@ through the kit's transistor netlists of those cells, so no ideal logic sits in 
 
 ## Results
 
-The array is not drawn yet, so every figure comes from the schematic of every block with estimated wire RC
-(doc/wire_rc.rst). `signoff run` writes the whole set over every corner to build/signoff/isalow/spec/table.md.
+Every macro figure below comes from the transistors with the C-only extraction of the drawn array in place of its
+schematic, and the rest of the macro (sequencer, decoder, row drivers, read and write columns) as schematic SPICE.
+The bit cell figures (SNM and write margin) come from the cell's schematic. All of them come from one `.ci/run` on a
+clean clone of commit de14c15, which ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, with every
+row met and only the items of `signoff/pending` open. `signoff run` writes the whole set over every corner to
+build/signoff/NAME/spec/table.md. The tool labels the macro's rows "met on the schematic" because the periphery is
+schematic; the run folders show the extracted array (`isalow_array, extracted by Magic`) in all 37 macro runs.
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| Read SNM against hold SNM | within 10 mV | 0.073 mV at most | every corner at 0.9, 1.08 and 1.32 V | snm |
-| Checkerboard and inverse, 16 words | 0 bit errors | 0 | tt 1.2 V 50 MHz; every corner at 1.08 V 50 MHz | pattern |
-| The same at 0.9 V, 10 MHz | 0 bit errors | 0 | every corner | pattern |
-| Stretch: 0.8 V, 5 MHz | 0 bit errors | 0 | tt | pattern |
-| Read access, clock to Q | 5 ns at most | 2.27 ns | ss_cold 1.08 V, the worst of five corners (tt 1.72 ns) | read |
-| Write margin, mean minus 4 sigma | 100 mV at least | 188.9 mV | worst mean 235.7 mV (sf_cold), worst sigma 11.7 mV, 0.9 V, 30 samples a corner | write_margin |
-| Hold SNM, mean minus 4 sigma | 100 mV at least | 303.0 mV | worst mean 337.5 mV (ff_hot), worst sigma 8.6 mV, 0.9 V, 30 samples a corner | snm |
-| Held one above the sense trip | 150 mV at least | 569 mV (trip 750 mV) | ff_hot 1.32 V 50 MHz | rbl_leak |
-| Array standby current | 1.5 uA at most | 1.05 uA | ff_hot 1.32 V, every word holding zeros | standby |
-| Average supply current | 100 uA at most | 84.1 uA | tt 1.2 V 50 MHz | supply |
-| Interlock: wordline down to inputs moving | 0 ns at least | 0.47 ns | ff_hot 1.08 V | pattern |
-| Interlock: open wordline to precharge | 0 ns at least | 0.25 ns | ff_hot 1.08 V | pattern |
-| Reset released in a high phase | 0 bits changed | 0 | tt 1.2 V 50 MHz, four release points | reset |
+| Row | Limit | Figure | Where | Netlist | Bench |
+|---|---|---|---|---|---|
+| Read SNM against hold SNM | within 10 mV | 0.09 mV at most | every corner at 0.9, 1.08 and 1.32 V | cell schematic | snm |
+| Checkerboard and inverse, 16 words | 0 bit errors | 0 | tt 1.2 V 50 MHz; every corner at 1.08 V 50 MHz | extracted array | pattern |
+| The same at 0.9 V, 10 MHz | 0 bit errors | 0 | every corner | extracted array | pattern |
+| Stretch: 0.8 V, 5 MHz | 0 bit errors | 0 | tt | extracted array | pattern |
+| Read access, clock to Q | 5 ns at most | 2.59 ns | ss_cold 1.08 V, the worst of five corners (tt 1.93 ns, ff_hot 1.51 ns) | extracted array | read |
+| Write margin, mean minus 4 sigma | 100 mV at least | 188.9 mV | worst mean 235.7 mV (sf_cold), worst sigma 11.7 mV, 0.9 V, 30 samples a corner | cell schematic | write_margin |
+| Hold SNM, mean minus 4 sigma | 100 mV at least | 303.0 mV | worst mean 337.5 mV (ff_hot), worst sigma 8.6 mV, 0.9 V, 30 samples a corner | cell schematic | snm |
+| Held one above the sense trip | 150 mV at least | 569 mV (trip 750 mV) | ff_hot 1.32 V 50 MHz | extracted array | rbl_leak |
+| Array standby current | 1.5 uA at most | 1.04 uA | ff_hot 1.32 V, every word holding zeros | extracted array | standby |
+| Average supply current | 100 uA at most | 93.8 uA | tt 1.2 V 50 MHz | extracted array | supply |
+| Interlock: wordline down to inputs moving | 0 ns at least | 0.37 ns (0.55 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
+| Interlock: open wordline to precharge | 0 ns at least | 0.16 ns (0.26 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
+| Reset released in a high phase | 0 bits changed | 0 | tt 1.2 V 50 MHz, four release points | extracted array | reset |
+| Inputs from kit flip-flops on CLK, no hold buffer | 0 bit errors | 0 | every corner at 1.08 V, ff_hot at 1.32 V | extracted array | hold |
+| RST_N pulses in a write and in a low phase: other words changed, extra wordlines | 0 | 0 and 0 | every corner at 1.08 V 50 MHz and 0.9 V 10 MHz | extracted array | reset_pulse |
+| The same: open wordline to precharge | 0 ns at least | 0.16 ns (0.25 ns at 0.9 V) | ff_hot 1.08 V | extracted array | reset_pulse |
+| Read bitline fall to the sense trip, far cells | 1.0 ns at most | 0.47 ns | ss_cold 1.08 V (tt 0.25 ns) | extracted array | array_rbl |
+| DRC and LVS of the drawn array | 0 errors, match | 0 errors, match (2,048 devices) | | layout | isalow_array.toml |
 
-Every figure above comes from the schematic, from one `.ci/run` on a clean clone: a whole `signoff run` of this
-design, which ended SIGNOFF OPEN with every row met and only the items of `signoff/pending` open. The model, its
-agreement with the transistors, the sequencer's own bench and flow, and the drawn array are not built yet and are
-listed in `signoff/pending`.
+The hold bench also prints the hold margin, the flip-flop's clock-to-output at the macro pins less the delay from CLK
+to the input latch gates closing. It is least at ff_hot and 1.32 V, 0.075 ns (0.152 ns against 0.078 ns), and 0.215 ns
+at ss_cold 1.08 V. It leaves out the latch's own hold, about an inverter delay (doc/notes/input-hold.md).
+
+Against the schematic array with its estimated wire RC, the extraction adds about 0.3 ns to the access (2.27 ns
+before, and 2.21 ns with the repaired sequencer), and the average supply current grew from 84.1 to 93.8 uA, 6% under
+its limit. Both follow from the extracted line capacitance, two to three and a half times the estimate
+(doc/wire_rc.rst). The crossings of process, temperature, supply and passives that the locked corners leave out are in
+doc/crossings.rst.
 
 ### Run time
 
-Two such runs of the same design, each on 8 cores with eight one-thread ngspice runs at a time, gave the same figures.
-Each time below is the span of one run folder, from its deck to its last output, which for a one-thread run is about
-its CPU time; where the two runs differ, both are given. The whole `.ci/run` took 5,583 s and 5,990 s, of which
-`signoff run` took 5,575 s and 5,984 s.
+The `.ci/run` of the figures above took 2,487 s on 8 cores, eight one-thread ngspice runs at a time: 65 s for the
+drawn array's sign-off (DRC 9 s, LVS 4 s, extraction 4 s, its five bench runs about 53 s each), and 2,411 s for the
+macro's. Each time below is the span of one run folder, from its deck to its last output, which for a one-thread run
+is about its CPU time. Every run uses KLU and starts every cell from a stored word. The macro benches run at reltol
+1e-3, except read, which keeps 5e-4 (doc/notes/reltol.md).
 
-| Bench | Runs | Seconds a run | Time points a run | Solver |
-|---|---|---|---|---|
-| pattern, 1.2 V and 1.08 V, 20 ns | 6 | 1,141 to 1,541 (tt 1.2 V: 1,274 and 1,375) | 9,733 to 10,697 | KLU |
-| pattern, 0.9 V, 100 ns | 5 | 2,791 to 4,782 (tt: 3,504 and 3,611; ff_hot: 4,431 and 4,782) | 14,645 to 15,307 | sparse |
-| pattern, 0.8 V, 200 ns | 1 | 4,113 and 4,084 | 21,040 | sparse |
-| read, 1.08 V | 5 | 164 to 261 (tt: 188 and 244) | | KLU |
-| reset, 1.2 V | 1 | 548 and 538 | | KLU |
-| supply, 1.2 V | 1 | 232 and 253 | | KLU |
-| rbl_leak, ff_hot | 1 | 142 and 144 | | KLU |
-| standby, ff_hot | 1 | 76 | | KLU |
-| snm and write_margin, every corner and sample | 315 | about 1 | | KLU |
+| Bench | Runs | Seconds a run | Time points a run |
+|---|---|---|---|
+| pattern, 0.9 V, 100 ns | 5 | 1,269 to 1,515 (ss_cold the longest) | 12,540 to 12,910 |
+| pattern, 0.8 V, 200 ns | 1 | 1,646 | 18,810 |
+| pattern, 1.08 V and 1.2 V, 20 ns | 6 | 965 to 1,211 (tt 1.2 V 985) | 7,720 to 8,200 |
+| read, 1.08 V | 5 | 158 to 183 | 1,120 to 1,210 |
+| hold, 1.08 V and 1.32 V | 6 | 158 to 187 | 990 to 1,040 |
+| reset_pulse, 1.08 V and 0.9 V | 10 | 96 to 129 | 650 to 1,120 |
+| reset, 1.2 V | 1 | 384 | 3,360 |
+| supply, 1.2 V | 1 | 203 | 1,420 |
+| rbl_leak, ff_hot | 1 | 108 | 420 |
+| standby, ff_hot | 1 | 58 | 440 |
+| snm and write_margin, every corner and sample | 315 | about 1 (239 s in all) | |
+| planted fault (hold SNM row, 150 runs) | 1 | 16 s in all | |
 
-A 66-cycle pattern run at 20 ns takes about 157 time points a cycle at 0.12 to 0.13 s a point. At 0.9 V and 100 ns
-it takes about 227 points a cycle at 0.23 to 0.24 s a point (0.30 to 0.33 s at ff_hot), because the sparse solver
-costs about twice as much a point as KLU, which fails below 1 V (doc/notes/timestep-too-small.md). The runs below
-1 V start only when the 1.08 V runs free their cores, about 20 minutes in, so the longest of them sets the end of the
-run.
+The twelve pattern runs start first, because the locked rows list them first. Eight run at once, and the last four
+start as the 1.08 V runs of the first wave end, about 18 minutes in, so the pattern runs set the end of the run at
+about 40 minutes. The macro's runs add up to about 18,750 CPU seconds, 39 minutes on 8 perfectly packed cores, so
+the pool was busy for all but about a minute of the run.
 
 ## Ports
 
@@ -129,19 +148,43 @@ so reset released in a high phase never starts a partial write.
 Q is a transparent latch during the read phase. It shows the precharged bitline (a one) as LAT_EN opens, so a read of
 zero after a zero pulses Q high for a fraction of the access time before it settles.
 
+## Drawn array
+
+The 16 x 16 cell array is drawn by one KLayout script (`scripts/array_layout.py`) from the kit's PCells under the
+ordinary logic rules, and `make` writes it to build/gds. Every bit is the same 6.71 x 2.60 um tile, mirrored about
+shared VSS and VDDA rails and n-well bands, with every gate vertical. The block is two halves of eight columns with a
+2 um channel between them, where each wordline's Metal3 strap has its pin for the row drivers. The write bitlines
+leave on Metal2 at the row 15 edge, the read bitlines at the row 0 edge. The block is 112.4 x 41.6 um.
+doc/array_layout.rst describes the tile.
+
+![isalow_array](doc/isalow_array.png)
+
+`signoff/isalow_array.toml` judges the drawn block alone: DRC, LVS against the plain array that
+`scripts/gen_array.py` writes, the C-only extraction, and one row of our own, the read bitline's fall from VDDA to the
+sense trip in the farthest cell (the bitline-discharge segment of the access budget, 1.0 ns at most). The macro
+configuration names the same layout, so every macro bench simulates the extraction in place of the schematic array.
+doc/wire_rc.rst compares the wire estimate that the schematic array carried with the extraction, line by line.
+
 ## Use
 
-The tools are ngspice 45, Yosys with the kit's standard cells, Python 3 with NumPy, and `signoff`, the sign-off tool
-that the project needs. `PDK_ROOT` must hold `ihp-sg13g2`. Two commands do everything on a fresh machine. The first
+The tools are ngspice 45, Yosys with the kit's standard cells, KLayout with its Python module, Magic and netgen
+(which sign the drawn array off), Python 3 with NumPy, and `signoff`, the sign-off tool that the project needs.
+`PDK_ROOT` must hold `ihp-sg13g2`. Two commands do everything on a fresh machine. The first
 builds the sequencer netlist and the bench inputs and runs the pattern test at the typical corner (1.2 V, 50 MHz); the
 second passes the tests of the project's own measurements and generators:
 
     make && signoff sim signoff/isalow.toml pattern --corner tt --at vdd=1.2 --at period_ns=20
     make test
 
-`signoff run signoff/isalow.toml` judges the whole macro over every corner and mismatch, as CI does (`.ci/run`). Only
-its last line SIGNOFF PASS is a sign-off. What is not met yet, or not built yet, stands in `signoff/pending` with its
-reason, and is still run and printed.
+`signoff run signoff/isalow_array.toml` judges the drawn array and `signoff run signoff/isalow.toml` the whole macro
+over every corner and mismatch, as CI does (`.ci/run`). Only the last line SIGNOFF PASS is a sign-off. What is not met
+yet, or not built yet, stands in `signoff/pending` with its reason, and is still run and printed.
+
+Three targets are run by hand and their results committed: `make crossings` runs each block's shortest benches at
+the crossings of process, temperature, supply and passives that the locked corners leave out
+(crossings/isalow_crossings.toml) and writes doc/crossings.rst, `make layout-png` draws the layout pictures, and
+`python3 scripts/wire_ratio.py build/extracted/isalow_array.spice build/gds/isalow_array.gds --write doc/wire_rc.rst`
+writes the table of estimate against extraction after `signoff extract signoff/isalow_array.toml`.
 
 ## Files
 
@@ -151,7 +194,8 @@ reason, and is still run and printed.
 | rtl/ | The sequencer |
 | benches/ | ngspice decks, one a bench |
 | measure/ | Figures taken from the bench outputs, and the bench cycle sequences |
-| scripts/ | Array netlist and bench input generators, sequencer synthesis |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review, wire RC estimate, design notes |
-| tests/ | Tests of the measurements and generators |
+| scripts/ | Array layout, array netlist and bench input generators, sequencer synthesis, wire ratio and crossing tables |
+| signoff/ | Sign-off configurations of the macro and the drawn array, the locked limits and the pending list |
+| crossings/ | The crossing corners, outside sign-off |
+| doc/ | Design review, array layout, wire RC, crossings, design notes |
+| tests/ | Tests of the measurements and generators, and the planted faults (tests/faults) |
