@@ -52,18 +52,17 @@ is not built yet and stands in ``signoff/pending``.
      - blocks CI
      - A pattern run of 64 cycles was under-budgeted, and a ``.tran`` step tied to the period made a 0.9 V run 80
        minutes long.
-     - Every macro deck gives ``.tran`` a maximum step of 1 ns. The runs at 1.08 V and above use the KLU solver,
-       which took a cycle from about 85 s (sparse solver, reltol 1e-4) to under 20 s (KLU, reltol 5e-4) of CPU.
-       The pattern runs below 1 V use the sparse solver, 42 to 72 s a cycle, because KLU stopped there
-       (doc/notes/timestep-too-small.md).
-     - In place: the run time of each bench and of the whole CI run, in the README's table of run times. A pattern
-       run at 20 ns is inside the plan's 20 to 30 CPU minutes; the runs below 1 V (47 to 80 minutes) and the whole CI
-       run (93 and 100 minutes in two runs, inside its 120) are not inside the plan's budgets.
+     - Every macro deck gives ``.tran`` a maximum step of 1 ns. Every run uses the KLU solver and starts every cell
+       from a stored word (DR12).
+     - In place: the run time of each bench and of the whole CI run, in the README's table of run times. The longest
+       pattern run (0.8 V, 200 ns) took 1,646 s and the whole ``.ci/run`` 2,487 s, inside the 60-minute bound.
    * - DR6
      - risks CI
      - Planted faults rerun their row at every corner, which the CI budget left out.
-     - Circuit faults are aimed at short rows (write_margin, access_1v08 or the model).
-     - Pending: the planted faults.
+     - Circuit faults are aimed at short rows (write_margin, snm, access_1v08 or the model).
+     - In place: the circuit fault ``pullup_gate_on_output`` reruns the hold SNM row (150 DC runs, 16 s in CI), and
+       the layout fault ``wwl_via2_missing`` rebuilds the GDS and reruns LVS. Pending: the fault that moves a figure
+       of the model, and the logic fault.
    * - DR7
      - risks a row
      - With PG at twice PU, write margin at sf_cold and 0.9 V came to -50 to +73 mV as mean minus four sigma.
