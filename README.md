@@ -73,9 +73,9 @@ The hold bench also prints the hold margin, the flip-flop's clock-to-output at t
 to the input latch gates closing. It is least at ff_hot and 1.32 V, 0.075 ns (0.152 ns against 0.078 ns), and 0.215 ns
 at ss_cold 1.08 V. It leaves out the latch's own hold, about an inverter delay (doc/notes/input-hold.md).
 
-Against the schematic array with its estimated wire RC, the extraction adds about 0.3 ns to the access (2.27 ns
-before, and 2.21 ns with the repaired sequencer), and the average supply current grew from 84.1 to 93.8 uA, 6% under
-its limit. Both follow from the extracted line capacitance, two to three and a half times the estimate
+The extraction made the access at ss_cold 0.3 to 0.4 ns slower (2.27 ns on the estimated RC array with the first
+sequencer, 2.21 ns on the plain array with no wire load and the repaired sequencer), and the average supply current
+grew from 84.1 uA (estimated RC array) to 93.8 uA, 6% under its limit. Both follow from the extracted line capacitance, two to three and a half times the estimate
 (doc/wire_rc.rst). The crossings of process, temperature, supply and passives that the locked corners leave out are in
 doc/crossings.rst.
 

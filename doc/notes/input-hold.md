@@ -14,19 +14,21 @@ script now keeps the gate as a module of its own until it is mapped, maps the in
 (sg13g2_dlhq_1, sg13g2_dlhrq_1) and upsizes the gate to sg13g2_nor2_2.
 
 One sg13g2_nor2_2 into all 22 latch gates closed them 0.108 ns after CLK at ff_hot 1.32 V against a flip-flop
-clock-to-output of 0.152 ns (schematic, hold bench), a margin of 44 ps. The latches are therefore split over two
+clock-to-output of 0.152 ns (hold bench, with the plain array of cells and nets and no wire load), a margin of
+44 ps. The latches are therefore split over two
 such gates of 11 latches each.
 
-With two gates the hold bench (schematic, 1.08 V unless given, 50 MHz) measured:
+With two gates the hold bench measured, in the clean-clone CI run of commit de14c15 (extracted array, 1.08 V unless
+given, 50 MHz):
 
 | Corner | Flip-flop clock to pin | CLK to latch gates closed | Hold margin | Bit errors |
 |---|---|---|---|---|
 | tt | 0.296 ns | 0.143 ns | 0.153 ns | 0 |
-| ss_cold | 0.386 ns | 0.182 ns | 0.205 ns | 0 |
+| ss_cold | 0.394 ns | 0.179 ns | 0.215 ns | 0 |
 | ff_hot | 0.219 ns | 0.112 ns | 0.108 ns | 0 |
 | sf_cold | 0.303 ns | 0.149 ns | 0.154 ns | 0 |
 | fs_hot | 0.279 ns | 0.135 ns | 0.145 ns | 0 |
-| ff_hot, 1.32 V | 0.153 ns | 0.078 ns | 0.076 ns | 0 |
+| ff_hot, 1.32 V | 0.152 ns | 0.078 ns | 0.075 ns | 0 |
 
 The margin leaves out the latch's own hold. Inside the latch the input stage turns off one or two inverters after GATE
 falls, while the data passes one inverter, so the true margin is smaller by up to about one inverter delay.
