@@ -9,9 +9,11 @@ Fix: reset ends an access the way the falling clock does. RST_N enters every pha
 is (RST_N and CLK) or BUSY_FB, so the precharge and the input latches wait for the replica wordlines, and reset
 clears only the request latches (RE_Q, WE_Q). The address and data latches have no clear.
 
-In the reset pulse bench at tt 1.08 V (plain array with no wire load, one latch gate) the interrupted write wordline crossed VDD/2 0.71 ns
-after RST_N fell, and the precharge gate 0.45 ns after that.
+In the reset pulse bench at tt 1.08 V (plain array with no wire load, one latch gate) the interrupted write wordline
+crossed VDD/2 0.71 ns after RST_N fell, and the precharge gate 0.45 ns after that.
 
 The reset pulse bench on the earlier netlist at ff_hot 1.08 V gave a precharge clearance of -0.364 ns and an order
 margin of -0.483 ns. With the fix the same run gave 0.248 ns and 0.447 ns, no other word changed, and the second
-highest wordline peaked at 5.3% of VDD.
+highest wordline peaked at 5.3% of VDD (both runs with the plain array and no wire load). In the clean-clone CI run
+of commit de14c15, on the extracted array, the least clearance of the ten reset pulse runs was 0.161 ns (ff_hot
+1.08 V), and no other word changed and no extra wordline opened in any of them.
