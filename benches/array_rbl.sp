@@ -7,6 +7,7 @@ isalow array bench: the read bitline's fall from the far cell under an open read
 
 VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdd}
+VBENCH VBENCH 0 {vdd}
 
 * array, write side idle with its bitlines precharged
 XARRAY VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
@@ -18,7 +19,10 @@ XARRAY VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDD
 
 * row 15 is the farthest from the read columns, and columns 0 and 15 the farthest from the centre feed
 XRWL VDD ROW_SELECT RWL15 VDD 0 isalow_row_driver
-VSELECT ROW_SELECT 0 PULSE(0 {vdd} 0.2n 0.1n 0.1n 5n 10n)
+
+* a kit buffer on the bench supply gives the row driver a real edge
+VSELECT SELECT_SRC 0 PULSE(0 {vdd} 0.2n 0.1n 0.1n 5n 10n)
+XBSELECT ROW_SELECT SELECT_SRC VBENCH 0 sg13g2_buf_1
 
 * every read column, precharge off and latch closed
 XRCOL0 RBL0 VDD 0 Q0 VDD VDDA 0 isalow_read_column
