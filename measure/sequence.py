@@ -181,7 +181,7 @@ def reset_pulse():
 
 
 def reset_pulse_contents():
-    return [checkerboard(word) ^ (word * 0x0101) for word in range(WORDS)]
+    return reset_contents()
 
 
 def expected_words(cycles, contents):
