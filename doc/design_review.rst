@@ -55,12 +55,12 @@ is not built yet and stands in ``signoff/pending``.
      - Every macro deck gives ``.tran`` a maximum step of 1 ns. Every run uses the KLU solver and starts every cell
        from a stored word (DR12).
      - In place: the run time of each bench and of the whole CI run, in the README's table of run times. The longest
-       pattern run (0.8 V, 200 ns) took 1,646 s and the whole ``.ci/run`` 2,487 s, inside the 60-minute bound.
+       pattern run (0.8 V, 200 ns) took 1,460 s and the whole ``.ci/run`` 2,343 s, inside the 60-minute bound.
    * - DR6
      - risks CI
      - Planted faults rerun their row at every corner, which the CI budget left out.
      - Circuit faults are aimed at short rows (write_margin, snm, access_1v08 or the model).
-     - In place: the circuit fault ``pullup_gate_on_output`` reruns the hold SNM row (150 DC runs, 16 s in CI), and
+     - In place: the circuit fault ``pullup_gate_on_output`` reruns the hold SNM row (150 DC runs, 20 s in CI), and
        the layout fault ``wwl_via2_missing`` rebuilds the GDS and reruns LVS. Pending: the fault that moves a figure
        of the model, and the logic fault.
    * - DR7

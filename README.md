@@ -42,9 +42,10 @@ from the kit's PCells by a KLayout script, and every macro run simulates its ext
 
 Every macro figure below comes from the transistors with the C-only extraction of the drawn array in place of its
 schematic, and the rest of the macro (sequencer, decoder, row drivers, read and write columns) as schematic SPICE.
-The bit cell figures (SNM and write margin) come from the cell's schematic. All of them come from one `.ci/run` on a
-clean clone of commit de14c15, which ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, with every
-row met and only the items of `signoff/pending` open. `signoff run` writes the whole set over every corner to
+The bit cell figures (SNM and write margin) come from the cell's schematic. All of them come from the `.ci/run` on a
+clean clone of commit fd6955e, which ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, with every
+row met and only the items of `signoff/pending` open. An earlier run of de14c15 gave the same figures to the last
+digit. `signoff run` writes the whole set over every corner to
 build/signoff/NAME/spec/table.md. The tool labels the macro's rows "met on the schematic" because the periphery is
 schematic; the run folders show the extracted array (`isalow_array, extracted by Magic`) in all 37 macro runs.
 
@@ -81,31 +82,31 @@ doc/crossings.rst.
 
 ### Run time
 
-The `.ci/run` of the figures above took 2,487 s on 8 cores, eight one-thread ngspice runs at a time: 65 s for the
-drawn array's sign-off (DRC 9 s, LVS 4 s, extraction 4 s, its five bench runs about 53 s each), and 2,411 s for the
-macro's. Each time below is the span of one run folder, from its deck to its last output, which for a one-thread run
+The `.ci/run` of the figures above took 2,343 s on 8 cores, eight one-thread ngspice runs at a time: 80 s for the
+drawn array's sign-off (DRC 11 s, LVS 4 s, extraction 4 s, its five bench runs 57 to 70 s each), and 2,252 s for the
+macro's. The earlier run of de14c15 took 2,487 s. Each time below is the span of one run folder, from its deck to its last output, which for a one-thread run
 is about its CPU time. Every run uses KLU and starts every cell from a stored word. The macro benches run at reltol
 1e-3, except read, which keeps 5e-4 (doc/notes/reltol.md).
 
 | Bench | Runs | Seconds a run | Time points a run |
 |---|---|---|---|
-| pattern, 0.9 V, 100 ns | 5 | 1,269 to 1,515 (ss_cold the longest) | 12,540 to 12,910 |
-| pattern, 0.8 V, 200 ns | 1 | 1,646 | 18,810 |
-| pattern, 1.08 V and 1.2 V, 20 ns | 6 | 965 to 1,211 (tt 1.2 V 985) | 7,720 to 8,200 |
-| read, 1.08 V | 5 | 158 to 183 | 1,120 to 1,210 |
-| hold, 1.08 V and 1.32 V | 6 | 158 to 187 | 990 to 1,040 |
-| reset_pulse, 1.08 V and 0.9 V | 10 | 96 to 129 | 650 to 1,120 |
-| reset, 1.2 V | 1 | 384 | 3,360 |
-| supply, 1.2 V | 1 | 203 | 1,420 |
-| rbl_leak, ff_hot | 1 | 108 | 420 |
-| standby, ff_hot | 1 | 58 | 440 |
-| snm and write_margin, every corner and sample | 315 | about 1 (239 s in all) | |
-| planted fault (hold SNM row, 150 runs) | 1 | 16 s in all | |
+| pattern, 0.9 V, 100 ns | 5 | 1,094 to 1,349 (ss_cold the longest) | 12,540 to 12,910 |
+| pattern, 0.8 V, 200 ns | 1 | 1,460 | 18,810 |
+| pattern, 1.08 V and 1.2 V, 20 ns | 6 | 894 to 1,064 (tt 1.2 V 989) | 7,720 to 8,200 |
+| read, 1.08 V | 5 | 144 to 187 | 1,120 to 1,210 |
+| hold, 1.08 V and 1.32 V | 6 | 168 to 198 | 990 to 1,040 |
+| reset_pulse, 1.08 V and 0.9 V | 10 | 102 to 145 | 650 to 1,120 |
+| reset, 1.2 V | 1 | 395 | 3,360 |
+| supply, 1.2 V | 1 | 200 | 1,420 |
+| rbl_leak, ff_hot | 1 | 107 | 420 |
+| standby, ff_hot | 1 | 57 | 440 |
+| snm and write_margin, every corner and sample | 315 | under 1 (213 s in all) | |
+| planted fault (hold SNM row, 150 runs) | 1 | 20 s in all | |
 
 The twelve pattern runs start first, because the locked rows list them first. Eight run at once, and the last four
-start as the 1.08 V runs of the first wave end, about 18 minutes in, so the pattern runs set the end of the run at
-about 40 minutes. The macro's runs add up to about 18,750 CPU seconds, 39 minutes on 8 perfectly packed cores, so
-the pool was busy for all but about a minute of the run.
+start as the 1.08 V runs of the first wave end, about 16 to 18 minutes in, so the pattern runs set the end of the
+run. The macro's runs add up to about 17,400 CPU seconds, 36 minutes on 8 perfectly packed cores, against the 37.5
+minutes that the run took.
 
 ## Ports
 
