@@ -1,0 +1,524 @@
+`timescale 1ns / 1fs
+
+// Real-number model of the isalow macro.
+//
+// The sequencer's own RTL runs inside, and every line that it waits for (PRE_FB, the 32 wordlines, both replica
+// wordlines and LAT_FB) follows its driving line after a delay of its own, taken from the fitted laws at VDD unless
+// the testbench sets it. A word whose write wordline is open under the precharge or under a moving A_Q or D_Q becomes
+// X, and so does a read under the same conditions, which is how an interlock fault reaches the stored data and Q.
+module isalow (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        RE,
+  input  logic        WE,
+  input  logic [3:0]  A,
+  input  logic [15:0] D,
+  output logic [15:0] Q,
+  input  real         VDD
+);
+
+  localparam int WORDS = 16;
+  localparam int WRITE_LINE = 16;
+  localparam int READ_REPLICA = 32;
+  localparam int WRITE_REPLICA = 33;
+  localparam int LATCH_RETURN = 34;
+  localparam int PRECHARGE_RETURN = 35;
+  localparam int LINES = 36;
+  localparam int NAMES = 30;
+
+  // Parameter file
+  string param_names [0:NAMES-1];
+  real   param_values [0:NAMES-1];
+  bit    param_given [0:NAMES-1];
+  bit    params_loaded;
+
+  real seq_k, seq_vt, seq_a;
+  real dec_k, dec_vt, dec_a;
+  real wl_ns;
+  real fall_k, fall_vt, fall_a;
+  real lat_k, lat_vt, lat_a;
+  real rbl_c_ff;
+  real trip_0, trip_1;
+  real iread_k, iread_vt, iread_a;
+  real sense_k, sense_vt, sense_a;
+  real wm_0, wm_1, wm_2;
+  real leak_0, leak_1, leak_2;
+  real setup_ns, hold_ns;
+
+  // Figures at VDD
+  real t_seq_ns, t_dec_ns, t_fall_ns, t_lat_ns, t_bl_ns, t_sense_ns;
+  real trip_v, iread_ua;
+  real access_ns, write_margin_mv, standby_ua;
+  bit  laws_ready;
+
+  // Sequencer
+  logic        PRE_B, RD_PH, WR_PH, LAT_EN;
+  logic        PRE_FB, LAT_FB, RWL_FB, WWL_FB;
+  logic [3:0]  A_Q;
+  logic [15:0] D_Q;
+
+  isalow_sequencer sequencer (
+    .CLK(CLK), .RST_N(RST_N), .RE(RE), .WE(WE), .A(A), .D(D),
+    .LAT_FB(LAT_FB), .RWL_FB(RWL_FB), .WWL_FB(WWL_FB), .PRE_FB(PRE_FB),
+    .PRE_B(PRE_B), .RD_PH(RD_PH), .WR_PH(WR_PH), .LAT_EN(LAT_EN),
+    .A_Q(A_Q), .D_Q(D_Q)
+  );
+
+  // Delayed lines
+  logic [LINES-1:0] line_in;
+  logic [LINES-1:0] line_out = '0;
+  real  rise_ns [0:LINES-1];
+  real  fall_ns [0:LINES-1];
+  bit   line_set [0:LINES-1];
+  int   line_ticket [0:LINES-1];
+  int   line_delivered [0:LINES-1];
+  real  line_launched [0:LINES-1][0:15];
+
+  logic [WORDS-1:0] RWL, WWL;
+
+  for (genvar word = 0; word < WORDS; word++) begin : decode
+    assign line_in[word] = RD_PH & (A_Q == word);
+    assign line_in[WRITE_LINE + word] = WR_PH & (A_Q == word);
+  end
+  assign line_in[READ_REPLICA] = RD_PH;
+  assign line_in[WRITE_REPLICA] = WR_PH;
+  assign line_in[LATCH_RETURN] = LAT_EN;
+  assign line_in[PRECHARGE_RETURN] = PRE_B;
+
+  assign RWL = line_out[WORDS-1:0];
+  assign WWL = line_out[WRITE_LINE +: WORDS];
+  assign RWL_FB = line_out[READ_REPLICA];
+  assign WWL_FB = line_out[WRITE_REPLICA];
+  assign LAT_FB = line_out[LATCH_RETURN];
+  assign PRE_FB = line_out[PRECHARGE_RETURN];
+
+  // A line edge reaches the output after the rise or fall delay, and an edge that a later one overtakes is lost, so
+  // a pulse shorter than the difference of the two delays never arrives. Two edges in one time step are a zero-width
+  // glitch of the RTL and the first of them is dropped.
+  task automatic launch(input int line, input logic value);
+    int  ticket;
+    real delay_ns;
+    line_ticket[line] += 1;
+    ticket = line_ticket[line];
+    line_launched[line][ticket % 16] = $realtime;
+    if (value === 1'b1)
+      delay_ns = rise_ns[line];
+    else if (value === 1'b0)
+      delay_ns = fall_ns[line];
+    else
+      delay_ns = rise_ns[line] < fall_ns[line] ? rise_ns[line] : fall_ns[line];
+    fork
+      deliver(line, ticket, value, delay_ns);
+    join_none
+  endtask
+
+  task automatic deliver(input int line, input int ticket, input logic value, input real delay_ns);
+    #(delay_ns);
+    if (line_ticket[line] > ticket && line_launched[line][(ticket + 1) % 16] == line_launched[line][ticket % 16])
+      return;
+    if (ticket > line_delivered[line]) begin
+      line_delivered[line] = ticket;
+      line_out[line] = value;
+    end
+  endtask
+
+  for (genvar line = 0; line < LINES; line++) begin : delay_line
+    always @(line_in[line])
+      launch(line, line_in[line]);
+  end
+
+  // Delay overrides
+  task automatic set_line(input int line, input real rise, input real fall);
+    if (!(rise >= 0.0 && fall >= 0.0))
+      $fatal(1, "isalow model: negative delay %g, %g for line %0d", rise, fall, line);
+    rise_ns[line] = rise;
+    fall_ns[line] = fall;
+    line_set[line] = 1;
+  endtask
+
+  task automatic set_read_wordline(input int word, input real rise, input real fall);
+    set_line(word, rise, fall);
+  endtask
+
+  task automatic set_write_wordline(input int word, input real rise, input real fall);
+    set_line(WRITE_LINE + word, rise, fall);
+  endtask
+
+  task automatic set_read_replica(input real rise, input real fall);
+    set_line(READ_REPLICA, rise, fall);
+  endtask
+
+  task automatic set_write_replica(input real rise, input real fall);
+    set_line(WRITE_REPLICA, rise, fall);
+  endtask
+
+  task automatic set_latch_return(input real rise, input real fall);
+    set_line(LATCH_RETURN, rise, fall);
+  endtask
+
+  task automatic set_precharge_return(input real rise, input real fall);
+    set_line(PRECHARGE_RETURN, rise, fall);
+  endtask
+
+  // Laws
+  function automatic real alpha_law(input real k, input real vt, input real a, input real volts);
+    if (volts <= vt)
+      $fatal(1, "isalow model: VDD %g V is not above the law's threshold %g V", volts, vt);
+    return k * volts / (volts - vt) ** a;
+  endfunction
+
+  task automatic update_laws();
+    real volts;
+    volts = VDD;
+    t_seq_ns = alpha_law(seq_k, seq_vt, seq_a, volts);
+    t_dec_ns = alpha_law(dec_k, dec_vt, dec_a, volts);
+    t_fall_ns = alpha_law(fall_k, fall_vt, fall_a, volts);
+    t_lat_ns = alpha_law(lat_k, lat_vt, lat_a, volts);
+    t_sense_ns = alpha_law(sense_k, sense_vt, sense_a, volts);
+    trip_v = trip_0 + trip_1 * volts;
+    if (volts <= iread_vt)
+      $fatal(1, "isalow model: VDD %g V is not above the read current's threshold %g V", volts, iread_vt);
+    iread_ua = iread_k * (volts - iread_vt) ** iread_a;
+    if (!(iread_ua > 0.0) || !(trip_v < volts))
+      $fatal(1, "isalow model: no read at VDD %g V (trip %g V, read current %g uA)", volts, trip_v, iread_ua);
+    t_bl_ns = rbl_c_ff * (volts - trip_v) / iread_ua;
+    access_ns = t_seq_ns + t_dec_ns + wl_ns + t_bl_ns + t_sense_ns;
+    write_margin_mv = wm_0 + wm_1 * volts + wm_2 * volts ** 2;
+    standby_ua = $exp(leak_0 + leak_1 * volts + leak_2 * volts ** 2);
+
+    for (int word = 0; word < WORDS; word++) begin
+      if (!line_set[word]) begin
+        rise_ns[word] = t_dec_ns + wl_ns;
+        fall_ns[word] = t_fall_ns;
+      end
+      if (!line_set[WRITE_LINE + word]) begin
+        rise_ns[WRITE_LINE + word] = t_dec_ns + wl_ns;
+        fall_ns[WRITE_LINE + word] = t_fall_ns;
+      end
+    end
+    for (int line = READ_REPLICA; line <= WRITE_REPLICA; line++)
+      if (!line_set[line]) begin
+        rise_ns[line] = t_dec_ns + wl_ns;
+        fall_ns[line] = t_fall_ns;
+      end
+    if (!line_set[LATCH_RETURN]) begin
+      rise_ns[LATCH_RETURN] = t_lat_ns;
+      fall_ns[LATCH_RETURN] = t_lat_ns;
+    end
+    if (!line_set[PRECHARGE_RETURN]) begin
+      rise_ns[PRECHARGE_RETURN] = t_seq_ns;
+      fall_ns[PRECHARGE_RETURN] = t_seq_ns;
+    end
+    laws_ready = 1;
+  endtask
+
+  // Parameter file
+  function automatic int param_index(input string name);
+    for (int index = 0; index < NAMES; index++)
+      if (param_names[index] == name)
+        return index;
+    return -1;
+  endfunction
+
+  function automatic bit is_blank(input string text);
+    for (int position = 0; position < text.len(); position++)
+      if (text[position] != " " && text[position] != "\t" && text[position] != "\n" && text[position] != "\r")
+        return 0;
+    return 1;
+  endfunction
+
+  function automatic real param(input string name);
+    return param_values[param_index(name)];
+  endfunction
+
+  task automatic load_params();
+    string path, text, body, name, extra;
+    real   value;
+    int    file, count, index, line_number, cut;
+
+    param_names = '{"seq_k", "seq_vt", "seq_a", "dec_k", "dec_vt", "dec_a", "wl_ns", "fall_k", "fall_vt", "fall_a",
+                    "lat_k", "lat_vt", "lat_a", "rbl_c_ff", "trip_0", "trip_1", "iread_k", "iread_vt", "iread_a",
+                    "sense_k", "sense_vt", "sense_a", "wm_0", "wm_1", "wm_2", "leak_0", "leak_1", "leak_2",
+                    "setup_ns", "hold_ns"};
+    for (index = 0; index < NAMES; index++)
+      param_given[index] = 0;
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "isalow model: no parameter file (+params=FILE)");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "isalow model: cannot open parameter file %s", path);
+
+    line_number = 0;
+    while ($fgets(text, file) > 0) begin
+      line_number += 1;
+      cut = text.len();
+      for (int position = 0; position < text.len(); position++)
+        if (text[position] == "#" && cut == text.len())
+          cut = position;
+      body = "";
+      if (cut > 0)
+        body = text.substr(0, cut - 1);
+      if (is_blank(body))
+        continue;
+      count = $sscanf(body, "%s %f %s", name, value, extra);
+      if (count != 2)
+        $fatal(1, "isalow model: %s line %0d is not 'name value': %s", path, line_number, body);
+      if (value != value || value > 1.0e30 || value < -1.0e30)
+        $fatal(1, "isalow model: %s line %0d has no finite value", path, line_number);
+      index = param_index(name);
+      if (index < 0)
+        $fatal(1, "isalow model: %s line %0d names an unknown parameter %s", path, line_number, name);
+      if (param_given[index])
+        $fatal(1, "isalow model: %s line %0d gives %s a second time", path, line_number, name);
+      param_values[index] = value;
+      param_given[index] = 1;
+    end
+    $fclose(file);
+
+    for (index = 0; index < NAMES; index++)
+      if (!param_given[index])
+        $fatal(1, "isalow model: %s lacks %s", path, param_names[index]);
+
+    seq_k = param("seq_k"); seq_vt = param("seq_vt"); seq_a = param("seq_a");
+    dec_k = param("dec_k"); dec_vt = param("dec_vt"); dec_a = param("dec_a");
+    wl_ns = param("wl_ns");
+    fall_k = param("fall_k"); fall_vt = param("fall_vt"); fall_a = param("fall_a");
+    lat_k = param("lat_k"); lat_vt = param("lat_vt"); lat_a = param("lat_a");
+    rbl_c_ff = param("rbl_c_ff");
+    trip_0 = param("trip_0"); trip_1 = param("trip_1");
+    iread_k = param("iread_k"); iread_vt = param("iread_vt"); iread_a = param("iread_a");
+    sense_k = param("sense_k"); sense_vt = param("sense_vt"); sense_a = param("sense_a");
+    wm_0 = param("wm_0"); wm_1 = param("wm_1"); wm_2 = param("wm_2");
+    leak_0 = param("leak_0"); leak_1 = param("leak_1"); leak_2 = param("leak_2");
+    setup_ns = param("setup_ns"); hold_ns = param("hold_ns");
+    params_loaded = 1;
+  endtask
+
+  initial begin
+    laws_ready = 0;
+    params_loaded = 0;
+    load_params();
+    wait (VDD > 0.0);
+    update_laws();
+  end
+
+  always @(VDD)
+    if (params_loaded && VDD > 0.0)
+      update_laws();
+
+  always @(posedge CLK)
+    if (!laws_ready)
+      $fatal(1, "isalow model: clock before the laws are set (parameter file and VDD)");
+
+  // Storage
+  logic [15:0] memory [0:WORDS-1];
+  logic [WORDS-1:0] wwl_seen, rwl_seen;
+  bit   address_moved;
+  int   settle_count;
+  int   read_ticket;
+  bit   read_spoilt;
+
+  initial begin
+    for (int word = 0; word < WORDS; word++)
+      memory[word] = 'x;
+    Q = 'x;
+    wwl_seen = '0;
+    rwl_seen = '0;
+    address_moved = 0;
+    settle_count = 0;
+    read_ticket = 0;
+    read_spoilt = 0;
+  end
+
+  function automatic int open_lines(input logic [WORDS-1:0] lines);
+    int count = 0;
+    for (int word = 0; word < WORDS; word++)
+      if (lines[word] !== 1'b0)
+        count += 1;
+    return count;
+  endfunction
+
+  task automatic spoil_read();
+    read_spoilt = 1;
+    Q = 'x;
+  endtask
+
+  task automatic read_arrives(input int ticket, input int word, input real delay_ns);
+    #(delay_ns);
+    if (ticket == read_ticket && !read_spoilt && LAT_EN === 1'b1 && RWL[word] === 1'b1)
+      Q = memory[word];
+  endtask
+
+  task automatic start_read(input int word);
+    fork
+      read_arrives(read_ticket, word, t_bl_ns + t_sense_ns);
+    join_none
+  endtask
+
+  // Lines that change together in one time step are judged once, after the step's last blocking update, so that a
+  // replica and its wordline falling at the same instant are not seen as an overlap.
+  always @(WWL or RWL or PRE_B)
+    settle_count <= settle_count + 1;
+
+  always @(settle_count) begin
+    for (int word = 0; word < WORDS; word++) begin
+      if (WWL[word] !== 1'b0 && wwl_seen[word] === 1'b0) begin
+        if (WWL[word] === 1'b1 && WR_PH === 1'b1 && PRE_B === 1'b1 && !address_moved && open_lines(WWL) == 1)
+          memory[word] = D_Q;
+        else
+          memory[word] = 'x;
+      end
+      if (WWL[word] !== 1'b0 && (PRE_B !== 1'b1 || open_lines(WWL) > 1))
+        memory[word] = 'x;
+
+      if (RWL[word] !== 1'b0 && rwl_seen[word] === 1'b0) begin
+        if (RWL[word] === 1'b1 && PRE_B === 1'b1 && !address_moved && open_lines(RWL) == 1)
+          start_read(word);
+        else
+          spoil_read();
+      end
+      if (RWL[word] !== 1'b0 && (PRE_B !== 1'b1 || open_lines(RWL) > 1))
+        spoil_read();
+    end
+    wwl_seen = WWL;
+    rwl_seen = RWL;
+  end
+
+  always @(A_Q) begin
+    if (RD_PH !== 1'b0 || WR_PH !== 1'b0)
+      address_moved = 1;
+    for (int word = 0; word < WORDS; word++) begin
+      if (WWL[word] !== 1'b0)
+        memory[word] = 'x;
+      if (RWL[word] !== 1'b0)
+        spoil_read();
+    end
+  end
+
+  always @(D_Q)
+    for (int word = 0; word < WORDS; word++)
+      if (WWL[word] !== 1'b0)
+        memory[word] = 'x;
+
+  always @(posedge RD_PH or posedge WR_PH)
+    address_moved = 0;
+
+  // A write phase that reset ends leaves its word undefined.
+  always @(negedge WR_PH)
+    if (RST_N !== 1'b1)
+      for (int word = 0; word < WORDS; word++)
+        if (WWL[word] !== 1'b0)
+          memory[word] = 'x;
+
+  // Read data
+  always @(LAT_EN)
+    if (LAT_EN !== 1'b0) begin
+      read_ticket += 1;
+      read_spoilt = 0;
+      Q = 'x;
+    end
+
+  // Setup and hold
+  int  violations;
+  real clock_rose_at;
+  real address_moved_at, read_moved_at, write_moved_at;
+  real data_moved_at [0:15];
+  logic [15:0] data_before;
+
+  initial begin
+    violations = 0;
+    clock_rose_at = -1.0e9;
+    address_moved_at = -1.0e9;
+    read_moved_at = -1.0e9;
+    write_moved_at = -1.0e9;
+    for (int bit_index = 0; bit_index < 16; bit_index++)
+      data_moved_at[bit_index] = -1.0e9;
+    data_before = D;
+  end
+
+  task automatic violation(input string what);
+    violations += 1;
+    $display("isalow model: %0s violation at %.4f ns (CLK rose at %.4f ns)", what, $realtime, clock_rose_at);
+  endtask
+
+  // The input latches closed with the RTL's zero-delay edge, so a violation is written into the latched value
+  // afterwards. The sequencer's own latches hold it until they next open.
+  task automatic spoil_latched(input bit address, input bit read, input bit write, input logic [15:0] data);
+    if (address)
+      sequencer.A_Q = 'x;
+    for (int bit_index = 0; bit_index < 16; bit_index++)
+      if (data[bit_index])
+        sequencer.D_Q[bit_index] = 1'bx;
+    if (RST_N === 1'b1) begin
+      if (read)
+        sequencer.re_q = 1'bx;
+      if (write)
+        sequencer.we_q = 1'bx;
+    end
+  endtask
+
+  task automatic spoil_after_edge(input bit address, input bit read, input bit write, input logic [15:0] data);
+    #(1.0e-6);
+    spoil_latched(address, read, write, data);
+  endtask
+
+  always @(posedge CLK) begin : setup_check
+    bit address, read, write;
+    logic [15:0] data;
+    clock_rose_at = $realtime;
+    address = $realtime - address_moved_at < setup_ns;
+    read = $realtime - read_moved_at < setup_ns;
+    write = $realtime - write_moved_at < setup_ns;
+    for (int bit_index = 0; bit_index < 16; bit_index++)
+      data[bit_index] = $realtime - data_moved_at[bit_index] < setup_ns;
+    if (address) violation("A setup");
+    if (read) violation("RE setup");
+    if (write) violation("WE setup");
+    if (data != 0) violation("D setup");
+    if (address || read || write || data != 0)
+      fork
+        spoil_after_edge(address, read, write, data);
+      join_none
+  end
+
+  always @(A) begin
+    address_moved_at = $realtime;
+    if ($realtime - clock_rose_at < hold_ns) begin
+      violation("A hold");
+      spoil_latched(1, 0, 0, '0);
+    end
+  end
+
+  always @(RE) begin
+    read_moved_at = $realtime;
+    if ($realtime - clock_rose_at < hold_ns) begin
+      violation("RE hold");
+      spoil_latched(0, 1, 0, '0);
+    end
+  end
+
+  always @(WE) begin
+    write_moved_at = $realtime;
+    if ($realtime - clock_rose_at < hold_ns) begin
+      violation("WE hold");
+      spoil_latched(0, 0, 1, '0);
+    end
+  end
+
+  always @(D) begin : data_check
+    logic [15:0] moved;
+    moved = D ^ data_before;
+    for (int bit_index = 0; bit_index < 16; bit_index++) begin
+      moved[bit_index] = moved[bit_index] !== 1'b0;
+      if (moved[bit_index])
+        data_moved_at[bit_index] = $realtime;
+    end
+    data_before = D;
+    if ($realtime - clock_rose_at < hold_ns) begin
+      violation("D hold");
+      spoil_latched(0, 0, 0, moved);
+    end
+  end
+
+endmodule
