@@ -4,7 +4,6 @@
 module sequencer_tb;
 
   // Line delay range
-  // Plain first values, to be replaced by the spread of the block runs.
   localparam real RISE_MIN_NS = 0.25;
   localparam real RISE_MAX_NS = 1.3;
   localparam real FALL_MIN_NS = 0.1;
@@ -100,10 +99,10 @@ module sequencer_tb;
   int  checks = 0;
   real cycle_started_at = 0.0;
 
-  typedef enum int {PRECHARGE, INPUTS, PHASES, WORDLINES, LATCH, ACCESS, RELEASE, DATA, TIMING, COVERAGE, KINDS}
-    check_t;
-  string check_names [0:KINDS-1] = '{"precharge", "inputs", "phases", "wordlines", "latch", "access", "release",
-                                     "data", "timing", "coverage"};
+  typedef enum int {PRECHARGE, INPUTS, PHASES, WORDLINES, LATCH, ACCESS, RESET, RELEASE, DATA, TIMING, COVERAGE,
+                    KINDS} check_t;
+  string check_names [0:KINDS-1] = '{"precharge", "inputs", "phases", "wordlines", "latch", "access", "reset",
+                                     "release", "data", "timing", "coverage"};
   int    kind_failures [0:KINDS-1];
 
   initial
@@ -121,7 +120,7 @@ module sequencer_tb;
   endtask
 
   // Line monitors
-  bit precharge_overlap, inputs_moved, phases_together, wordlines_together, new_access;
+  bit precharge_overlap, inputs_moved, phases_together, wordlines_together, new_access, reset_ignored;
   int settle_count = 0;
   int read_phases, write_phases, latch_enables;
   real released_high_at = -1.0;
@@ -140,12 +139,17 @@ module sequencer_tb;
   endfunction
 
   // Lines are judged once their time step has settled, as the model judges them.
-  always @(dut.PRE_B or dut.RWL or dut.WWL or dut.RWL_FB or dut.WWL_FB or dut.RD_PH or dut.WR_PH)
+  always @(dut.PRE_B or dut.RWL or dut.WWL or dut.RWL_FB or dut.WWL_FB or dut.LAT_FB or dut.RD_PH or dut.WR_PH or
+           dut.LAT_EN or RST_N)
     settle_count <= settle_count + 1;
 
   always @(settle_count) begin
-    if (dut.PRE_B !== 1'b1 && (any_wordline() || dut.RWL_FB !== 1'b0 || dut.WWL_FB !== 1'b0))
+    if (dut.PRE_B !== 1'b1 && (any_wordline() || dut.RWL_FB !== 1'b0 || dut.WWL_FB !== 1'b0 || dut.LAT_FB !== 1'b0))
       precharge_overlap = 1;
+    if (RST_N !== 1'b1 && (dut.RD_PH !== 1'b0 || dut.WR_PH !== 1'b0 || dut.LAT_EN !== 1'b0))
+      reset_ignored = 1;
+    if (RST_N !== 1'b1 && dut.RWL_FB === 1'b0 && dut.WWL_FB === 1'b0 && dut.LAT_FB === 1'b0 && dut.PRE_B !== 1'b0)
+      reset_ignored = 1;
     if (dut.RD_PH !== 1'b0 && dut.WR_PH !== 1'b0)
       phases_together = 1;
     if (open_wordlines() > 1)
@@ -219,7 +223,7 @@ module sequencer_tb;
     bit interrupted;
     interrupted = reset_in_high;
 
-    judge(PRECHARGE, precharge_overlap, "a wordline or replica open under the precharge");
+    judge(PRECHARGE, precharge_overlap, "a wordline, replica or LAT_FB open under the precharge");
     judge(INPUTS, inputs_moved, "A_Q or D_Q moved under an open wordline");
     judge(PHASES, phases_together, "RD_PH and WR_PH together");
     judge(WORDLINES, wordlines_together, "two wordlines open");
@@ -236,6 +240,7 @@ module sequencer_tb;
         judge(ACCESS, read_phases != 0 || write_phases != 0,
               $sformatf("cycle with no access took %0d read and %0d write phases", read_phases, write_phases));
     endcase
+    judge(RESET, reset_ignored, "a phase line on, or the precharge off once the lines were down, under reset");
     if (released_in_high)
       judge(RELEASE, new_access, "access in the high phase that released reset");
 
@@ -261,6 +266,7 @@ module sequencer_tb;
     phases_together = 0;
     wordlines_together = 0;
     new_access = 0;
+    reset_ignored = 0;
     reset_in_high = 0;
     released_in_high = 0;
     read_phases = 0;

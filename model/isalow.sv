@@ -5,7 +5,8 @@
 // The sequencer's own RTL runs inside, and every line that it waits for (PRE_FB, the 32 wordlines, both replica
 // wordlines and LAT_FB) follows its driving line after a delay of its own, taken from the fitted laws at VDD unless
 // the testbench sets it. A word whose write wordline is open under the precharge or under a moving A_Q or D_Q becomes
-// X, and so does a read under the same conditions, which is how an interlock fault reaches the stored data and Q.
+// X, and so does a read under the same conditions or under a precharge that returns before LAT_FB falls. That is how
+// an interlock fault reaches the stored data and Q.
 module isalow (
   input  logic        CLK,
   input  logic        RST_N,
@@ -358,7 +359,7 @@ module isalow (
 
   // Lines that change together in one time step are judged once, after the step's last blocking update, so that a
   // replica and its wordline falling at the same instant are not seen as an overlap.
-  always @(WWL or RWL or PRE_B)
+  always @(WWL or RWL or PRE_B or LAT_FB)
     settle_count <= settle_count + 1;
 
   always @(settle_count) begin
@@ -381,6 +382,9 @@ module isalow (
       if (RWL[word] !== 1'b0 && (PRE_B !== 1'b1 || open_lines(RWL) > 1))
         spoil_read();
     end
+    // The sense latches close at the far end of LAT_EN, so a precharge that returns before LAT_FB falls reaches Q.
+    if (LAT_FB !== 1'b0 && PRE_B !== 1'b1)
+      spoil_read();
     wwl_seen = WWL;
     rwl_seen = RWL;
   end

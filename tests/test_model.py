@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -136,3 +137,27 @@ def test_harness_fails_on_a_bad_read_or_a_violation(stub_program, flag):
     status, figures = run(stub_program, "+vdd=1.08", flag)
     assert status != 0
     assert "model_access_ns" not in figures or flag.startswith("+violations")
+
+
+def sequencer_bench(folder, fault=None):
+    for name in ("benches", "model", "rtl", "tests/cases", "tests/faults"):
+        shutil.copytree(ROOT / name, folder / name)
+    if fault:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / fault)], cwd=folder, check=True)
+    result = subprocess.run(["sh", str(folder / "benches" / "sequencer.sh")], capture_output=True, text=True,
+                            timeout=300, env={"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(folder)})
+    assert result.returncode == 0, result.stderr
+    figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))
+    return int(figures["checks"]), int(figures["failures"])
+
+
+def test_sequencer_bench_passes_the_clean_sequencer(tmp_path):
+    checks, failures = sequencer_bench(tmp_path)
+    assert checks > 1000
+    assert failures == 0
+
+
+def test_sequencer_bench_catches_the_dropped_busy(tmp_path):
+    checks, failures = sequencer_bench(tmp_path, "busy_dropped.patch")
+    assert checks > 1000
+    assert failures > 0
