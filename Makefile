@@ -13,10 +13,10 @@ STDCELL_LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQUENCER_RTL = rtl/isalow_sequencer.sv
 SEQUENCER = $(BUILD)/rtl/isalow_sequencer
 
-STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse
+STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse setup_hold
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
-.PHONY: all clean test crossings layout-png
+.PHONY: all clean test crossings layout-png setup-hold
 
 ARRAY_GDS = $(BUILD)/gds/isalow_array.gds
 
@@ -39,6 +39,13 @@ crossings: all
 	mkdir -p $(BUILD)/crossings
 	$(PYTHON) scripts/crossings_table.py commands $(BUILD)/crossings | xargs -P 3 -I{} sh -c '{}'; \
 	status=$$?; $(PYTHON) scripts/crossings_table.py table $(BUILD)/crossings doc/crossings.rst && exit $$status
+
+# Setup and hold at every corner, outside sign-off, three runs at a time. The tables are written even when runs fail.
+setup-hold: all
+	mkdir -p $(BUILD)/setup_hold
+	$(PYTHON) scripts/setup_hold_table.py commands $(BUILD)/setup_hold | xargs -P 3 -I{} sh -c '{}'; \
+	status=$$?; $(PYTHON) scripts/setup_hold_table.py table $(BUILD)/setup_hold model/setup_hold.csv doc/setup_hold.rst \
+	&& exit $$status
 
 # Drawn array
 $(ARRAY_GDS): scripts/array_layout.py

@@ -196,3 +196,86 @@ def expected_words(cycles, contents):
             words[cycle.address] = cycle.data
     return words
 
+
+
+# Setup and hold of the inputs against CLK's rising edge
+WINDOWED = ("setup_hold",)  # sequences whose requests sit in windows around the rising edges
+SPARE = 0.25  # the untested side of a window, in periods
+
+
+@dataclass(frozen=True)
+class Trial:
+    """A request held in a window around its cycle's rising edge, and the request that follows it.
+
+    The window spans a quarter period on each side unless tested names the side ("setup" or "hold") that the
+    bench's parameter sets. The D pins carry pins_data in place of the request's data where it is given, which a
+    read needs, because a read's data is the word it expects on Q.
+    """
+    request: Cycle
+    after: Cycle
+    tested: str | None = None
+    pins_data: int | None = None
+
+    def __post_init__(self):
+        if self.tested not in (None, "setup", "hold"):
+            raise ValueError(f"unknown side {self.tested!r}")
+        if self.request.op == "reset" or self.after.op == "reset":
+            raise ValueError("a trial holds requests, not reset")
+
+
+def request_levels(cycle, data=None):
+    """The level of every request input while cycle's request is presented."""
+    levels = {"RE": int(cycle.op in ("read", "both")), "WE": int(cycle.op in ("write", "both"))}
+    levels.update({f"A{bit}": cycle.address >> bit & 1 for bit in range(4)})
+    word = cycle.data if data is None else data
+    levels.update({f"D{bit}": word >> bit & 1 for bit in range(BITS)})
+    return levels
+
+
+# Word roles of the setup and hold bench. Every word is distinct from both tested reads, so a read of any other
+# address shows, and a write target starts as the inverse of its data, so a write that misses it shows.
+SETUP_WRITE, SETUP_READ, HOLD_WRITE, HOLD_READ, CONTROL_READ = 1, 2, 4, 8, 6
+
+
+def setup_hold():
+    """A plain read, a write and a read whose setup is tested, then a write and a read whose hold is tested.
+
+    Outside each tested window the pins carry another request that differs in every pin: the complement address,
+    the inverted data and the other request. A short setup takes that request in place of the intended one, and so
+    does a short hold.
+    """
+    stored = setup_hold_contents()
+    far = lambda address: ~address & (WORDS - 1)
+    return [
+        Trial(Cycle("idle"), Cycle("idle")),
+        Trial(Cycle("read", CONTROL_READ, stored[CONTROL_READ]),
+              Cycle("read", far(SETUP_WRITE), stored[SETUP_WRITE])),
+        Trial(Cycle("write", SETUP_WRITE, inverse(stored[SETUP_WRITE])),
+              Cycle("write", far(SETUP_READ), inverse(stored[far(SETUP_READ)])), tested="setup"),
+        Trial(Cycle("read", SETUP_READ, stored[SETUP_READ]),
+              Cycle("read", far(HOLD_WRITE), stored[HOLD_WRITE]), tested="setup",
+              pins_data=stored[far(SETUP_READ)]),
+        Trial(Cycle("write", HOLD_WRITE, inverse(stored[HOLD_WRITE])),
+              Cycle("read", far(HOLD_WRITE), stored[HOLD_WRITE]), tested="hold"),
+        Trial(Cycle("read", HOLD_READ, stored[HOLD_READ]),
+              Cycle("write", far(HOLD_READ), inverse(stored[far(HOLD_READ)])), tested="hold",
+              pins_data=stored[far(HOLD_READ)]),
+        Trial(Cycle("idle"), Cycle("idle")),
+    ]
+
+
+def setup_hold_contents():
+    words = [0x0F0F] * WORDS
+    words[CONTROL_READ] = 0x00FF
+    words[SETUP_WRITE] = 0xA5A5
+    words[SETUP_READ] = 0xFF00
+    words[~SETUP_READ & (WORDS - 1)] = 0x3C3C
+    words[HOLD_WRITE] = 0x6969
+    words[HOLD_READ] = 0xF0F0
+    words[~HOLD_READ & (WORDS - 1)] = 0x1E1E
+    return words
+
+
+def trial_cycles(trials):
+    """The intended request of every trial, as the cycles that reads and expected_words take."""
+    return [trial.request for trial in trials]

@@ -137,6 +137,67 @@ def write(cycles, path, contents=None, registered=False, storage=False):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def window_instant(periods, parameter=None, sign=1, later=0.0):
+    """A PWL time in periods, moved by a deck parameter in nanoseconds where one is named."""
+    text = f"period_ns*1e-9*{periods:g}"
+    if parameter:
+        text += f"{'+' if sign > 0 else '-'}{parameter}*1e-9"
+    if later:
+        text += f"+{later:g}"
+    return "{" + text + "}"
+
+
+def window_edges(trials):
+    """(start, end) of every trial's window, each a pair of periods and the side's parameter or None."""
+    edges = []
+    for index, trial in enumerate(trials):
+        rise = index + sequence.RISE_AT
+        start = (rise, "setup_ns") if trial.tested == "setup" else (rise - sequence.SPARE, None)
+        end = (rise, "hold_ns") if trial.tested == "hold" else (rise + sequence.SPARE, None)
+        edges.append((start, end))
+    return edges
+
+
+def windowed_pwl(name, trials):
+    """The source of one request input: each trial's level inside its window, its follower's outside."""
+    level = lambda bit: "{vdd}" if bit else "0"
+    inside = [sequence.request_levels(trial.request, trial.pins_data)[name] for trial in trials]
+    outside = [sequence.request_levels(trial.after)[name] for trial in trials]
+    points, previous = [f"0 {level(inside[0])}"], inside[0]
+    for index, ((start, end), trial) in enumerate(zip(window_edges(trials), trials)):
+        for (periods, parameter), bit, sign in ((start, inside[index], -1), (end, outside[index], 1)):
+            if bit != previous:
+                points += [f"{window_instant(periods, parameter, sign)} {level(previous)}",
+                           f"{window_instant(periods, parameter, sign, EDGE)} {level(bit)}"]
+                previous = bit
+    lines, line = [], f"V{name} {name}_SRC 0 PWL("
+    for point in points:
+        if len(line) + len(point) > 110:
+            lines.append(line)
+            line = "+"
+        line += " " + point if not line.endswith("(") else point
+    return lines + [line + ")"]
+
+
+def write_windowed(trials, path, contents):
+    """Sources for requests held in windows around the rising edges, sized by the deck's setup_ns and hold_ns."""
+    names = ["RE", "WE", *(f"A{i}" for i in range(4)), *(f"D{i}" for i in range(16))]
+    lines = [f"* Input sources for {len(trials)} cycles, written by scripts/gen_stimulus.py; do not edit.",
+             f".param stop_periods={len(trials)}",
+             "* the clock runs for these cycles only and then stays low"]
+    lines += pwl("CLK", [(0.0, 0)] + [(index + half, level) for index in range(len(trials))
+                                       for half, level in ((sequence.RISE_AT, 1), (1.0, 0))])
+    lines += pwl("RST_N", [(0.0, 0), (trials[0].request.reset_release, 1)])
+    for name in names:
+        lines += windowed_pwl(name, trials)
+    lines += ["", "* kit buffers on the bench supply give the macro real edges"]
+    lines += [f"XB{name} {name} {name}_SRC VBENCH 0 sg13g2_buf_1" for name in ["CLK", "RST_N", *names]]
+    lines += ["", "* stored words at the start"] + initial(contents)
+    lines += ["", "* storage nodes of every cell"] + storage_vectors()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: gen_stimulus.py NAME OUTPUT")
@@ -148,5 +209,8 @@ if __name__ == "__main__":
     contents = getattr(sequence, sys.argv[1] + "_contents", None)
     if contents is None:
         sys.exit(f"no initial words for {sys.argv[1]} (sequence.{sys.argv[1]}_contents)")
-    write(builder(), sys.argv[2], contents(), registered=sys.argv[1] in sequence.REGISTERED,
-          storage=sys.argv[1] in sequence.STORAGE_CHECKED)
+    if sys.argv[1] in sequence.WINDOWED:
+        write_windowed(builder(), sys.argv[2], contents())
+    else:
+        write(builder(), sys.argv[2], contents(), registered=sys.argv[1] in sequence.REGISTERED,
+              storage=sys.argv[1] in sequence.STORAGE_CHECKED)

@@ -113,3 +113,37 @@ def test_expected_words_keep_a_write_whose_pulse_is_in_the_low_phase():
     cycles = [sequence.Cycle("write", 2, 0x1234, reset_pulse=0.2), sequence.Cycle("write", 3, 0x4321, reset_pulse=0.7)]
     words = sequence.expected_words(cycles, [0] * 16)
     assert words[2] == 0x1234 and words[3] is None
+
+
+def test_setup_hold_moves_every_pin_at_each_tested_side():
+    trials = sequence.setup_hold()
+    for index, trial in enumerate(trials):
+        inside = sequence.request_levels(trial.request, trial.pins_data)
+        if trial.tested == "setup":
+            before = sequence.request_levels(trials[index - 1].after)
+            assert all(before[name] != level for name, level in inside.items())
+        if trial.tested == "hold":
+            after = sequence.request_levels(trial.after)
+            assert all(after[name] != level for name, level in inside.items())
+    assert {trial.tested for trial in trials} == {None, "setup", "hold"}
+
+
+def test_setup_hold_words_show_every_wrong_access():
+    trials, stored = sequence.setup_hold(), sequence.setup_hold_contents()
+    cycles = sequence.trial_cycles(trials)
+    tested_reads = [cycle.data for trial, cycle in zip(trials, cycles) if trial.tested and cycle.op == "read"]
+    final = sequence.expected_words(cycles, stored)
+    for read in tested_reads:
+        assert stored.count(read) == 1 and final.count(read) == 1
+    for trial in trials:
+        if trial.tested and trial.request.op == "write":
+            assert stored[trial.request.address] == sequence.inverse(trial.request.data)
+    reads = [data for _, _, data in sequence.reads(cycles)]
+    assert all(a != b for a, b in zip(reads, reads[1:]))
+
+
+def test_bad_trials_are_refused():
+    with pytest.raises(ValueError):
+        sequence.Trial(sequence.Cycle("read", 1, 0), sequence.Cycle("idle"), tested="both")
+    with pytest.raises(ValueError):
+        sequence.Trial(sequence.Cycle("reset"), sequence.Cycle("idle"))

@@ -139,3 +139,18 @@ def test_storage_block_lists_every_cell_in_order(tmp_path):
     assert nodes[-2:] == list(gen_stimulus.storage_nodes(15, 15))
     saved = [word for line in text.splitlines() if line.startswith(".save") for word in line.split()[1:]]
     assert saved == [f"v({node})" for node in nodes]
+
+
+def test_windows_follow_the_setup_and_hold_parameters(tmp_path):
+    path = tmp_path / "stim.inc"
+    gen_stimulus.write_windowed(sequence.setup_hold(), path, sequence.setup_hold_contents())
+    text = path.read_text()
+    assert ".param stop_periods=7" in text
+    we = text.split("VWE ")[1].split("VA0 ")[0].replace("\n+ ", " ")
+    # the setup write's window opens setup_ns before its edge, the hold write's closes hold_ns after its edge
+    assert "{period_ns*1e-9*2.5-setup_ns*1e-9} 0 {period_ns*1e-9*2.5-setup_ns*1e-9+1e-10} {vdd}" in we
+    assert "{period_ns*1e-9*4.5+hold_ns*1e-9} {vdd} {period_ns*1e-9*4.5+hold_ns*1e-9+1e-10} 0" in we
+    assert "{period_ns*1e-9*4.25} 0 {period_ns*1e-9*4.25+1e-10} {vdd}" in we
+    assert text.count("sg13g2_buf_1") == 24
+    assert len([line for line in text.splitlines() if line.startswith(".ic")]) == 256
+    assert "wrdata" not in text and "set storage = ( )" in text

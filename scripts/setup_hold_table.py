@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Setup and hold runs at every corner, and their tables.
+
+    setup_hold_table.py commands OUT                  one signoff sim command a line, each with its own folder
+    setup_hold_table.py table OUT CSV RST [REVISION]  model/setup_hold.csv and doc/setup_hold.rst from the runs
+"""
+
+import csv
+import io
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "records/isalow_records.toml"
+BENCH = "setup_hold"
+PERIOD_NS = 20
+
+# The locked corners, each at its own supply
+CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32, "sf_cold": 1.08, "fs_hot": 1.08}
+
+# (setup_ns, hold_ns) of each run, both shrinking, so one run gives one candidate of each
+CANDIDATES = [(0.3, 0.3), (0.15, 0.25), (0.1, 0.2), (0.05, 0.15), (0.0, 0.1), (-0.05, 0.05), (-0.1, 0.0)]
+
+FIGURES = ["setup_ok", "hold_ok", "bit_errors", "control_bit_errors", "setup_bit_errors", "hold_bit_errors",
+           "setup_pin_ns", "hold_pin_ns", "latch_close_ns", "clock_to_output_ns"]
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+ERROR_LINE = re.compile(r"error|fail|timestep too small|time-out|timed out|traceback|no such", re.IGNORECASE)
+
+
+def tag(corner, setup, hold):
+    return f"{corner}-s{setup:g}-h{hold:g}"
+
+
+def command(out, corner, setup, hold):
+    name = tag(corner, setup, hold)
+    words = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", f"{out}/{name}",
+             "--at", f"period_ns={PERIOD_NS}", "--at", f"setup_ns={setup:g}", "--at", f"hold_ns={hold:g}"]
+    return " ".join(words) + f" > {out}/{name}.log 2>&1"
+
+
+def commands(out):
+    return [command(out, corner, setup, hold) for corner in CORNERS for setup, hold in CANDIDATES]
+
+
+def first_error(*paths):
+    for path in paths:
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                if ERROR_LINE.search(line):
+                    return " ".join(line.split())[:120]
+    return None
+
+
+class Run:
+    """The figures of one run, or why they are missing, and its span in seconds."""
+
+    def __init__(self, out, corner, setup, hold):
+        self.corner, self.setup, self.hold = corner, setup, hold
+        self.name = tag(corner, setup, hold)
+        self.figures, self.failure, self.seconds = {}, None, None
+        log = Path(out) / f"{self.name}.log"
+        folders = sorted(path for path in (Path(out) / self.name / "spec" / BENCH).glob("*") if path.is_dir())
+        if not log.is_file():
+            self.failure = "not run"
+        elif len(folders) != 1:
+            self.failure = first_error(log) or f"{len(folders)} run folders, expected 1"
+        else:
+            self.read(folders[0], log)
+
+    def read(self, folder, log):
+        post = folder / "post.log"
+        if post.is_file():
+            for line in post.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    try:
+                        number = float(match.group(2))
+                    except ValueError:
+                        continue
+                    if math.isfinite(number):
+                        self.figures[match.group(1)] = number
+        missing = [name for name in FIGURES if name not in self.figures]
+        if missing:
+            reason = first_error(post, folder / "run.log", log)
+            self.failure = f"no {', '.join(missing)}" + (f" ({reason})" if reason else "")
+            self.figures = {}
+        deck = folder / "run.sp"
+        if deck.is_file():
+            last = max(path.stat().st_mtime for path in folder.iterdir())
+            self.seconds = last - deck.stat().st_mtime
+
+    def passed(self, side):
+        return not self.failure and self.figures[f"{side}_ok"] == 1
+
+
+def least_passing(runs, side):
+    """The least candidate that passed with every larger one passing too, and the runs that break that order.
+
+    A miss is a run that failed or crashed although a smaller candidate passed, or the largest candidate
+    failing.
+    """
+    ordered = sorted(runs, key=lambda run: -getattr(run, side))
+    best = None
+    for run in ordered:
+        if not run.passed(side):
+            break
+        best = run
+    misses = [run for index, run in enumerate(ordered) if not run.passed(side)
+              and (run.failure or index == 0 or any(lower.passed(side) for lower in ordered[index + 1:]))]
+    return best, misses
+
+
+def corner_rows(out):
+    rows = []
+    for corner, vdd in CORNERS.items():
+        runs = [Run(out, corner, setup, hold) for setup, hold in CANDIDATES]
+        setup, setup_misses = least_passing(runs, "setup")
+        hold, hold_misses = least_passing(runs, "hold")
+        outputs = [run.figures["clock_to_output_ns"] for run in runs if not run.failure]
+        rows.append({"corner": corner, "vdd": vdd, "runs": runs, "setup": setup, "hold": hold,
+                     "clock_to_output": min(outputs) if outputs else None,
+                     "misses": [("setup", run) for run in setup_misses] + [("hold", run) for run in hold_misses]})
+    return rows
+
+
+def number(value, digits=3):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def csv_text(rows, source):
+    buffer = io.StringIO()
+    buffer.write(f"# Generated by scripts/setup_hold_table.py from the runs of make setup-hold on {source}; "
+                 "do not edit.\n")
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(["corner", "vdd", "setup_ns", "hold_ns", "setup_pin_ns", "hold_pin_ns",
+                     "clock_to_output_ns", "hold_below_clock_to_output", "setup_run", "hold_run"])
+    for row in rows:
+        setup, hold, output = row["setup"], row["hold"], row["clock_to_output"]
+        below = "" if hold is None or output is None else int(hold.figures["hold_pin_ns"] < output)
+        writer.writerow([row["corner"], f"{row['vdd']:g}",
+                         "" if setup is None else f"{setup.setup:g}", "" if hold is None else f"{hold.hold:g}",
+                         "" if setup is None else number(setup.figures["setup_pin_ns"], 4),
+                         "" if hold is None else number(hold.figures["hold_pin_ns"], 4),
+                         number(output, 4), below,
+                         "" if setup is None else setup.name, "" if hold is None else hold.name])
+    return buffer.getvalue()
+
+
+def grid(header, rows):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    line = lambda cells: "| " + " | ".join(cell.ljust(width) for cell, width in zip(cells, widths)) + " |"
+    out = [rule, line(header), rule.replace("-", "=")]
+    for row in rows:
+        out += [line(row), rule]
+    return out
+
+
+def summary_table(rows):
+    header = ["Corner", "VDD (V)", "Setup (ns)", "Setup at pins (ns)", "Hold (ns)", "Hold at pins (ns)",
+              "Flip-flop clock to output (ns)", "Hold below clock to output"]
+    cells = []
+    for row in rows:
+        setup, hold, output = row["setup"], row["hold"], row["clock_to_output"]
+        below = "" if hold is None or output is None else (
+            "yes" if hold.figures["hold_pin_ns"] < output else "no")
+        cells.append([row["corner"], f"{row['vdd']:g}",
+                      "none passed" if setup is None else f"{setup.setup:g}",
+                      "" if setup is None else number(setup.figures["setup_pin_ns"]),
+                      "none passed" if hold is None else f"{hold.hold:g}",
+                      "" if hold is None else number(hold.figures["hold_pin_ns"]),
+                      number(output), below])
+    return grid(header, cells)
+
+
+def run_table(rows):
+    header = ["Run", "Setup at pins (ns)", "Hold at pins (ns)", "Setup", "Hold", "Setup bit errors",
+              "Hold bit errors", "Control bit errors", "Latch closed (ns)", "Seconds"]
+    cells = []
+    for row in rows:
+        for run in row["runs"]:
+            seconds = "" if run.seconds is None else f"{run.seconds:.0f}"
+            if run.failure:
+                cells.append([run.name, f"failed: {run.failure}", "", "", "", "", "", "", "", seconds])
+                continue
+            figures = run.figures
+            verdict = lambda side: "pass" if run.passed(side) else "fail"
+            cells.append([run.name, number(figures["setup_pin_ns"]), number(figures["hold_pin_ns"]),
+                          verdict("setup"), verdict("hold"), f"{figures['setup_bit_errors']:.0f}",
+                          f"{figures['hold_bit_errors']:.0f}", f"{figures['control_bit_errors']:.0f}",
+                          number(figures["latch_close_ns"]), seconds])
+    return grid(header, cells)
+
+
+def misses_text(rows):
+    misses = [(row["corner"], side, run) for row in rows for side, run in row["misses"]]
+    if not misses:
+        return ["Every candidate above the least passing one passed, and none below it did."]
+    lines = ["These candidates broke the order that the least passing value assumes, so they are listed as misses:", ""]
+    for corner, side, run in misses:
+        what = run.failure or ("passed" if run.passed(side) else "failed")
+        lines.append(f"* {corner}, {side} of {getattr(run, side):g} ns ({run.name}): {what}.")
+    return lines
+
+
+def rst_text(rows, source):
+    candidates = ", ".join(f"{setup:g}/{hold:g}" for setup, hold in CANDIDATES)
+    example = command("build/setup_hold", "tt", *CANDIDATES[0]).split(" >")[0]
+    seconds = [run.seconds for row in rows for run in row["runs"] if run.seconds is not None]
+    lines = [
+        ".. Generated by scripts/setup_hold_table.py from the runs of make setup-hold; do not edit.",
+        "",
+        "Input setup and hold",
+        "====================",
+        "",
+        "The input latches close at the rising edge of CLK, so A, D, RE and WE must be steady at the pins from a",
+        "setup time before that edge to a hold time after it. The setup and hold bench measures both on the",
+        "transistors, with the C-only extraction of the drawn array and the synthesised sequencer through the kit's",
+        "cell netlists, at each corner's own supply and 50 MHz. In every tested cycle the pins carry the intended",
+        "request only inside a window around the edge, and outside it another request that differs on every pin:",
+        "the complement address, the inverted data and the other request. A window that is too short therefore",
+        "shows as a wrong word read, a wrong word written or a wrong access.",
+        "",
+        "One run holds a control read with wide windows, a write and a read whose setup side is the deck's",
+        "``setup_ns``, and a write and a read whose hold side is ``hold_ns``, the other side of each window a",
+        "quarter period wide. Reads are checked on Q, writes on every cell's storage nodes, those of the setup",
+        "cycles before the first hold window opens. The bench drives the pins and CLK through kit buffers, and",
+        "the CLK pin is the more heavily loaded, so the windows at the pins differ from the deck's values by some",
+        "40 ps. The pin figures are the ones to use, taken at VDD/2 as the least setup (last pin to move) and the",
+        "least hold (first pin to move) over the tested cycles.",
+        "",
+        f"Each corner runs the candidates {candidates} ns (setup/hold) once each. A value below is the least",
+        "candidate that passed with every larger one passing too, so the true requirement lies between it and",
+        "the next candidate down.",
+        "",
+        "The flip-flop's clock-to-output comes from an sg13g2_dfrbp_1 in the same runs, clocked by the macro's",
+        "CLK pin, on the bench supply, with its Q loaded by an sg13g2_dlhq_1 data input (the load of each macro",
+        "input pin) and D toggled every cycle. It is the least delay from CLK to Q at VDD/2 over both edges. A",
+        "register clocked by the same edge drives the macro with no hold buffer where the hold at the pins is",
+        "below it.",
+        "",
+        f"The figures below come from the runs of {source}.",
+        "",
+    ]
+    lines += summary_table(rows) + [""]
+    lines += ["Runs", "----", "", "Each run's figures and its span from deck to last output, one thread each.", ""]
+    lines += run_table(rows) + [""]
+    if seconds:
+        lines += [f"The {len(seconds)} runs took {min(seconds):.0f} to {max(seconds):.0f} s each, "
+                  f"{sum(seconds):.0f} s in all. One of them, for example:", ""]
+    lines += ["::", "", "    " + example, ""]
+    lines += ["Misses", "------", ""] + misses_text(rows) + [""]
+    return "\n".join(lines)
+
+
+def revision():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        sys.exit("not a git work tree: give the revision of the runs")
+    return commit.stdout.strip() + (" with local changes" if changes.stdout.strip() else "")
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "commands":
+        print("\n".join(commands(argv[2])))
+    elif len(argv) in (5, 6) and argv[1] == "table":
+        if not Path(argv[2]).is_dir():
+            sys.exit(f"no run folder {argv[2]}")
+        source = argv[5] if len(argv) == 6 else f"commit {revision()}"
+        rows = corner_rows(argv[2])
+        Path(argv[3]).parent.mkdir(parents=True, exist_ok=True)
+        Path(argv[3]).write_text(csv_text(rows, source))
+        Path(argv[4]).write_text(rst_text(rows, source) + "\n")
+    else:
+        sys.exit(__doc__)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

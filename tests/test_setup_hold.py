@@ -1,0 +1,199 @@
+import numpy as np
+import pytest
+
+from measure import sequence
+from measure import setup_hold
+from measure.timing import MeasureError
+from measure.waves import WaveError
+from waveforms import PERIOD, VDD, clock, rise, steps
+
+STEP = 20e-12
+TRIALS = sequence.setup_hold()
+CONTENTS = sequence.setup_hold_contents()
+CYCLES = sequence.trial_cycles(TRIALS)
+FIRST_HOLD = 4
+
+
+def bench_grid():
+    return np.arange(0, len(TRIALS) * PERIOD + STEP / 2, STEP)
+
+
+def pin_levels(setups, holds, late=0.0):
+    """Every pin's moves as the bench makes them: each trial's window, its follower outside.
+
+    setups and holds map a trial index to its window side in seconds; late delays one pin (D3) by that much.
+    """
+    moves = {}
+    for name in ["RE", "WE", *(f"A{i}" for i in range(4)), *(f"D{i}" for i in range(16))]:
+        changes, previous = [], sequence.request_levels(TRIALS[0].request)[name]
+        for index, trial in enumerate(TRIALS):
+            start = rise(index) - setups.get(index, sequence.SPARE * PERIOD)
+            end = rise(index) + holds.get(index, sequence.SPARE * PERIOD)
+            shift = late if name == "D3" else 0.0
+            for when, bit in ((start, sequence.request_levels(trial.request, trial.pins_data)[name]),
+                              (end, sequence.request_levels(trial.after)[name])):
+                if bit != previous:
+                    changes.append((when + shift, bit))
+                    previous = bit
+        moves[name] = (sequence.request_levels(TRIALS[0].request)[name], changes)
+    return moves
+
+
+def output_words(wrong_reads=()):
+    """Q as each read leaves it 2 ns after its edge; a read in wrong_reads returns its inverse."""
+    held, changes = 0, []
+    for index, cycle in enumerate(CYCLES):
+        if cycle.op == "read":
+            word = sequence.inverse(cycle.data) if index in wrong_reads else cycle.data
+            changes.append((rise(index) + 2e-9, word))
+    return changes
+
+
+def write_run(folder, setups=None, holds=None, wrong_reads=(), snapshot_words=None, final_words=None,
+              late=0.0, flop_delay=200e-12, gate_close=100e-12):
+    setups = {2: 300e-12, 3: 300e-12} if setups is None else setups
+    holds = {4: 300e-12, 5: 300e-12} if holds is None else holds
+    time = bench_grid()
+    columns = {"time": time, "v(clk)": clock(time), "v(vdd)": np.full_like(time, VDD)}
+    toggles = [(rise(index) + flop_delay, (index + 1) % 2) for index in range(len(TRIALS))]
+    columns["v(flop_q)"] = steps(time, 0, toggles)
+    gate = []
+    for index in range(len(TRIALS)):
+        gate += [(index * PERIOD + 2e-9, 1), (rise(index) + gate_close, 0)]
+    columns["v(xdut.xseq.open_low)"] = steps(time, 0, gate, edge=20e-12)
+    columns["v(xdut.xseq.open_high)"] = steps(time, 0, gate, edge=20e-12)
+    words = output_words(wrong_reads)
+    for bit in range(16):
+        columns[f"v(q{bit})"] = steps(time, 0, [(when, word >> bit & 1) for when, word in words])
+    for name, (start, changes) in pin_levels(setups, holds, late).items():
+        columns[f"v({name.lower()})"] = steps(time, start, changes)
+    table = np.column_stack(list(columns.values()))
+    np.savetxt(folder / "setup_hold.txt", table, header=" ".join(columns), comments="", fmt="%.6e")
+
+    after_setup = sequence.expected_words(CYCLES[:FIRST_HOLD], CONTENTS) if snapshot_words is None else snapshot_words
+    after_hold = sequence.expected_words(CYCLES[FIRST_HOLD:], after_setup) if final_words is None else final_words
+    write_cells(folder / "setup_hold_cells.txt", [(0.0, CONTENTS), (3.9 * PERIOD, after_setup),
+                                                   (4.45 * PERIOD, after_setup), (time[-1], after_hold)])
+
+
+def write_cells(path, points, columns=None):
+    names = ["time"] + [f"v(xdut.xarray.xc{row}_{column}_{node})" for row in range(16) for column in range(16)
+                        for node in ("q", "qb")]
+    rows = []
+    for when, words in points:
+        row = [when]
+        for word in words:
+            for column in range(16):
+                bit = word >> column & 1
+                row += [VDD * bit, VDD * (1 - bit)]
+        rows.append(row)
+    table = np.array(rows)[:, :columns]
+    np.savetxt(path, table, header=" ".join(names[:columns]), comments="", fmt="%.6e")
+
+
+def test_a_clean_run_passes_with_its_pin_windows(tmp_path):
+    write_run(tmp_path, setups={2: 300e-12, 3: -50e-12}, holds={4: 150e-12, 5: 200e-12})
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert found["setup_ok"] == 1 and found["hold_ok"] == 1 and found["bit_errors"] == 0
+    assert found["setup_pin_ns"] == pytest.approx(-0.05, abs=2e-3)
+    assert found["hold_pin_ns"] == pytest.approx(0.15, abs=2e-3)
+    assert found["clock_to_output_ns"] == pytest.approx(0.2, abs=2e-3)
+    assert found["latch_close_ns"] == pytest.approx(0.1 - 0.015, abs=2e-3)
+
+
+def test_the_least_window_is_taken_in_either_order(tmp_path):
+    for setups, holds in (({2: 400e-12, 3: 100e-12}, {4: 250e-12, 5: 50e-12}),
+                          ({2: 100e-12, 3: 400e-12}, {4: 50e-12, 5: 250e-12})):
+        write_run(tmp_path, setups=setups, holds=holds)
+        found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+        assert found["setup_pin_ns"] == pytest.approx(0.1, abs=2e-3)
+        assert found["hold_pin_ns"] == pytest.approx(0.05, abs=2e-3)
+
+
+def test_the_latest_pin_sets_the_setup_and_the_earliest_the_hold(tmp_path):
+    write_run(tmp_path, setups={2: 300e-12, 3: 300e-12}, holds={4: 300e-12, 5: 300e-12}, late=120e-12)
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert found["setup_pin_ns"] == pytest.approx(0.18, abs=2e-3)
+    assert found["hold_pin_ns"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_a_wrong_setup_read_fails_setup_alone(tmp_path):
+    write_run(tmp_path, wrong_reads=(3,))
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert (found["setup_ok"], found["hold_ok"]) == (0, 1)
+    assert found["setup_bit_errors"] == 16 and found["bit_errors"] == 16
+
+
+def test_a_wrong_hold_read_fails_hold_alone(tmp_path):
+    write_run(tmp_path, wrong_reads=(5,))
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert (found["setup_ok"], found["hold_ok"]) == (1, 0)
+    assert found["hold_bit_errors"] == 16
+
+
+def test_a_missed_setup_write_fails_setup_alone(tmp_path):
+    stored = sequence.expected_words(CYCLES[:FIRST_HOLD], CONTENTS)
+    stored[sequence.SETUP_WRITE] = CONTENTS[sequence.SETUP_WRITE]
+    write_run(tmp_path, snapshot_words=stored)
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert (found["setup_ok"], found["hold_ok"]) == (0, 1)
+    assert found["setup_bit_errors"] == 16
+
+
+def test_a_stray_write_in_a_hold_cycle_fails_hold_alone(tmp_path):
+    final = sequence.expected_words(CYCLES, CONTENTS)
+    far = ~sequence.HOLD_READ & 15
+    final[far] = sequence.inverse(final[far])
+    write_run(tmp_path, final_words=final)
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert (found["setup_ok"], found["hold_ok"]) == (1, 0)
+    assert found["hold_bit_errors"] == 16
+
+
+def test_a_wrong_control_read_fails_both(tmp_path):
+    write_run(tmp_path, wrong_reads=(1,))
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert (found["setup_ok"], found["hold_ok"]) == (0, 0)
+
+
+def test_missing_or_garbled_tables_fail(tmp_path):
+    with pytest.raises(WaveError):
+        setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    write_run(tmp_path)
+    (tmp_path / "setup_hold_cells.txt").unlink()
+    with pytest.raises(WaveError):
+        setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    write_run(tmp_path)
+    text = (tmp_path / "setup_hold.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "setup_hold.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(WaveError):
+        setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+
+
+def test_a_short_cell_table_fails(tmp_path):
+    write_run(tmp_path)
+    write_cells(tmp_path / "setup_hold_cells.txt", [(0.0, CONTENTS), (len(TRIALS) * PERIOD, CONTENTS)], columns=511)
+    with pytest.raises(MeasureError):
+        setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+
+
+def test_a_pin_that_never_moves_fails(tmp_path):
+    write_run(tmp_path)
+    text = (tmp_path / "setup_hold.txt").read_text().splitlines()
+    names = text[0].split()
+    column = names.index("v(d3)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = "0.000000e+00"
+    (tmp_path / "setup_hold.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasureError):
+        setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+
+
+def test_a_run_that_stops_early_fails(tmp_path):
+    write_run(tmp_path)
+    text = (tmp_path / "setup_hold.txt").read_text().splitlines()
+    (tmp_path / "setup_hold.txt").write_text("\n".join(text[:len(text) // 2]) + "\n")
+    with pytest.raises(MeasureError):
+        setup_hold.figures(tmp_path, TRIALS, CONTENTS)
