@@ -1,0 +1,93 @@
+# isalow_sequencer timing at 50 MHz
+
+set period 20.0
+create_clock -name CLK -period $period [get_ports CLK]
+
+# Every input but the feedback comes from a kit flip-flop clocked by the same rising edge.
+# Minimum delay: clock to Q of sg13g2_dfrbp_1, the least entry of its CLK to Q tables (CLK slew 18.6 ps, 1 fF). The
+# timing script reads it from the Liberty of the corner that it loads. The flow loads both corners at once and takes
+# the fast one, 0.119 ns (cell_fall in sg13g2_stdcell_fast_1p32V_m40C.lib). Maximum delay: the slow corner's clock to
+# Q with the wire to the macro.
+if {[info exists ::env(ISALOW_FLOP_CLOCK_TO_Q_NS)]} {
+  set flop_clock_to_q_min $::env(ISALOW_FLOP_CLOCK_TO_Q_NS)
+} else {
+  set flop_clock_to_q_min 0.119
+}
+set flop_clock_to_q_max 1.0
+
+set requests [get_ports {A[*] D[*] RE WE RST_N}]
+set_input_delay -clock CLK -min $flop_clock_to_q_min $requests
+set_input_delay -clock CLK -max $flop_clock_to_q_max $requests
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK A[*] D[*] RE WE RST_N}]
+
+# Array feedback
+# PRE_FB is PRE_B seen at the far end of its line, so it rises after CLK rises and falls after BUSY falls. The replica
+# wordlines and the far end of LAT_EN rise within the high phase and fall after CLK falls.
+set replicas [get_ports {LAT_FB RWL_FB WWL_FB}]
+set_input_delay -clock CLK -rise -min 0.1 [get_ports PRE_FB]
+set_input_delay -clock CLK -rise -max 1.0 [get_ports PRE_FB]
+set_input_delay -clock CLK -clock_fall -fall -min 0.2 -add_delay [get_ports PRE_FB]
+set_input_delay -clock CLK -clock_fall -fall -max 3.0 -add_delay [get_ports PRE_FB]
+set_input_delay -clock CLK -rise -min 0.2 $replicas
+set_input_delay -clock CLK -rise -max 5.0 $replicas
+set_input_delay -clock CLK -clock_fall -fall -min 0.2 -add_delay $replicas
+set_input_delay -clock CLK -clock_fall -fall -max 2.0 -add_delay $replicas
+
+# Phase lines
+# They must be up 2.75 ns after CLK rises, which is the 5 ns access limit less the later segments of the access
+# budget (row driver, wordline, bitline, sense and output). They must be down 1 ns after CLK falls, so that the
+# replica wordlines behind them are down within the 2 ns that the feedback inputs allow.
+set phases [get_ports {RD_PH WR_PH LAT_EN}]
+set_output_delay -clock CLK -rise -min 0.0 $phases
+set_output_delay -clock CLK -rise -max [expr {$period - 2.75}] $phases
+set_output_delay -clock CLK -fall -min 0.0 -add_delay $phases
+set_output_delay -clock CLK -fall -max [expr {$period / 2 - 1.0}] -add_delay $phases
+
+# Precharge
+# PRE_B rises on the clock itself. Its fall follows BUSY and must come 5 ns before the next rising edge at the
+# latest, which leaves that time for the bitline precharge and the input latches.
+set_output_delay -clock CLK -fall -min 0.0 [get_ports PRE_B]
+set_output_delay -clock CLK -fall -max 5.0 [get_ports PRE_B]
+
+# Latched address and data settle before the rising edge that starts the access
+set latched [get_ports {A_Q[*] D_Q[*]}]
+set_output_delay -clock CLK -min 0.0 $latched
+set_output_delay -clock CLK -max 0.0 $latched
+
+set_load 0.01 [all_outputs]
+
+# Exceptions
+# CLK closes the input latches through one NOR each, and PRE_B, which is CLK delayed, only holds them shut until BUSY
+# falls. CLK therefore stops as a clock at the NOR's PRE_B pin, or the closing edge would be timed late by the PRE_B
+# path.
+set precharge_pins {}
+foreach clock_pin [all_registers -level_sensitive -clock_pins] {
+  foreach driver [get_pins -of_objects [get_nets -of_objects $clock_pin] -filter "direction == output"] {
+    foreach pin [get_pins -of_objects [get_cells -of_objects $driver] -filter "direction == input"] {
+      if {[get_full_name [get_nets -of_objects $pin]] ne "CLK"} {
+        lappend precharge_pins $pin
+      }
+    }
+  }
+}
+set_sense -type clock -stop_propagation -clocks [get_clocks CLK] $precharge_pins
+
+# Reset may fall and rise at any time: it ends an access at once, like the falling clock, and the run latch holds
+# off the next one, so the clock gating check on the gate of CLK and RST_N does not apply.
+set reset_gates {}
+foreach pin [get_pins -of_objects [get_nets RST_N] -filter "direction == input"] {
+  if {[lsearch -exact [all_registers -async_pins] $pin] < 0} {
+    lappend reset_gates [get_cells -of_objects $pin]
+  }
+}
+set_disable_inferred_clock_gating $reset_gates
+
+# The run and request latches move only while CLK is low, and reach the phase lines only through the gate that CLK
+# holds shut. The clock gating checks on that gate time them against the rising edge.
+set_false_path -from [all_registers -level_sensitive] -to $phases
+
+# PRE_FB falls only after CLK, which has taken the phase lines down already.
+set_false_path -fall_from [get_ports PRE_FB] -to $phases
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

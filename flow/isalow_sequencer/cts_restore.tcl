@@ -1,0 +1,2 @@
+# Clock and constraints back after the tree builder
+read_sdc $::env(SEQUENCER_SDC)
