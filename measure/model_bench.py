@@ -1,0 +1,329 @@
+"""Model bench: block runs at three supplies, the fitted laws, the model in Icarus and a transistor read.
+
+Run by sign-off as a command bench, once a corner, from the project's root:
+python3 -m measure.model_bench [--blocks-only] [--setup-hold model/setup_hold.csv]
+"""
+
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model_fit, sequence
+from .pattern import access_time, bit_errors
+from .readport import sense_trip
+from .timing import MeasureError, crossings
+from .waves import read_wrdata
+from .write_margin import first_crossing
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_stimulus  # noqa: E402
+import wire_ratio  # noqa: E402
+
+SUPPLIES = (0.9, 1.08, 1.32)
+BLOCKS = ("front", "bitline", "cell", "leak")
+DISCHARGING = range(0, 16, 2)  # the zeros of 0xAAAA, the word read in the bitline block
+FAR_WORD = 0xAAAA
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SEQUENCER = ROOT / "build/rtl/isalow_sequencer.spice"
+ARRAY_GDS = ROOT / "build/gds/isalow_array.gds"
+MODEL_SOURCES = ["model/isalow.sv", "rtl/isalow_sequencer.sv", "benches/model_read_tb.sv"]
+FORMULA_TOLERANCE = 0.005  # the model's own access against the fitted laws, relative
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def run_ngspice(folder, deck):
+    log = folder / (Path(deck).stem + ".log")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log.open("w"), stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped on {folder / deck} (exit {result.returncode}), see {log}")
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if errors:
+        raise BenchError(f"ngspice reports errors in {folder / deck}: {errors[:3]}")
+    return text
+
+
+def with_supply(header, volts):
+    """The corner's header with its supply replaced."""
+    lines, found = [], 0
+    for line in header.splitlines():
+        if re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
+            line, found = f".param vdd={volts}", found + 1
+        lines.append(line)
+    if found != 1:
+        raise BenchError(f"the header sets the supply {found} times, not once")
+    return "\n".join(lines) + "\n"
+
+
+def macro_top(folder):
+    """The macro's top level without its blocks, which come from the sign-off netlist."""
+    lines = []
+    for line in (ROOT / "spice/isalow.spice").read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and match.group(1).startswith("isalow_"):
+            continue
+        if match:
+            line = f".include {(ROOT / 'spice' / match.group(1)).resolve()}"
+        lines.append(line)
+    (folder / "macro_top.spice").write_text("\n".join(lines) + "\n")
+    macro = (ROOT / "benches/macro.inc").read_text()
+    macro, count = re.subn(r"(?im)^\.include\s+\S*isalow\.spice\s*$", ".include macro_top.spice", macro)
+    if count != 1:
+        raise BenchError("benches/macro.inc does not include the macro top once")
+    (folder / "macro.inc").write_text(macro)
+
+
+def prepare(folder, header, netlist, volts, wire=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    stdcells = Path(environment("PDK_ROOT")) / STDCELLS
+    if not stdcells.is_file():
+        raise BenchError(f"no kit cell netlist at {stdcells}")
+    (folder / "model_run.inc").write_text(
+        "* one supply of one corner, written by measure/model_bench.py\n"
+        + with_supply(header, volts)
+        + f".include {netlist}\n.include {stdcells}\n"
+        + (f".param rwl_wire_c={wire['RWL15']:.6g} wwl_wire_c={wire['WWL15']:.6g}\n" if wire else ""))
+    (folder / "sequencer.inc").write_text(f".include {SEQUENCER}\n")
+    contents = sequence.read_access_contents()
+    ic = [line.replace("xdut.xarray.", "xarray.") for line in gen_stimulus.initial(contents)]
+    (folder / "model_ic.inc").write_text("\n".join(ic) + "\n")
+    zeros = [line.replace("xdut.xarray.", "xarray.").replace(".ic ", ".nodeset ")
+             for line in gen_stimulus.initial([0] * sequence.WORDS)]
+    (folder / "model_nodeset.inc").write_text("\n".join(zeros) + "\n")
+
+
+def first(times, what):
+    if not len(times):
+        raise MeasureError(f"{what} never happens")
+    return float(times[0])
+
+
+def front_figures(folder, volts):
+    table = read_wrdata(folder / "front.txt")
+    time = table["time"]
+    clock = first(crossings(time, table["v(clk)"], volts / 2, 1), "CLK rising")
+    phase = first(crossings(time, table["v(rd_ph)"], volts / 2, 1), "RD_PH rising")
+    line = first(crossings(time, table["v(rwl15)"], volts / 2, 1), "RWL15 rising")
+    phase_fall = first(crossings(time, table["v(rd_ph)"], volts / 2, -1), "RD_PH falling")
+    line_fall = first(crossings(time, table["v(rwl15)"], 0.1 * volts, -1), "RWL15 falling below 10%")
+    latch = first(crossings(time, table["v(lat_ens)"], volts / 2, 1), "LAT_EN rising")
+    latch_far = first(crossings(time, table["v(lat_en0)"], volts / 2, 1), "LAT_EN at the columns rising")
+    if not clock < phase < line or not phase_fall < line_fall:
+        raise MeasureError("the front block's edges are out of order")
+    return {"seq": phase - clock, "dec": line - phase, "fall": line_fall - phase_fall, "lat": latch_far - latch}
+
+
+def cell_figures(folder, volts):
+    write = read_wrdata(folder / "write.txt")
+    if write["v(xwrite.q)"][0] <= write["v(xwrite.qb)"][0]:
+        raise MeasureError("the write cell does not hold a one at the start of the sweep")
+    flip = first_crossing(write["v-sweep"], write["v(xwrite.q)"], write["v(xwrite.qb)"], "falling")
+
+    trip_table = read_wrdata(folder / "trip.txt")
+    trip = sense_trip(trip_table["v-sweep"], trip_table["v(xtrip.sns)"], volts)
+
+    read = read_wrdata(folder / "read.txt")
+    if np.min(read["v(xread.qb)"]) < volts / 2:
+        raise MeasureError("the read cell lost its zero during the current sweep")
+    # The source takes the current that the stack draws from the bitline, less the keeper's.
+    discharge = -read["i(vrbl)"]
+    read_current = model_fit.effective_current(read["v-sweep"], discharge, trip, volts)
+    return {"write_margin_mv": (volts - flip) * 1e3, "trip": trip, "read_ua": read_current * 1e6}
+
+
+def bitline_figures(folder, volts, trip):
+    table = read_wrdata(folder / "bitline.txt")
+    time = table["time"]
+    line = first(crossings(time, table["v(rwl15)"], volts / 2, 1), "RWL15 rising")
+    worst = None
+    for column in DISCHARGING:
+        tripped = first(crossings(time, table[f"v(rbl{column})"], trip, -1), f"RBL{column} reaching the trip")
+        output = crossings(time, table[f"v(q{column})"], volts / 2, -1)
+        output = output[output > tripped]
+        settled = first(output, f"Q{column} falling after its bitline trips")
+        if tripped < line:
+            raise MeasureError(f"RBL{column} trips before the wordline opens")
+        if worst is None or settled - line > worst[0] + worst[1]:
+            worst = (tripped - line, settled - tripped)
+    return {"bitline": worst[0], "sense": worst[1]}
+
+
+def leak_figure(log):
+    match = re.search(r"^\s*i\(vdda\)\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError("the standby block printed no VDDA current")
+    return -float(match.group(1)) * 1e6
+
+
+def wordline_rc_ns(netlist_text):
+    """Elmore delay of the far word's read strap, fed at its centre: drawn resistance, extracted capacitance."""
+    if not ARRAY_GDS.is_file():
+        raise BenchError(f"no layout at {ARRAY_GDS}; run make first")
+    capacitance = wire_ratio.capacitance(netlist_text, ["RWL15"])["RWL15"]
+    layer, length, width, _ = wire_ratio.geometry(ARRAY_GDS, ["RWL15"])["RWL15"]
+    resistance = wire_ratio.SHEET[layer] * length / width
+    return resistance * capacitance / wire_ratio.KINDS["RWL"][1] * 1e9
+
+
+def setup_hold(path, corner):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no setup and hold table at {path}")
+    rows = [row for row in csv.DictReader(line for line in path.open() if not line.startswith("#"))
+            if row.get("corner") == corner]
+    if len(rows) != 1:
+        raise BenchError(f"{path} has {len(rows)} rows for corner {corner}, not one")
+    return float(rows[0]["setup_ns"]), float(rows[0]["hold_ns"])
+
+
+def blocks(folder, header, netlist, netlist_text):
+    wire = wire_ratio.capacitance(netlist_text, ["RWL15", "WWL15"])
+    figures = {}
+    for volts in SUPPLIES:
+        run = folder / f"blocks_{volts:.2f}"
+        prepare(run, header, netlist, volts, wire)
+        for block in BLOCKS:
+            shutil.copy(ROOT / f"benches/model/{block}.sp", run / f"{block}.sp")
+        logs = {block: run_ngspice(run, f"{block}.sp") for block in BLOCKS}
+        cell = cell_figures(run, volts)
+        figures[volts] = {**front_figures(run, volts), **cell, **bitline_figures(run, volts, cell["trip"]),
+                          "standby_ua": leak_figure(logs["leak"])}
+    return figures
+
+
+def fit(figures, wl_ns, setup_ns, hold_ns):
+    volts = list(figures)
+    series = {name: [figures[v][name] * 1e9 for v in volts] for name in ("seq", "dec", "fall", "lat", "sense")}
+    parameters = {"wl_ns": wl_ns, "setup_ns": setup_ns, "hold_ns": hold_ns}
+    for name, values in series.items():
+        parameters[f"{name}_k"], parameters[f"{name}_vt"], parameters[f"{name}_a"] = model_fit.delay_law(volts, values)
+    trips = [figures[v]["trip"] for v in volts]
+    parameters["trip_0"], parameters["trip_1"] = model_fit.linear(volts, trips)
+    reads = [figures[v]["read_ua"] for v in volts]
+    parameters["iread_k"], parameters["iread_vt"], parameters["iread_a"] = model_fit.current_law(volts, reads)
+    # One effective bitline capacitance for every supply, from the block's measured fall to the trip
+    capacitances = [figures[v]["bitline"] * figures[v]["read_ua"] * 1e-6 / (v - figures[v]["trip"]) * 1e15
+                    for v in volts]
+    parameters["rbl_c_ff"] = float(np.mean(capacitances))
+    parameters["wm_0"], parameters["wm_1"], parameters["wm_2"] = model_fit.quadratic(
+        volts, [figures[v]["write_margin_mv"] for v in volts])
+    parameters["leak_0"], parameters["leak_1"], parameters["leak_2"] = model_fit.quadratic(
+        volts, [np.log(figures[v]["standby_ua"]) for v in volts])
+    return parameters, capacitances
+
+
+def run_model(folder, parameters_file, volts):
+    binary = folder / "model.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / name) for name in MODEL_SOURCES]],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"the model does not compile:\n{compiled.stdout}{compiled.stderr}")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={parameters_file}", f"+vdd={volts}"],
+                            cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the model run failed (exit {result.returncode}), see {folder / 'model.log'}")
+    figures = {}
+    for name in ("model_access_ns", "model_write_margin_mv", "model_standby_ua", "model_violations"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
+        if not match:
+            raise BenchError(f"the model printed no {name}")
+        figures[name] = float(match.group(1))
+    return figures
+
+
+def transistor_read(folder, header, netlist, volts):
+    run = folder / "read"
+    prepare(run, header, netlist, volts)
+    macro_top(run)
+    stimulus = ROOT / "build/stim/read_access.inc"
+    if not stimulus.is_file():
+        raise BenchError(f"no stimulus at {stimulus}; run make first")
+    shutil.copy(stimulus, run / "read_access.inc")
+    shutil.copy(ROOT / "benches/model/read.sp", run / "read.sp")
+    run_ngspice(run, "read.sp")
+    table = read_wrdata(run / "read.txt")
+    reads = [entry for entry in sequence.reads(sequence.read_access()) if entry[0] <= 2]
+    outputs = [table[f"v(q{bit})"] for bit in range(16)]
+    errors = bit_errors(table["time"], table["v(clk)"], outputs, reads, volts)
+    if errors:
+        raise MeasureError(f"the transistor read returned {errors} wrong bits")
+    return access_time(table["time"], table["v(clk)"], outputs, reads, volts, previous=0, address=15)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--setup-hold", default=str(ROOT / "model/setup_hold.csv"))
+    parser.add_argument("--blocks-only", action="store_true", help="fit and write the parameters, then stop")
+    args = parser.parse_args(argv)
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER")).read_text()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    corner = environment("SIGNOFF_CORNER")
+    volts = float(environment("SIGNOFF_VDD"))
+    netlist_text = netlist.read_text()
+
+    setup_ns, hold_ns = setup_hold(args.setup_hold, corner)
+    figures = blocks(folder, header, netlist, netlist_text)
+    parameters, capacitances = fit(figures, wordline_rc_ns(netlist_text), setup_ns, hold_ns)
+    parameters_file = folder / "model_params.txt"
+    model_fit.write(parameters_file, parameters, [
+        f"isalow model parameters at {corner}, fitted by measure/model_bench.py from block runs at "
+        + ", ".join(f"{v} V" for v in SUPPLIES)])
+
+    for v in SUPPLIES:
+        print(f"block_access_{v:.2f}_ns = {sum(figures[v][s] for s in ('seq', 'dec', 'bitline', 'sense')) * 1e9:.4f}")
+        print(f"rbl_c_{v:.2f}_ff = {capacitances[SUPPLIES.index(v)]:.3f}")
+    p = parameters
+    trip = p["trip_0"] + p["trip_1"] * volts
+    segments = {
+        "sequencer": model_fit.delay(p["seq_k"], p["seq_vt"], p["seq_a"], volts),
+        "decoder": model_fit.delay(p["dec_k"], p["dec_vt"], p["dec_a"], volts),
+        "wordline_rc": p["wl_ns"],
+        "bitline": model_fit.bitline_time(p["rbl_c_ff"], trip,
+                                          model_fit.current(p["iread_k"], p["iread_vt"], p["iread_a"], volts), volts),
+        "sense": model_fit.delay(p["sense_k"], p["sense_vt"], p["sense_a"], volts),
+    }
+    for name, value in segments.items():
+        print(f"segment_{name}_ns = {value:.4f}")
+    if args.blocks_only:
+        return
+
+    model = run_model(folder, parameters_file, volts)
+    formula = model_fit.access(parameters, volts)
+    if abs(model["model_access_ns"] - formula) > FORMULA_TOLERANCE * formula:
+        raise BenchError(f"the model's access {model['model_access_ns']} ns is not its laws' {formula:.4f} ns")
+    transistors = transistor_read(folder, header, netlist, volts) * 1e9
+
+    print(f"model_access_ns = {model['model_access_ns']:.4f}")
+    print(f"transistor_access_ns = {transistors:.4f}")
+    print(f"access_error_pct = {abs(model['model_access_ns'] - transistors) / transistors * 100:.3f}")
+    print(f"model_write_margin_mv = {model['model_write_margin_mv']:.2f}")
+    print(f"model_standby_ua = {model['model_standby_ua']:.4f}")
+    print(f"model_violations = {model['model_violations']:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, model_fit.FitError, wire_ratio.ExtractionError) as error:
+        sys.exit(f"model bench: {error}")
