@@ -16,7 +16,7 @@ SEQUENCER = $(BUILD)/rtl/isalow_sequencer
 STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse setup_hold
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
-.PHONY: all clean test crossings layout-png setup-hold
+.PHONY: all clean test crossings layout-png setup-hold cell-plots
 
 ARRAY_GDS = $(BUILD)/gds/isalow_array.gds
 
@@ -47,6 +47,13 @@ setup-hold: all
 	status=$$?; $(PYTHON) scripts/setup_hold_table.py table $(BUILD)/setup_hold model/setup_hold.csv doc/setup_hold.rst \
 	&& exit $$status
 
+# Bit cell plots for the datasheet, from fresh runs at 0.9 V, three at a time
+cell-plots:
+	rm -rf $(BUILD)/cell_plots
+	mkdir -p $(BUILD)/cell_plots
+	$(PYTHON) scripts/plot_cell.py commands $(BUILD)/cell_plots | xargs -P 3 -I{} sh -c '{}'
+	$(PYTHON) scripts/plot_cell.py plots $(BUILD)/cell_plots doc
+
 # Drawn array
 $(ARRAY_GDS): scripts/array_layout.py
 	mkdir -p $(dir $@)
@@ -59,7 +66,7 @@ layout-png: $(ARRAY_GDS) scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(ARRAY_GDS) doc
 
 test:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout matplotlib
 	$(PYTHON) -m pytest -q tests
 
 clean:
