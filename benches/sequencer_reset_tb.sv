@@ -196,7 +196,7 @@ module sequencer_reset_tb;
     $display("reset_checks = %0d", checks);
     $display("reset_failures = %0d", failures);
     $display("reset_unknown_outputs = %0d", $countones(unknown_bits));
-    $finish;
+    $finish(0);
   end
 
 endmodule

@@ -39,42 +39,17 @@ for file in 6_final.v 6_final.spef 6_final.odb; do
 done
 
 # Routing
-python3 - "$logs/5_2_route.json" <<'EOF'
-import json
-import sys
-
-metrics = json.load(open(sys.argv[1]))
-violations = (metrics["detailedroute__route__drc_errors"]
-              + metrics["detailedroute__antenna__violating__nets"])
-print(f"route_violations = {violations}")
-EOF
+python3 scripts/flow_figures.py route "$logs/5_2_route.json"
 
 # Timing, one corner at a time
-# The input's minimum delay is the clock to Q of sg13g2_dfrbp_1 at the same corner, the least entry of its CLK to Q
+# The inputs' minimum delay is the clock to Q of sg13g2_dfrbp_1 at the same corner, the least entry of its CLK to Q
 # tables (CLK slew 18.6 ps, 1 fF).
-flop_clock_to_q() {
-    python3 - "$1" <<'EOF'
-import re
-import sys
-
-text = open(sys.argv[1]).read()
-cell = text[text.index("cell (sg13g2_dfrbp_1)"):]
-cell = cell[:cell.index("\n  cell (")]
-pin = cell[cell.index("pin (Q)"):]
-arc = pin[:pin.index("timing_type : clear")]
-arc = arc[arc.index('related_pin : "CLK"'):]
-first = [float(re.search(r'values \( \\\s*"([-0-9.e]+)', arc[arc.index(table):]).group(1))
-         for table in ("cell_rise", "cell_fall")]
-print(f"{min(first):.4f}")
-EOF
-}
-
 for corner in slow fast; do
     case $corner in
         slow) lib=$liberty/sg13g2_stdcell_slow_1p08V_125C.lib ;;
         fast) lib=$liberty/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
     esac
-    ISALOW_FLOP_CLOCK_TO_Q_NS=$(flop_clock_to_q "$lib")
+    ISALOW_FLOP_CLOCK_TO_Q_NS=$(python3 scripts/flow_figures.py clock-to-q "$lib")
     export ISALOW_FLOP_CLOCK_TO_Q_NS
     cat > "$reports/sta_$corner.tcl" <<EOF
 read_liberty $lib
@@ -99,15 +74,8 @@ EOF
         echo "flow_sequencer: OpenSTA did not read the routed design cleanly at $corner" >&2
         exit 1
     fi
-    setup=$(sed -n 's/^setup_slack = \([-0-9.]*\)$/\1/p' "$reports/sta_$corner.log")
-    hold=$(sed -n 's/^hold_slack = \([-0-9.]*\)$/\1/p' "$reports/sta_$corner.log")
-    if [ -z "$setup" ] || [ -z "$hold" ]; then
-        echo "flow_sequencer: no slack in $reports/sta_$corner.log" >&2
-        exit 1
-    fi
     echo "flop_clock_to_q_${corner}_ns = $ISALOW_FLOP_CLOCK_TO_Q_NS"
-    echo "setup_slack_${corner}_ns = $setup"
-    echo "hold_slack_${corner}_ns = $hold"
+    python3 scripts/flow_figures.py slack "$reports/sta_$corner.log" "$corner"
 
     # Failing paths in full
     sed -n '/^Startpoint:/,/slack (VIOLATED)/p' "$reports/sta_$corner.log"
@@ -116,37 +84,7 @@ done
 
 # Routed netlist against the mapped one
 # Fill cells carry no logic and are left out. Every other instance that the mapped netlist lacks was inserted.
-python3 - "$netlist" "$results/6_final.v" <<'EOF'
-import re
-import sys
-
-def instances(path):
-    text = open(path).read()
-    found = re.findall(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\(", text, re.M)
-    if not found:
-        sys.exit(f"flow_sequencer: no cell instances in {path}")
-    return {name: master for master, name in found}
-
-mapped = instances(sys.argv[1])
-routed = instances(sys.argv[2])
-physical = re.compile(r"sg13g2_(fill|decap)_")
-
-inserted = sorted((name, master) for name, master in routed.items()
-                  if name not in mapped and not physical.match(master))
-changed = sorted((name, mapped[name], routed[name]) for name in mapped
-                 if name in routed and routed[name] != mapped[name])
-removed = sorted((name, mapped[name]) for name in mapped if name not in routed)
-
-print(f"inserted_cells = {len(inserted)}")
-print(f"resized_cells = {len(changed)}")
-print(f"removed_cells = {len(removed)}")
-for name, master in inserted:
-    print(f"inserted {name} {master}")
-for name, before, after in changed:
-    print(f"resized {name} {before} {after}")
-for name, master in removed:
-    print(f"removed {name} {master}")
-EOF
+python3 scripts/flow_figures.py compare "$netlist" "$results/6_final.v"
 
 read -r user system < "$work/flow.cpu"
 echo "flow_wall_s = $flow_seconds"

@@ -70,6 +70,9 @@ foreach clock_pin [all_registers -level_sensitive -clock_pins] {
     }
   }
 }
+if {[llength $precharge_pins] == 0} {
+  error "no latch gate with a PRE_B pin found"
+}
 set_sense -type clock -stop_propagation -clocks [get_clocks CLK] $precharge_pins
 
 # Reset may fall and rise at any time: it ends an access at once, like the falling clock, and the run latch holds
@@ -79,6 +82,9 @@ foreach pin [get_pins -of_objects [get_nets RST_N] -filter "direction == input"]
   if {[lsearch -exact [all_registers -async_pins] $pin] < 0} {
     lappend reset_gates [get_cells -of_objects $pin]
   }
+}
+if {[llength $reset_gates] == 0} {
+  error "no gate of RST_N found"
 }
 set_disable_inferred_clock_gating $reset_gates
 
