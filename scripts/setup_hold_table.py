@@ -3,6 +3,8 @@
 
     setup_hold_table.py commands OUT                  one signoff sim command a line, each with its own folder
     setup_hold_table.py table OUT CSV RST [REVISION]  model/setup_hold.csv and doc/setup_hold.rst from the runs
+
+REVISION defaults to the one that the commands step found.
 """
 
 import csv
@@ -84,7 +86,8 @@ class Run:
         missing = [name for name in FIGURES if name not in self.figures]
         if missing:
             reason = first_error(post, folder / "run.log", log)
-            self.failure = f"no {', '.join(missing)}" + (f" ({reason})" if reason else "")
+            listed = "figures" if len(missing) == len(FIGURES) else ", ".join(missing)
+            self.failure = f"no {listed}" + (f" ({reason})" if reason else "")
             self.figures = {}
         deck = folder / "run.sp"
         if deck.is_file():
@@ -160,18 +163,17 @@ def grid(header, rows):
 
 def summary_table(rows):
     header = ["Corner", "VDD (V)", "Setup (ns)", "Setup at pins (ns)", "Hold (ns)", "Hold at pins (ns)",
-              "Flip-flop clock to output (ns)", "Hold below clock to output"]
+              "Flip-flop clock to output (ns)", "Clock to output less hold (ns)"]
     cells = []
     for row in rows:
         setup, hold, output = row["setup"], row["hold"], row["clock_to_output"]
-        below = "" if hold is None or output is None else (
-            "yes" if hold.figures["hold_pin_ns"] < output else "no")
+        margin = None if hold is None or output is None else output - hold.figures["hold_pin_ns"]
         cells.append([row["corner"], f"{row['vdd']:g}",
                       "none passed" if setup is None else f"{setup.setup:g}",
                       "" if setup is None else number(setup.figures["setup_pin_ns"]),
                       "none passed" if hold is None else f"{hold.hold:g}",
                       "" if hold is None else number(hold.figures["hold_pin_ns"]),
-                      number(output), below])
+                      number(output), number(margin)])
     return grid(header, cells)
 
 
@@ -205,8 +207,19 @@ def misses_text(rows):
     return lines
 
 
+def offsets(rows, side):
+    """Range of the pin window less the deck's value over every run that gave figures, in ns."""
+    values = [run.figures[f"{side}_pin_ns"] - getattr(run, side) for row in rows for run in row["runs"]
+              if not run.failure]
+    return (min(values), max(values)) if values else None
+
+
 def rst_text(rows, source):
     candidates = ", ".join(f"{setup:g}/{hold:g}" for setup, hold in CANDIDATES)
+    setup_offset, hold_offset = offsets(rows, "setup"), offsets(rows, "hold")
+    skew = ("" if setup_offset is None else
+            f"In these runs the setup at the pins was {setup_offset[0]:+.3f} to {setup_offset[1]:+.3f} ns off the "
+            f"deck's value and the hold {hold_offset[0]:+.3f} to {hold_offset[1]:+.3f} ns. ")
     example = command("build/setup_hold", "tt", *CANDIDATES[0]).split(" >")[0]
     seconds = [run.seconds for row in rows for run in row["runs"] if run.seconds is not None]
     lines = [
@@ -227,13 +240,13 @@ def rst_text(rows, source):
         "``setup_ns``, and a write and a read whose hold side is ``hold_ns``, the other side of each window a",
         "quarter period wide. Reads are checked on Q, writes on every cell's storage nodes, those of the setup",
         "cycles before the first hold window opens. The bench drives the pins and CLK through kit buffers, and",
-        "the CLK pin is the more heavily loaded, so the windows at the pins differ from the deck's values by some",
-        "40 ps. The pin figures are the ones to use, taken at VDD/2 as the least setup (last pin to move) and the",
-        "least hold (first pin to move) over the tested cycles.",
+        "the CLK pin is the more heavily loaded, so the windows at the pins differ from the deck's values.",
+        skew + "The pin figures are the ones to use, taken at VDD/2 as the least setup (last pin to move) and",
+        "the least hold (first pin to move) over the tested cycles.",
         "",
-        f"Each corner runs the candidates {candidates} ns (setup/hold) once each. A value below is the least",
-        "candidate that passed with every larger one passing too, so the true requirement lies between it and",
-        "the next candidate down.",
+        f"Each corner runs the candidates {candidates} ns (setup/hold), one pair a run.",
+        "A value below is the least candidate that passed with every larger one passing too, so the true",
+        "requirement lies between it and the next candidate down.",
         "",
         "The flip-flop's clock-to-output comes from an sg13g2_dfrbp_1 in the same runs, clocked by the macro's",
         "CLK pin, on the bench supply, with its Q loaded by an sg13g2_dlhq_1 data input (the load of each macro",
@@ -267,11 +280,20 @@ def revision():
 
 def main(argv):
     if len(argv) == 3 and argv[1] == "commands":
+        # the revision is taken as the runs start, because the tables are written once they have all ended
+        Path(argv[2]).mkdir(parents=True, exist_ok=True)
+        (Path(argv[2]) / "revision").write_text(f"commit {revision()}\n")
         print("\n".join(commands(argv[2])))
     elif len(argv) in (5, 6) and argv[1] == "table":
         if not Path(argv[2]).is_dir():
             sys.exit(f"no run folder {argv[2]}")
-        source = argv[5] if len(argv) == 6 else f"commit {revision()}"
+        started = Path(argv[2]) / "revision"
+        if len(argv) == 6:
+            source = argv[5]
+        elif started.is_file():
+            source = started.read_text().strip()
+        else:
+            sys.exit(f"no {started}: give the revision of the runs")
         rows = corner_rows(argv[2])
         Path(argv[3]).parent.mkdir(parents=True, exist_ok=True)
         Path(argv[3]).write_text(csv_text(rows, source))
