@@ -73,7 +73,11 @@ foreach clock_pin [all_registers -level_sensitive -clock_pins] {
 if {[llength $precharge_pins] == 0} {
   error "no latch gate with a PRE_B pin found"
 }
-set_sense -type clock -stop_propagation -clocks [get_clocks CLK] $precharge_pins
+# Only in the final timing runs, which set the flip-flop figure: the flow repairs nothing in this frozen netlist, and
+# a clock sense left behind when the clock is taken away for the tree builder crashed OpenROAD's SDC writer.
+if {[info exists ::env(ISALOW_FLOP_CLOCK_TO_Q_NS)]} {
+  set_sense -type clock -stop_propagation -clocks [get_clocks CLK] $precharge_pins
+}
 
 # Reset may fall and rise at any time: it ends an access at once, like the falling clock, and the run latch holds
 # off the next one, so the clock gating check on the gate of CLK and RST_N does not apply.
