@@ -28,7 +28,7 @@ import gen_stimulus  # noqa: E402
 import wire_ratio  # noqa: E402
 
 SUPPLIES = (0.9, 1.08, 1.32)
-BLOCKS = ("front", "bitline", "cell", "leak")
+BLOCKS = ("front", "bitline", "write", "cell", "leak")
 DISCHARGING = range(0, 16, 2)  # the zeros of 0xAAAA, the word read in the bitline block
 FAR_WORD = 0xAAAA
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -124,11 +124,14 @@ def front_figures(folder, volts):
     line = first(crossings(time, table["v(rwl15)"], volts / 2, 1), "RWL15 rising")
     phase_fall = first(crossings(time, table["v(rd_ph)"], volts / 2, -1), "RD_PH falling")
     line_fall = first(crossings(time, table["v(rwl15)"], 0.1 * volts, -1), "RWL15 falling below 10%")
+    replica = first(crossings(time, table["v(rwl_fb)"], volts / 2, 1), "RWL_FB rising")
+    replica_fall = first(crossings(time, table["v(rwl_fb)"], 0.1 * volts, -1), "RWL_FB falling below 10%")
     latch = first(crossings(time, table["v(lat_ens)"], volts / 2, 1), "LAT_EN rising")
     latch_far = first(crossings(time, table["v(lat_en0)"], volts / 2, 1), "LAT_EN at the columns rising")
     if not clock < phase < line or not phase_fall < line_fall:
         raise MeasureError("the front block's edges are out of order")
-    return {"seq": phase - clock, "dec": line - phase, "fall": line_fall - phase_fall, "lat": latch_far - latch}
+    return {"seq": phase - clock, "dec": line - phase, "fall": line_fall - phase_fall, "lat": latch_far - latch,
+            "replica_lead": line - replica, "replica_lag": replica_fall - line_fall}
 
 
 def cell_figures(folder, volts):
@@ -293,6 +296,9 @@ def main(argv=None):
     for v in SUPPLIES:
         print(f"block_access_{v:.2f}_ns = {sum(figures[v][s] for s in ('seq', 'dec', 'bitline', 'sense')) * 1e9:.4f}")
         print(f"rbl_c_{v:.2f}_ff = {capacitances[SUPPLIES.index(v)]:.3f}")
+        # The sequencer's testbench assumes that the replica rises before the wordline and falls after it.
+        print(f"replica_lead_{v:.2f}_ns = {figures[v]['replica_lead'] * 1e9:.4f}")
+        print(f"replica_lag_{v:.2f}_ns = {figures[v]['replica_lag'] * 1e9:.4f}")
     p = parameters
     trip = p["trip_0"] + p["trip_1"] * volts
     segments = {

@@ -148,13 +148,13 @@ XCELL15 WBL15 WBLB15 RBL15 WWL15 RWL15 VDDA 0 isalow_bitcell
 
 * the maximum step stays at 1 ns
 .tran 5p {1.25*period_ns*1e-9} 0 1n
-.save v(clk) v(rd_ph) v(rwl15) v(lat_ens) v(lat_en0) v(pre_b0)
+.save v(clk) v(rd_ph) v(rwl15) v(rwl_fb) v(lat_ens) v(lat_en0) v(pre_b0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata front.txt v(clk) v(rd_ph) v(rwl15) v(lat_ens) v(lat_en0) v(pre_b0)
+wrdata front.txt v(clk) v(rd_ph) v(rwl15) v(rwl_fb) v(lat_ens) v(lat_en0) v(pre_b0)
 .endc
 
 .end
