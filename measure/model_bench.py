@@ -105,9 +105,8 @@ def prepare(folder, header, netlist, volts, wire=None):
     contents = sequence.read_access_contents()
     ic = [line.replace("xdut.xarray.", "xarray.") for line in gen_stimulus.initial(contents)]
     (folder / "model_ic.inc").write_text("\n".join(ic) + "\n")
-    zeros = [line.replace("xdut.xarray.", "xarray.").replace(".ic ", ".nodeset ")
-             for line in gen_stimulus.initial([0] * sequence.WORDS)]
-    (folder / "model_nodeset.inc").write_text("\n".join(zeros) + "\n")
+    zeros = [line.replace("xdut.xarray.", "xarray.") for line in gen_stimulus.initial([0] * sequence.WORDS)]
+    (folder / "model_zeros.inc").write_text("\n".join(zeros) + "\n")
 
 
 def first(times, what):
@@ -170,7 +169,7 @@ def bitline_figures(folder, volts, trip):
 
 
 def leak_figure(log):
-    match = re.search(r"^\s*i\(vdda\)\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
+    match = re.search(r"^\s*standby_a\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise MeasureError("the standby block printed no VDDA current")
     return -float(match.group(1)) * 1e6
@@ -320,6 +319,7 @@ def main(argv=None):
         raise BenchError(f"the model's access {model['model_access_ns']} ns is not its laws' {formula:.4f} ns")
     transistors = transistor_read(folder, header, netlist, volts) * 1e9
 
+    print(f"model_supply_v = {volts:.3f}")
     print(f"model_access_ns = {model['model_access_ns']:.4f}")
     print(f"transistor_access_ns = {transistors:.4f}")
     print(f"access_error_pct = {abs(model['model_access_ns'] - transistors) / transistors * 100:.3f}")

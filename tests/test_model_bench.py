@@ -129,9 +129,9 @@ def test_cell_whose_keeper_wins_fails(tmp_path):
 
 
 def test_leak_figure():
-    assert model_bench.leak_figure("Doing op\ni(vdda) = -1.234000e-06\n") == pytest.approx(1.234)
+    assert model_bench.leak_figure("Doing analysis\nstandby_a = -1.234000e-06\n") == pytest.approx(1.234)
     with pytest.raises(MeasureError):
-        model_bench.leak_figure("i(vdd) = -1e-6\n")
+        model_bench.leak_figure("standby = -1e-6\n")
 
 
 def test_supply_replaced_once():

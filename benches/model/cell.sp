@@ -11,13 +11,11 @@ XTRIP RBL_TRIP VDD VDD TRIP_Q VDD VDDA 0 isalow_read_column
 XCTRIP TRIP_Q 0 cparasitic c=10f
 
 * read current: a cell holding 0 under an open RWL, against its column's keeper, precharge off
+* Its write port holds the zero, so no operating point can leave it at its metastable point.
 VRBL RBL 0 {vdd}
-XREAD VDDA VDDA RBL 0 VDD VDDA 0 isalow_bitcell
+XREAD 0 VDDA RBL VDD VDD VDDA 0 isalow_bitcell
 XRCOL RBL VDD VDD READ_Q VDD VDDA 0 isalow_read_column
 XCREAD READ_Q 0 cparasitic c=10f
-
-* Newton must start from the stored words, or gmin stepping can drop the nodesets.
-.nodeset v(xread.q)=0 v(xread.qb)={vdd}
 
 .control
 set wr_singlescale

@@ -1,6 +1,6 @@
 isalow model block: standby current of the extracted array and its columns, every word holding zeros
 .include model_run.inc
-.include model_nodeset.inc
+.include model_zeros.inc
 
 VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdd}
@@ -45,9 +45,13 @@ XRCOL13 RBL13 PRE_B LAT_EN Q13 VDD VDDA 0 isalow_read_column
 XRCOL14 RBL14 PRE_B LAT_EN Q14 VDD VDDA 0 isalow_read_column
 XRCOL15 RBL15 PRE_B LAT_EN Q15 VDD VDDA 0 isalow_read_column
 
+* A transient from stored words, because an operating point on its own can leave cells at their metastable point.
+.tran 1n 20n 0 1n
+
 .control
-op
-print i(vdda)
+run
+meas tran standby_a avg i(vdda) from=10n to=20n
+print standby_a
 .endc
 
 .end
