@@ -1,8 +1,10 @@
 * isalow dummy wordlines: the wire and gate load of a real wordline, for the replica rows
+* A section is a sixteenth of the drawn strap: its resistance from the drawn length and width (32.1 ohms a line) and
+* its capacitance from the array's extraction (20.9 fF a read wordline, 30.0 fF a write wordline, doc/wire_rc.rst).
 
 .subckt isalow_dummy_rwl WL FAR VSS
 * one read access gate a cell, as RD_ACC (0.30 um)
-.param section_r=1.496 section_c=0.546f
+.param section_r=2.005 section_c=1.306f
 RL0 WL L0 {section_r} tc1=3.53e-3
 XCL0 L0 VSS cparasitic c={section_c}
 XGL0_0 VSS L0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -55,7 +57,7 @@ XGR7_0 VSS R7 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 .subckt isalow_dummy_wwl WL FAR VSS
 * two pass gates a cell, as PG (0.80 um)
-.param section_r=1.496 section_c=0.546f
+.param section_r=2.005 section_c=1.875f
 RL0 WL L0 {section_r} tc1=3.53e-3
 XCL0 L0 VSS cparasitic c={section_c}
 XGL0_0 VSS L0 VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u

@@ -1,0 +1,14 @@
+# Replica wordlines fell before the real ones
+
+The model's block runs time the read replica's far end (RWL_FB) against the far read wordline. With the dummy
+wordlines still carrying the wire estimate made before the array was drawn (0.546 fF and 1.50 ohms a section, 8.7 fF
+a line), the replica fell 0.04 to 0.11 ns before RWL15 was below 10% of VDD (tt, 1.32 to 0.9 V). The extracted read
+wordline carries 20.9 fF and the write wordline 30.0 fF, two and a half to three and a half times the estimate, so the
+replica no longer saw a real wordline's load. BUSY dropped early, and the precharge clearance held only through the
+delay of the PRE_B path.
+
+Fix: each dummy section now carries a sixteenth of the drawn strap's resistance and of the extracted capacitance. In
+the same block runs the replica falls 6 to 36 ps before the wordline and rises 12 to 35 ps before it. What is left
+comes from the predecode: the replica's predecode line drives one row driver, a real one four. The model's testbench
+still keeps each replica no earlier than its wordlines on the fall, because the model switches PRE_B at once, and the
+precharge clearance rows measure the real outcome on transistors.
