@@ -219,7 +219,7 @@ def rst_text(rows, source):
     setup_offset, hold_offset = offsets(rows, "setup"), offsets(rows, "hold")
     skew = ("" if setup_offset is None else
             f"In these runs the setup at the pins was {setup_offset[0]:+.3f} to {setup_offset[1]:+.3f} ns off the "
-            f"deck's value and the hold {hold_offset[0]:+.3f} to {hold_offset[1]:+.3f} ns. ")
+            f"deck's value\nand the hold {hold_offset[0]:+.3f} to {hold_offset[1]:+.3f} ns.")
     example = command("build/setup_hold", "tt", *CANDIDATES[0]).split(" >")[0]
     seconds = [run.seconds for row in rows for run in row["runs"] if run.seconds is not None]
     lines = [
@@ -241,10 +241,12 @@ def rst_text(rows, source):
         "quarter period wide. Reads are checked on Q, writes on every cell's storage nodes, those of the setup",
         "cycles before the first hold window opens. The bench drives the pins and CLK through kit buffers, and",
         "the CLK pin is the more heavily loaded, so the windows at the pins differ from the deck's values.",
-        skew + "The pin figures are the ones to use, taken at VDD/2 as the least setup (last pin to move) and",
-        "the least hold (first pin to move) over the tested cycles.",
+        skew,
+        "The pin figures are the ones to use, taken at VDD/2 as the least setup (last pin to move) and the least",
+        "hold (first pin to move) over the tested cycles.",
         "",
-        f"Each corner runs the candidates {candidates} ns (setup/hold), one pair a run.",
+        f"Each corner runs the candidates {candidates} ns",
+        "(setup/hold), one pair a run.",
         "A value below is the least candidate that passed with every larger one passing too, so the true",
         "requirement lies between it and the next candidate down.",
         "",
@@ -258,7 +260,9 @@ def rst_text(rows, source):
         "",
     ]
     lines += summary_table(rows) + [""]
-    lines += ["Runs", "----", "", "Each run's figures and its span from deck to last output, one thread each.", ""]
+    lines += ["Runs", "----", "",
+              "Each run's figures and its span from deck to last output, one thread each. Latch closed is the delay",
+              "from CLK to the later of the two input latch gates falling through VDD/2.", ""]
     lines += run_table(rows) + [""]
     if seconds:
         lines += [f"The {len(seconds)} runs took {min(seconds):.0f} to {max(seconds):.0f} s each, "
