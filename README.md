@@ -181,11 +181,15 @@ second passes the tests of the project's own measurements and generators:
 over every corner and mismatch, as CI does (`.ci/run`). Only the last line SIGNOFF PASS is a sign-off. What is not met
 yet, or not built yet, stands in `signoff/pending` with its reason, and is still run and printed.
 
-Three targets are run by hand and their results committed: `make crossings` runs each block's shortest benches at
+Several targets are run by hand and their results committed. `make crossings` runs each block's shortest benches at
 the crossings of process, temperature, supply and passives that the locked corners leave out
 (crossings/isalow_crossings.toml) and writes doc/crossings.rst, `make layout-png` draws the layout pictures, and
 `python3 scripts/wire_ratio.py build/extracted/isalow_array.spice build/gds/isalow_array.gds --write doc/wire_rc.rst`
 writes the table of estimate against extraction after `signoff extract signoff/isalow_array.toml`.
+`make setup-hold` runs the setup and hold bench (records/isalow_records.toml, outside sign-off) at every corner for
+a fixed list of windows and writes model/setup_hold.csv and doc/setup_hold.rst. `make cell-plots` draws the bit
+cell's hold butterfly and write margin spread at 0.9 V (doc/plot_butterfly.png, doc/plot_write_margin.png) from
+fresh runs.
 
 ## Files
 
@@ -198,5 +202,6 @@ writes the table of estimate against extraction after `signoff extract signoff/i
 | scripts/ | Array layout, array netlist and bench input generators, sequencer synthesis, wire ratio and crossing tables |
 | signoff/ | Sign-off configurations of the macro and the drawn array, the locked limits and the pending list |
 | crossings/ | The crossing corners, outside sign-off |
+| records/ | Benches run by hand for records, outside sign-off |
 | doc/ | Design review, array layout, wire RC, crossings, design notes |
 | tests/ | Tests of the measurements and generators, and the planted faults (tests/faults) |
