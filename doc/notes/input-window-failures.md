@@ -4,7 +4,7 @@ These are the failures of the setup and hold bench just below the least passing 
 b0deb25, extracted array, 50 MHz, each corner at its own supply). They are the expected failures of a window that is
 too short, not design faults, but they show which latch sets each figure.
 
-A short hold lets a falling pin through first. At tt, ss_cold and sf_cold (hold at the pins 0.04 to 0.09 ns) the
+A short hold lets a falling pin through first. At tt, ss_cold, sf_cold and ff_hot (hold at the pins 0.01 to 0.09 ns) the
 request latches (sg13g2_dlhrq_1) took the falling pin of the following request and kept the rising one, so the
 write and the read both became idle cycles: word 4 was not written and Q kept the word of the read before. At
 fs_hot (0.089 ns) the address and data latches (sg13g2_dlhq_1) went first. Every falling address and data bit
