@@ -15,7 +15,7 @@ from .waves import read_wrdata
 
 PINS = ["v(re)", "v(we)"] + [f"v(a{i})" for i in range(4)] + [f"v(d{i})" for i in range(16)]
 OUTPUTS = [f"v(q{i})" for i in range(16)]
-GATES = ["v(xdut.xseq.open_low)", "v(xdut.xseq.open_high)"]
+GATES = ["v(xdut.xseq.open_low)", "v(xdut.xseq.open_mid)", "v(xdut.xseq.open_high)"]
 WORDLINES = [f"v(xdut.{port}wl{row})" for port in "rw" for row in range(16)]
 LATCHED = [f"v(xdut.a_q{i})" for i in range(4)] + [f"v(xdut.d_q{i})" for i in range(16)]
 PRECHARGE = ["v(xdut.pre_b0)", "v(xdut.pre_fb)"]

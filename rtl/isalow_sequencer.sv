@@ -27,6 +27,7 @@ module isalow_sequencer (
   logic busy;
   logic clocked;
   logic open_low;
+  logic open_mid;
   logic open_high;
   logic run;
   logic re_q;
@@ -40,9 +41,11 @@ module isalow_sequencer (
   assign PRE_B   = clocked | busy;
 
   // Input latches
-  // Each gate is a module of its own so that synthesis keeps it as one NOR of CLK and PRE_B. Two gates share the 22
-  // latches, because the delay from CLK into their gate pins is the hold time of the inputs.
+  // Each gate is a module of its own so that synthesis keeps it as one NOR of CLK and PRE_B. Three gates share the
+  // 22 latches, at most eight each (the kit's fanout limit), because the delay from CLK into their gate pins is the
+  // hold time of the inputs.
   isalow_latch_gate gate_low (.CLK(CLK), .PRE_B(PRE_B), .OPEN(open_low));
+  isalow_latch_gate gate_mid (.CLK(CLK), .PRE_B(PRE_B), .OPEN(open_mid));
   isalow_latch_gate gate_high (.CLK(CLK), .PRE_B(PRE_B), .OPEN(open_high));
 
   always_latch begin
@@ -58,13 +61,18 @@ module isalow_sequencer (
   always_latch begin
     if (open_low) begin
       A_Q      <= A;
-      D_Q[4:0] <= D[4:0];
+      D_Q[1:0] <= D[1:0];
     end
   end
 
   always_latch begin
+    if (open_mid)
+      D_Q[9:2] <= D[9:2];
+  end
+
+  always_latch begin
     if (open_high)
-      D_Q[15:5] <= D[15:5];
+      D_Q[15:10] <= D[15:10];
   end
 
   // Start after reset

@@ -262,7 +262,7 @@ def rst_text(rows, source):
     lines += summary_table(rows) + [""]
     lines += ["Runs", "----", "",
               "Each run's figures and its span from deck to last output, one thread each. Latch closed is the delay",
-              "from CLK to the later of the two input latch gates falling through VDD/2.", ""]
+              "from CLK to the last of the three input latch gates falling through VDD/2.", ""]
     lines += run_table(rows) + [""]
     if seconds:
         lines += [f"The {len(seconds)} runs took {min(seconds):.0f} to {max(seconds):.0f} s each, "

@@ -29,8 +29,8 @@ abc -liberty $liberty -dont_use *_4 -dont_use *_8 -dont_use *_16 -dont_use sg13g
 opt_clean
 
 # Latch gates
-# Two nor2 of CLK and PRE_B drive 11 input latches each. They take the double-width cell, whose NMOS close the
-# latches at the rising CLK edge.
+# Three nor2 of CLK and PRE_B drive 8, 8 and 6 input latches, within the Liberty fanout limit of 8. They take the
+# double-width cell, whose NMOS close the latches at the rising CLK edge.
 set gate_cells [tee -q -s result.string select -list isalow_latch_gate/t:*]
 if {[llength $gate_cells] != 1 || [llength [tee -q -s result.string select -list isalow_latch_gate/t:sg13g2_nor2_1]] != 1} {
     error "the latch gate is not one sg13g2_nor2_1: $gate_cells"
@@ -42,11 +42,11 @@ hierarchy -top isalow_sequencer
 opt_clean
 
 # Flattening leaves each gate output with two names, its own and the RTL's.
-foreach {gate net} {gate_low open_low gate_high open_high} {
+foreach {gate net count} {gate_low open_low 8 gate_mid open_mid 8 gate_high open_high 6} {
     set latches [tee -q -s result.string select -list isalow_sequencer/w:$net isalow_sequencer/w:$gate.OPEN %u \
         %co1:+\[GATE\] isalow_sequencer/t:sg13g2_dlh* %i]
-    if {[llength $latches] != 11} {
-        error "expected 11 input latches on $net, found [llength $latches]"
+    if {[llength $latches] != $count} {
+        error "expected $count input latches on $net, found [llength $latches]"
     }
 }
 if {[llength [tee -q -s result.string select -list isalow_sequencer/t:sg13g2_dlh*]] != 22} {

@@ -30,6 +30,9 @@ given, 50 MHz):
 | fs_hot | 0.279 ns | 0.135 ns | 0.145 ns | 0 |
 | ff_hot, 1.32 V | 0.152 ns | 0.078 ns | 0.075 ns | 0 |
 
+The flow's timing then showed each gate over the Liberty fanout limit of 8, so the latches are now split over three
+gates of 8, 8 and 6 (flow-latch-gate-fanout.md), which closes them slightly sooner.
+
 The margin leaves out the latch's own hold. Inside the latch the input stage turns off one or two inverters after GATE
 falls, while the data passes one inverter, so the true margin is smaller by up to about one inverter delay.
 
