@@ -193,7 +193,8 @@ def setup_hold(path, corner):
             if row.get("corner") == corner]
     if len(rows) != 1:
         raise BenchError(f"{path} has {len(rows)} rows for corner {corner}, not one")
-    return float(rows[0]["setup_ns"]), float(rows[0]["hold_ns"])
+    # the windows measured at the macro's pins, which the deck's values reach only through the bench's buffers
+    return float(rows[0]["setup_pin_ns"]), float(rows[0]["hold_pin_ns"])
 
 
 def blocks(folder, header, netlist, netlist_text):

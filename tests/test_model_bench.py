@@ -145,7 +145,8 @@ def test_supply_replaced_once():
 
 def test_setup_hold_of_one_corner(tmp_path):
     path = tmp_path / "setup_hold.csv"
-    path.write_text("# generated\ncorner,vdd,setup_ns,hold_ns\ntt,1.2,0.15,0.05\nss_cold,1.08,0.3,0.1\n")
+    path.write_text("# generated\ncorner,vdd,setup_ns,hold_ns,setup_pin_ns,hold_pin_ns\n"
+                    "tt,1.2,0.1,0.1,0.15,0.05\nss_cold,1.08,0.2,0.2,0.3,0.1\n")
     assert model_bench.setup_hold(path, "ss_cold") == (0.3, 0.1)
     assert model_bench.setup_hold(path, "tt") == (0.15, 0.05)
     with pytest.raises(BenchError):
