@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, and a second reading of the plan and the specification added
 two cases (R1 and R2). A second round at the first circuit's review ran sequences on its transistors that its benches
-did not contain, measured its run times and read the plan's new sections, and added DR10 to DR17. Each finding below is kept with its failing case, its severity, the fix, and the test or run that
-covers it. "In place" means the covering test or run exists and runs in CI now; "pending" means it waits for a part that
-is not built yet and stands in ``signoff/pending``.
+did not contain, measured its run times and read the plan's new sections, and added DR10 to DR17. A third round came
+with the model, the sequencer's views and the flow, and added DR18 to DR20. Each finding below is kept with its
+failing case, its severity, the fix, and the test or run that covers it. "In place" means the covering test or run
+exists and runs in CI now; "pending" means it waits for a part that is not built yet and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +164,9 @@ is not built yet and stands in ``signoff/pending``.
        while on transistors the precharge overlaps the write wordline by about 0.6 ns.
      - The model runs the sequencer's RTL with each wordline and replica line delayed after its phase line, and a word
        whose wordline is open under the precharge, or under a moving latched address or data, becomes unknown.
-     - Pending: the model, its sequencer bench and the logic fault planted there.
+     - In place: the sequencer bench (``sequencer.failures``, 0 of 8,233 checks on the RTL), with the replica and
+       wordline delays drawn over the range of the model's block runs, and the planted fault
+       ``busy_dropped``, which gives 2,197 failed checks.
    * - DR17
      - risks a check
      - The stock flow synthesises the RTL again with its own mapping (stacks of three that our synthesis bars) and
@@ -170,7 +174,37 @@ is not built yet and stands in ``signoff/pending``.
        delays hold passes trivially.
      - The flow starts from our mapped netlist (SYNTH_NETLIST_FILES), the inputs' minimum delay is the kit
        flip-flop's clock-to-output time, and the script prints the cells that repair inserted.
-     - Pending: the flow script and its rows.
+     - In place: the flow rows at slow and fast. The flow places and routes the mapped netlist with every cell and
+       net held, so it inserts, resizes and removes nothing and the routed netlist is the simulated one, cell for
+       cell; the script prints the three counts.
+   * - DR18
+     - risks a row
+     - The model's block runs time the read replica's far end against the far read wordline. The dummy wordlines still
+       carried the wire estimate made before the array was drawn, a third of the extracted capacitance, so the replica
+       fell 0.04 to 0.11 ns before the wordline was below 10% of VDD (tt, 1.32 to 0.9 V). BUSY dropped early, and the
+       precharge clearance held only through the delay of the PRE_B path.
+     - Each dummy section carries a sixteenth of the drawn strap's resistance and of the extracted capacitance. The
+       replica then falls 6 to 36 ps before the wordline, a residue of the lighter predecode line that drives it.
+     - In place: ``precharge_clearance_*`` and ``reset_pulse_clearance_*`` on transistors at every corner, and the
+       model bench, which prints the replica's lead and lag at each corner and supply.
+   * - DR19
+     - minor
+     - The sequencer bench found that a reset arriving after WR_PH rises but before the write replica rises drops PRE_B
+       at once, so in the model the wordline already launched opens under the precharge. The word at risk is the one
+       that reset leaves undefined, and the input latches stay shut while CLK is high.
+     - None needed on transistors: the cut phase line pulse reaches the replica as it reaches the wordline, and the
+       precharge gate lags BUSY. The model's testbench keeps the replicas no later than their wordlines on the rise, as
+       the block runs show (12 to 35 ps early).
+     - Run outside CI: the reset_pulse bench with its high-phase pulse moved into that window (0.85 ns after the edge
+       at ff_hot, 1.48 ns at ss_cold, 1.08 V), which gave 0.19 and 0.43 ns of precharge clearance, no extra wordline
+       and no other word changed.
+   * - DR20
+     - minor
+     - Each latch-gate NOR drove 11 input latches against the Liberty fanout limit of 8, which the flow's timing
+       reported at both corners.
+     - Three gates drive 8, 8 and 6 latches. The hold margin at ff_hot and 1.32 V rose from 0.075 to 0.086 ns.
+     - In place: the synthesis script checks the count on each gate, the flow prints no fanout violation, and the hold
+       rows measure the margin at every corner.
 
 6T read SNM and the interlock
 -----------------------------
