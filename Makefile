@@ -16,7 +16,7 @@ SEQUENCER = $(BUILD)/rtl/isalow_sequencer
 STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse setup_hold
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
-.PHONY: all clean test crossings layout-png setup-hold cell-plots
+.PHONY: all clean test crossings layout-png setup-hold cell-plots model-records
 
 ARRAY_GDS = $(BUILD)/gds/isalow_array.gds
 
@@ -64,6 +64,14 @@ $(ARRAY_GDS): scripts/array_layout.py
 # Layout pictures for the documents, committed and not rebuilt by all
 layout-png: $(ARRAY_GDS) scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(ARRAY_GDS) doc
+
+# Model records: fitted parameters at every corner, access against supply from 0.8 to 1.32 V, and its plot with the
+# transistor points of the sign-off run in SIGNOFF_RESULTS. Run by hand after `signoff run signoff/isalow.toml`.
+SIGNOFF_RESULTS ?= $(BUILD)/signoff/isalow
+model-records: all
+	$(PYTHON) scripts/model_records.py params $(BUILD)/records
+	$(PYTHON) scripts/model_records.py sweep $(BUILD)/records
+	$(PYTHON) scripts/plot_model.py doc/model_sweep.csv $(SIGNOFF_RESULTS) doc/plot_access.png
 
 test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout matplotlib
