@@ -63,8 +63,9 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
      - Planted faults rerun their row at every corner, which the CI budget left out.
      - Circuit faults are aimed at short rows (write_margin, snm, access_1v08 or the model).
      - In place: the circuit fault ``pullup_gate_on_output`` reruns the hold SNM row (150 DC runs, 20 s in CI), and
-       the layout fault ``wwl_via2_missing`` rebuilds the GDS and reruns LVS. Pending: the fault that moves a figure
-       of the model, and the logic fault.
+       the layout fault ``wwl_via2_missing`` rebuilds the GDS and reruns LVS. The fault that moves a figure of the
+       model, ``write_precharge_oversized``, reruns the one supply current run at tt rather than the model's five
+       runs, and the logic fault ``busy_dropped`` reruns the sequencer bench, about a second.
    * - DR7
      - risks a row
      - With PG at twice PU, write margin at sf_cold and 0.9 V came to -50 to +73 mV as mean minus four sigma.
