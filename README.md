@@ -166,11 +166,44 @@ sense trip in the farthest cell (the bitline-discharge segment of the access bud
 configuration names the same layout, so every macro bench simulates the extraction in place of the schematic array.
 doc/wire_rc.rst compares the wire estimate that the schematic array carried with the extraction, line by line.
 
+## Model
+
+model/isalow.sv is a real-number SystemVerilog model of the whole macro, with the macro's ports and a real supply
+input. It runs the sequencer's own RTL, stores the words, and gives the access time, the write margin and the array's
+standby current at any supply and corner. Every line that the sequencer waits for (PRE_FB, the 32 wordlines, the two
+replicas and LAT_FB) follows its driving line after a delay of its own, so a word whose wordline opens under the
+precharge, or under a moving latched address or data, becomes unknown. Q is unknown from the latch enable's opening
+until the access time, and setup and hold of A, D, RE and WE are checked against the figures measured on transistors
+(doc/setup_hold.rst).
+
+The access time is the sum of the budget's segments: the sequencer (CLK to the phase line, through the PRE_B release
+and its return), the decoder and wordline driver, the wordline's RC, the read bitline's fall to the sense trip, and the
+sense, latch and output buffer. Each segment is a law t = k V / (V - Vt)^a, and the bitline segment is
+C_RBL (VDD - trip) / I_read. The model bench (`measure/model_bench.py`, decks in `benches/model/`) simulates the blocks
+through sign-off's netlist at the corner, at 0.9, 1.08 and 1.32 V, fits the laws, writes the parameter file, runs the
+model in Icarus at the corner's supply, and reads the farthest word on the transistors with the extracted array. The
+row `model_access_agreement` holds the two within 10% at every corner. The datasheet (doc/datasheet.md) opens with the
+segments at every corner.
+
+## Sequencer views
+
+`benches/sequencer_tb.sv` is a self-checking Icarus testbench around the model: a thousand random reads, writes, idle
+cycles and double requests with a scoreboard on Q, reset asserted and released in every phase, and the wordline,
+replica and LAT_FB delays drawn with a fixed seed over the range that the model's block runs show. On every cycle it
+checks the wordlines themselves: none open while PRE_B is low, A_Q and D_Q still while any is open, LAT_EN only in
+reads, WE winning over RE, and no access in the high phase in which reset is released. `benches/sequencer_reset_tb.sv`
+runs the mapped netlist with the kit's cell models from an unknown power-up through reset and counts every output bit
+that is still unknown. `scripts/flow_sequencer.sh` takes the mapped netlist, the one that the macro simulates, through
+the kit's stock OpenROAD flow with the slow and fast corners, a 50 MHz clock, the inputs' minimum delay at the kit
+flip-flop's clock-to-output, and a 5% derate. Every cell and net is held, so the routed netlist is the simulated one
+cell for cell, and the script prints the cells that repair inserted, resized or removed (none).
+
 ## Use
 
 The tools are ngspice 45, Yosys with the kit's standard cells, KLayout with its Python module, Magic and netgen
-(which sign the drawn array off), Python 3 with NumPy, and `signoff`, the sign-off tool that the project needs.
-`PDK_ROOT` must hold `ihp-sg13g2`. Two commands do everything on a fresh machine. The first
+(which sign the drawn array off), Icarus Verilog 13, OpenROAD with OpenSTA and the OpenROAD flow scripts in
+`FLOW_HOME`, Python 3 with NumPy, and `signoff`, the sign-off tool that the project needs. `PDK_ROOT` must hold
+`ihp-sg13g2`. Two commands do everything on a fresh machine. The first
 builds the sequencer netlist and the bench inputs and runs the pattern test at the typical corner (1.2 V, 50 MHz); the
 second passes the tests of the project's own measurements and generators:
 
@@ -189,7 +222,9 @@ writes the table of estimate against extraction after `signoff extract signoff/i
 `make setup-hold` runs the setup and hold bench (records/isalow_records.toml, outside sign-off) at every corner for
 a fixed list of windows and writes model/setup_hold.csv and doc/setup_hold.rst. `make cell-plots` draws the bit
 cell's hold butterfly and write margin spread at 0.9 V (doc/plot_butterfly.png, doc/plot_write_margin.png) from
-fresh runs.
+fresh runs. After a sign-off run of the macro, `make model-records` fits the model at every corner into model/params,
+runs it from 0.8 to 1.32 V into doc/model_sweep.csv and draws doc/plot_access.png with that run's transistor reads,
+and `python3 scripts/datasheet_tables.py build/signoff/isalow` writes the datasheet's access tables from the run.
 
 ## Files
 
@@ -197,11 +232,13 @@ fresh runs.
 |---|---|
 | spice/ | One block a file, and the macro top `isalow.spice` |
 | rtl/ | The sequencer |
-| benches/ | ngspice decks, one a bench |
+| model/ | The real-number model, its fitted parameters at every corner, and the measured setup and hold |
+| flow/ | The sequencer's configuration and constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks, one a bench, the model bench's block decks (benches/model), and the Icarus testbenches |
 | measure/ | Figures taken from the bench outputs, and the bench cycle sequences |
-| scripts/ | Array layout, array netlist and bench input generators, sequencer synthesis, wire ratio and crossing tables |
+| scripts/ | Array layout, array netlist and bench input generators, sequencer synthesis and flow, tables and plots |
 | signoff/ | Sign-off configurations of the macro and the drawn array, the locked limits and the pending list |
 | crossings/ | The crossing corners, outside sign-off |
 | records/ | Benches run by hand for records, outside sign-off |
-| doc/ | Design review, array layout, wire RC, crossings, design notes |
+| doc/ | Datasheet, design review, array layout, wire RC, crossings, setup and hold, design notes |
 | tests/ | Tests of the measurements and generators, and the planted faults (tests/faults) |
