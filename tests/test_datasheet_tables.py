@@ -1,0 +1,69 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet_tables  # noqa: E402
+from measure import model_fit  # noqa: E402
+
+SEGMENTS = {"sequencer": 1.0, "decoder": 0.3, "wordline_rc": 0.0001, "bitline": 0.5, "sense": 0.4}
+
+
+def results(tmp_path, skip=None):
+    folder = tmp_path / "results"
+    rows = ["row,where,value,unit,netlist"]
+    for corner in datasheet_tables.CORNERS:
+        rows.append(f"access_1v08,{corner} period_ns=20 vdd=1.08,2.0,ns,schematic")
+        if corner == skip:
+            continue
+        run = folder / "spec/model" / corner
+        run.mkdir(parents=True)
+        lines = ["model_supply_v = 1.080"] + [f"segment_{name}_ns = {value}" for name, value in SEGMENTS.items()]
+        lines += ["model_access_ns = 2.2001", "transistor_access_ns = 2.1", "access_error_pct = 4.767"]
+        (run / "command.log").write_text("\n".join(lines) + "\n")
+    (folder / "spec/values.csv").parent.mkdir(parents=True, exist_ok=True)
+    (folder / "spec/values.csv").write_text("\n".join(rows) + "\n")
+    params = tmp_path / "params"
+    params.mkdir()
+    values = {name: 1.0 for name in model_fit.PARAMETERS}
+    values.update(seq_vt=0.4, dec_vt=0.4, fall_vt=0.4, lat_vt=0.4, sense_vt=0.4, iread_vt=0.4, trip_0=0.0,
+                  trip_1=0.6, rbl_c_ff=20.0, iread_k=10.0, iread_a=1.0, wl_ns=0.0)
+    for corner in datasheet_tables.CORNERS:
+        model_fit.write(params / f"{corner}.txt", values)
+    return folder, params
+
+
+def test_budget_rows_and_the_model_at_1v08(tmp_path):
+    folder, params = results(tmp_path)
+    text = datasheet_tables.tables(folder, params)
+    assert "| ss_cold | 1.08 | 1.000 | 0.300 | 0.000 | 0.500 | 0.400 | 2.200 | 2.100 | 4.8% |" in text
+    # three segments of 1.08 / 0.68 ns and 20 fF over 0.432 V at 6.8 uA
+    model = 3 * 1.08 / 0.68 + 20e-15 * 0.432 / 6.8e-6 * 1e9
+    assert f"| tt | {model:.3f} | 2.000 | {abs(model - 2.0) / 2.0 * 100:.1f}% |" in text
+
+
+def test_a_missing_corner_fails(tmp_path):
+    folder, params = results(tmp_path, skip="ff_hot")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.tables(folder, params)
+
+
+def test_setup_hold_table(tmp_path):
+    path = tmp_path / "setup_hold.csv"
+    lines = ["# generated", "corner,vdd,setup_ns,hold_ns,setup_pin_ns,hold_pin_ns,clock_to_output_ns"]
+    lines += [f"{corner},1.08,0,0.1,0.03,0.12,0.30" for corner in datasheet_tables.CORNERS]
+    path.write_text("\n".join(lines) + "\n")
+    assert "| fs_hot | 1.08 | 0.030 | 0.120 | 0.300 | 0.180 |" in datasheet_tables.setup_hold(path)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.setup_hold(path)
+
+
+def test_replace_needs_its_markers():
+    name = "access"
+    document = f"a\n{datasheet_tables.BEGIN.format(name)}\nold\n{datasheet_tables.END.format(name)}\nb\n"
+    assert "new" in datasheet_tables.replace(document, name, "new")
+    assert "old" not in datasheet_tables.replace(document, name, "new")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.replace("no markers", name, "new")
