@@ -3,7 +3,8 @@
 // Model read access: write 0x5555 and 0xAAAA, read both back, time the second read
 module model_read_tb;
 
-  localparam real PERIOD_NS = 20.0;
+  // 50 MHz unless +period_ns= asks for a slower clock, as the sweep down to 0.8 V does
+  real PERIOD_NS = 20.0;
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'b0;
@@ -16,7 +17,11 @@ module model_read_tb;
 
   isalow macro (.CLK(CLK), .RST_N(RST_N), .RE(RE), .WE(WE), .A(A), .D(D), .Q(Q), .VDD(VDD));
 
-  always #(PERIOD_NS / 2.0) CLK = ~CLK;
+  initial begin
+    if ($value$plusargs("period_ns=%f", PERIOD_NS) && !(PERIOD_NS > 0.0))
+      $fatal(1, "model_read_tb: the period must be positive");
+    forever #(PERIOD_NS / 2.0) CLK = ~CLK;
+  end
 
   // Q events
   logic [15:0] q_before = 'x;

@@ -3,7 +3,7 @@
 set -eu
 
 cd "$(dirname "$0")/.."
-params=${1:-tests/cases/model_params.txt}
+params=${1:-model/params/tt.txt}
 dir=${SIGNOFF_DIR:-$(mktemp -d)}
 log=$dir/sequencer_tb.log
 

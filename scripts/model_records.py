@@ -19,6 +19,7 @@ from measure import model_fit  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 SUPPLIES = [round(0.80 + 0.02 * step, 2) for step in range(27)]
+PERIOD_NS = 200  # 5 MHz, the stretch point's clock, so that every supply of the sweep can read
 PARAMS = ROOT / "model/params"
 SWEEP = ROOT / "doc/model_sweep.csv"
 SOURCES = ["model/isalow.sv", "rtl/isalow_sequencer.sv", "benches/model_read_tb.sv"]
@@ -54,14 +55,15 @@ def fit_corners(build):
 
 def sweep(build):
     build.mkdir(parents=True, exist_ok=True)
-    binary = build / "model_sweep.vvp"
+    binary = (build / "model_sweep.vvp").resolve()
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / name) for name in SOURCES]], check=True)
     rows = []
     for corner in CORNERS:
         params = PARAMS / f"{corner}.txt"
         model_fit.read(params)
         for volts in SUPPLIES:
-            result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+vdd={volts}"],
+            result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+vdd={volts}",
+                                     f"+period_ns={PERIOD_NS}"],
                                     cwd=build, capture_output=True, text=True)
             if result.returncode != 0:
                 sys.exit(f"model records: the model failed at {corner} {volts} V:\n{result.stdout}{result.stderr}")
