@@ -5,7 +5,7 @@ module sequencer_tb;
 
   // Line delay range
   // From the model's block runs at the five corners and 0.9 to 1.32 V: RD_PH to the far wordline at half swing
-  // takes 0.14 to 0.69 ns, and its fall to 10% of VDD 0.25 to 1.04 ns after RD_PH falls.
+  // takes 0.15 to 0.69 ns, and its fall to 10% of VDD 0.25 to 1.03 ns after RD_PH falls.
   localparam real RISE_MIN_NS = 0.14;
   localparam real RISE_MAX_NS = 0.70;
   localparam real FALL_MIN_NS = 0.25;

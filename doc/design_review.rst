@@ -57,7 +57,7 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
      - Every macro deck gives ``.tran`` a maximum step of 1 ns. Every run uses the KLU solver and starts every cell
        from a stored word (DR12).
      - In place: the run time of each bench and of the whole CI run, in the README's table of run times. The longest
-       pattern run (0.8 V, 200 ns) took 1,460 s and the whole ``.ci/run`` 2,343 s, inside the 60-minute bound.
+       pattern run (0.8 V, 200 ns) took 1,615 s and the whole ``.ci/run`` 2,926 s, inside the 60-minute bound.
    * - DR6
      - risks CI
      - Planted faults rerun their row at every corner, which the CI budget left out.
@@ -185,7 +185,8 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
        fell 0.04 to 0.11 ns before the wordline was below 10% of VDD (tt, 1.32 to 0.9 V). BUSY dropped early, and the
        precharge clearance held only through the delay of the PRE_B path.
      - Each dummy section carries a sixteenth of the drawn strap's resistance and of the extracted capacitance. The
-       replica then falls 6 to 36 ps before the wordline, a residue of the lighter predecode line that drives it.
+       replica then falls 4 to 35 ps before the wordline over the five corners and three supplies, a residue of the
+       lighter predecode line that drives it, and the precharge clearance at ff_hot and 1.08 V rose from 0.16 to 0.23 ns.
      - In place: ``precharge_clearance_*`` and ``reset_pulse_clearance_*`` on transistors at every corner, and the
        model bench, which prints the replica's lead and lag at each corner and supply.
    * - DR19
@@ -195,7 +196,7 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
        that reset leaves undefined, and the input latches stay shut while CLK is high.
      - None needed on transistors: the cut phase line pulse reaches the replica as it reaches the wordline, and the
        precharge gate lags BUSY. The model's testbench keeps the replicas no later than their wordlines on the rise, as
-       the block runs show (12 to 35 ps early).
+       the block runs show (10 to 57 ps early).
      - Run outside CI: the reset_pulse bench with its high-phase pulse moved into that window (0.85 ns after the edge
        at ff_hot, 1.48 ns at ss_cold, 1.08 V), which gave 0.19 and 0.43 ns of precharge clearance, no extra wordline
        and no other word changed.

@@ -66,7 +66,8 @@ def tables(results, params):
              "output | Model sum | Transistors | Error |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, found in budget(results):
-        cells = [f"{found[f'segment_{name}_ns']:.3f}" for name in SEGMENTS]
+        # the wordline's RC is a fraction of a picosecond, so it keeps two more places
+        cells = [f"{found[f'segment_{name}_ns']:.{5 if name == 'wordline_rc' else 3}f}" for name in SEGMENTS]
         lines.append(f"| {corner} | {found['model_supply_v']:.2f} | " + " | ".join(cells)
                      + f" | {found['model_access_ns']:.3f} | {found['transistor_access_ns']:.3f} | "
                      f"{found['access_error_pct']:.1f}% |")

@@ -37,7 +37,7 @@ def results(tmp_path, skip=None):
 def test_budget_rows_and_the_model_at_1v08(tmp_path):
     folder, params = results(tmp_path)
     text = datasheet_tables.tables(folder, params)
-    assert "| ss_cold | 1.08 | 1.000 | 0.300 | 0.000 | 0.500 | 0.400 | 2.200 | 2.100 | 4.8% |" in text
+    assert "| ss_cold | 1.08 | 1.000 | 0.300 | 0.00010 | 0.500 | 0.400 | 2.200 | 2.100 | 4.8% |" in text
     # three segments of 1.08 / 0.68 ns and 20 fF over 0.432 V at 6.8 uA
     model = 3 * 1.08 / 0.68 + 20e-15 * 0.432 / 6.8e-6 * 1e9
     assert f"| tt | {model:.3f} | 2.000 | {abs(model - 2.0) / 2.0 * 100:.1f}% |" in text

@@ -42,12 +42,13 @@ from the kit's PCells by a KLayout script, and every macro run simulates its ext
 
 Every macro figure below comes from the transistors with the C-only extraction of the drawn array in place of its
 schematic, and the rest of the macro (sequencer, decoder, row drivers, read and write columns) as schematic SPICE.
-The bit cell figures (SNM and write margin) come from the cell's schematic. All of them come from the `.ci/run` on a
-clean clone of commit fd6955e, which ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, with every
-row met and only the items of `signoff/pending` open. An earlier run of de14c15 gave the same figures to the last
-digit. `signoff run` writes the whole set over every corner to
+The bit cell figures (SNM and write margin) come from the cell's schematic, the model's from the real-number model,
+and the logic's from Icarus and OpenROAD. All of them come from the `.ci/run` on a clean clone of commit f94e303,
+which ended SIGNOFF PASS for the drawn array and SIGNOFF PASS for the macro, with every row met, the three planted
+faults caught, and nothing in `signoff/pending`. `signoff run` writes the whole set over every corner to
 build/signoff/NAME/spec/table.md. The tool labels the macro's rows "met on the schematic" because the periphery is
-schematic; the run folders show the extracted array (`isalow_array, extracted by Magic`) in all 37 macro runs.
+schematic; the run folders show the extracted array (`isalow_array, extracted by Magic`) in every macro run. The
+datasheet (doc/datasheet.md) gives the access budget at every corner and the figures a user of the macro needs.
 
 | Row | Limit | Figure | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -55,58 +56,75 @@ schematic; the run folders show the extracted array (`isalow_array, extracted by
 | Checkerboard and inverse, 16 words | 0 bit errors | 0 | tt 1.2 V 50 MHz; every corner at 1.08 V 50 MHz | extracted array | pattern |
 | The same at 0.9 V, 10 MHz | 0 bit errors | 0 | every corner | extracted array | pattern |
 | Stretch: 0.8 V, 5 MHz | 0 bit errors | 0 | tt | extracted array | pattern |
-| Read access, clock to Q | 5 ns at most | 2.59 ns | ss_cold 1.08 V, the worst of five corners (tt 1.93 ns, ff_hot 1.51 ns) | extracted array | read |
+| Read access, clock to Q | 5 ns at most | 2.64 ns | ss_cold 1.08 V, the worst of five corners (tt 1.98 ns, ff_hot 1.53 ns) | extracted array | read |
 | Write margin, mean minus 4 sigma | 100 mV at least | 188.9 mV | worst mean 235.7 mV (sf_cold), worst sigma 11.7 mV, 0.9 V, 30 samples a corner | cell schematic | write_margin |
 | Hold SNM, mean minus 4 sigma | 100 mV at least | 303.0 mV | worst mean 337.5 mV (ff_hot), worst sigma 8.6 mV, 0.9 V, 30 samples a corner | cell schematic | snm |
 | Held one above the sense trip | 150 mV at least | 569 mV (trip 750 mV) | ff_hot 1.32 V 50 MHz | extracted array | rbl_leak |
 | Array standby current | 1.5 uA at most | 1.04 uA | ff_hot 1.32 V, every word holding zeros | extracted array | standby |
-| Average supply current | 100 uA at most | 93.8 uA | tt 1.2 V 50 MHz | extracted array | supply |
-| Interlock: wordline down to inputs moving | 0 ns at least | 0.37 ns (0.55 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
-| Interlock: open wordline to precharge | 0 ns at least | 0.16 ns (0.26 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
+| Average supply current | 100 uA at most | 95.3 uA | tt 1.2 V 50 MHz | extracted array | supply |
+| Model access against the transistors | within 10% | 3.8% at most | ss_cold (tt 1.7%, ff_hot 0.5%, sf_cold 2.9%, fs_hot 2.1%), each corner's supply | model and extracted array | model |
+| Sequencer testbench around the model | 0 failed checks | 0 of 8,233 | random reads, writes, idles, double requests and resets, 1,034 cycles | RTL in the model | sequencer |
+| Reset test of the mapped netlist | 0 unknown outputs | 0 | every output bit after reset, kit cell models | mapped netlist | sequencer |
+| Stock OpenROAD flow: routing | 0 violations | 0 | | routed sequencer | flow |
+| Setup and hold slack, 5% derate | 0 ns at least | setup 0.466 ns, hold 0.038 ns (slow); setup 0.777 ns, hold 0.026 ns (fast) | 50 MHz | routed sequencer | flow |
+| Interlock: wordline down to inputs moving | 0 ns at least | 0.37 ns (0.56 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
+| Interlock: open wordline to precharge | 0 ns at least | 0.23 ns (0.35 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
 | Reset released in a high phase | 0 bits changed | 0 | tt 1.2 V 50 MHz, four release points | extracted array | reset |
 | Inputs from kit flip-flops on CLK, no hold buffer | 0 bit errors | 0 | every corner at 1.08 V, ff_hot at 1.32 V | extracted array | hold |
 | RST_N pulses in a write and in a low phase: other words changed, extra wordlines | 0 | 0 and 0 | every corner at 1.08 V 50 MHz and 0.9 V 10 MHz | extracted array | reset_pulse |
-| The same: open wordline to precharge | 0 ns at least | 0.16 ns (0.25 ns at 0.9 V) | ff_hot 1.08 V | extracted array | reset_pulse |
+| The same: open wordline to precharge | 0 ns at least | 0.22 ns (0.33 ns at 0.9 V) | ff_hot 1.08 V | extracted array | reset_pulse |
 | Read bitline fall to the sense trip, far cells | 1.0 ns at most | 0.47 ns | ss_cold 1.08 V (tt 0.25 ns) | extracted array | array_rbl |
 | DRC and LVS of the drawn array | 0 errors, match | 0 errors, match (2,048 devices) | | layout | isalow_array.toml |
 
+The planted faults and what catches them: `pullup_gate_on_output` (a storage pull-up's gate on its own output) takes
+the mean hold SNM under 100 mV; `write_precharge_oversized` (both write bitline precharge devices at 5.0 um for 0.50 um)
+slows the model's sequencer segment and takes the supply current to 111 uA; `busy_dropped` (PRE_B without BUSY) fails
+2,197 checks of the sequencer testbench; and in the drawn array `wwl_via2_missing` fails LVS.
+
 The hold bench also prints the hold margin, the flip-flop's clock-to-output at the macro pins less the delay from CLK
-to the input latch gates closing. It is least at ff_hot and 1.32 V, 0.075 ns (0.152 ns against 0.078 ns), and 0.215 ns
-at ss_cold 1.08 V. It leaves out the latch's own hold, about an inverter delay (doc/notes/input-hold.md).
+to the input latch gates closing. It is least at ff_hot and 1.32 V, 0.086 ns (0.154 ns against 0.069 ns), and 0.229 ns
+at ss_cold 1.08 V. It leaves out the latch's own hold, about an inverter delay (doc/notes/input-hold.md). The setup and
+hold measured at the pins, with the flip-flop's clock-to-output beside them, are in doc/setup_hold.rst.
 
 The extraction made the access at ss_cold 0.3 to 0.4 ns slower (2.27 ns on the estimated RC array with the first
 sequencer, 2.21 ns on the plain array with no wire load and the repaired sequencer), and the average supply current
-grew from 84.1 uA (estimated RC array) to 93.8 uA, 6% under its limit. Both follow from the extracted line capacitance, two to three and a half times the estimate
-(doc/wire_rc.rst). The crossings of process, temperature, supply and passives that the locked corners leave out are in
-doc/crossings.rst.
+grew from 84.1 uA (estimated RC array) to 93.8 uA. Both follow from the extracted line capacitance, two to three and a
+half times the estimate (doc/wire_rc.rst). The dummy wordlines of the replica rows now carry the extracted load too
+(DR18), which added 1.5 uA, and the third latch gate (DR20) about 30 ps of access, so the supply current is 4.7% under
+its limit. The crossings of process, temperature, supply and passives that the locked corners leave out are in
+doc/crossings.rst; they were run before the last two changes.
 
 ### Run time
 
-The `.ci/run` of the figures above took 2,343 s on 8 cores, eight one-thread ngspice runs at a time: 80 s for the
-drawn array's sign-off (DRC 11 s, LVS 4 s, extraction 4 s, its five bench runs 57 to 70 s each), and 2,252 s for the
-macro's. The earlier run of de14c15 took 2,487 s. Each time below is the span of one run folder, from its deck to its last output, which for a one-thread run
-is about its CPU time. Every run uses KLU and starts every cell from a stored word. The macro benches run at reltol
-1e-3, except read, which keeps 5e-4 (doc/notes/reltol.md).
+The `.ci/run` of the figures above took 2,926 s on 8 cores, eight one-thread runs at a time: 91 s for the drawn
+array's sign-off (DRC 11 s, LVS 4 s, extraction, its five bench runs), and 2,809 s for the macro's, of which the three
+planted faults took the last 340 s. The run before the model, the sequencer's views and the faults (fd6955e) took
+2,343 s. Each time below is the span of one run folder, from its deck to its last output, which for a one-thread run is
+about its CPU time. Every ngspice run uses KLU and starts every cell from a stored word. The macro benches run at reltol
+1e-3, except read and the model bench's own read, which keep 5e-4 (doc/notes/reltol.md).
 
-| Bench | Runs | Seconds a run | Time points a run |
-|---|---|---|---|
-| pattern, 0.9 V, 100 ns | 5 | 1,094 to 1,349 (ss_cold the longest) | 12,540 to 12,910 |
-| pattern, 0.8 V, 200 ns | 1 | 1,460 | 18,810 |
-| pattern, 1.08 V and 1.2 V, 20 ns | 6 | 894 to 1,064 (tt 1.2 V 989) | 7,720 to 8,200 |
-| read, 1.08 V | 5 | 144 to 187 | 1,120 to 1,210 |
-| hold, 1.08 V and 1.32 V | 6 | 168 to 198 | 990 to 1,040 |
-| reset_pulse, 1.08 V and 0.9 V | 10 | 102 to 145 | 650 to 1,120 |
-| reset, 1.2 V | 1 | 395 | 3,360 |
-| supply, 1.2 V | 1 | 200 | 1,420 |
-| rbl_leak, ff_hot | 1 | 107 | 420 |
-| standby, ff_hot | 1 | 57 | 440 |
-| snm and write_margin, every corner and sample | 315 | under 1 (213 s in all) | |
-| planted fault (hold SNM row, 150 runs) | 1 | 20 s in all | |
+| Bench | Runs | Seconds a run |
+|---|---|---|
+| pattern, 0.9 V, 100 ns | 5 | 1,171 to 1,401 (ss_cold the longest) |
+| pattern, 0.8 V, 200 ns | 1 | 1,615 |
+| pattern, 1.08 V and 1.2 V, 20 ns | 6 | 962 to 1,135 (tt 1.2 V 1,081) |
+| model: block runs at three supplies, fit, Icarus, transistor read | 5 | 242 to 258 |
+| read, 1.08 V | 5 | 166 to 211 |
+| hold, 1.08 V and 1.32 V | 6 | 171 to 243 |
+| reset_pulse, 1.08 V and 0.9 V | 10 | 113 to 163 |
+| reset, 1.2 V | 1 | 450 |
+| supply, 1.2 V | 1 | 232 |
+| rbl_leak, ff_hot | 1 | 115 |
+| standby, ff_hot | 1 | 59 |
+| snm and write_margin, every corner and sample | 315 | under 1 (230 s in all) |
+| flow, the stock OpenROAD flow and OpenSTA at two corners | 1 | 47 |
+| sequencer, Icarus testbench and reset test | 1 | 1 |
+| planted faults: supply row, hold SNM row (150 runs), sequencer bench | 3 | 256, 81 and 1, in parallel |
 
-The twelve pattern runs start first, because the locked rows list them first. Eight run at once, and the last four
-start as the 1.08 V runs of the first wave end, about 16 to 18 minutes in, so the pattern runs set the end of the
-run. The macro's runs add up to about 17,400 CPU seconds, 36 minutes on 8 perfectly packed cores, against the 37.5
-minutes that the run took.
+The twelve pattern runs start first, because the locked rows list them first, and the model, hold and reset runs fill
+the cores as the second wave of pattern runs ends. The spans of the macro's run folders add up to about 20,000
+seconds, which is the 41 minutes that the runs took on 8 cores, so the cores stayed busy until the faults. The same
+benches each ran about 10% longer than in the run of fd6955e.
 
 ## Ports
 
@@ -197,6 +215,36 @@ that is still unknown. `scripts/flow_sequencer.sh` takes the mapped netlist, the
 the kit's stock OpenROAD flow with the slow and fast corners, a 50 MHz clock, the inputs' minimum delay at the kit
 flip-flop's clock-to-output, and a 5% derate. Every cell and net is held, so the routed netlist is the simulated one
 cell for cell, and the script prints the cells that repair inserted, resized or removed (none).
+
+## Design review
+
+The plan and the first circuit were reviewed by working concrete cases through them, and every finding is kept in
+doc/design_review.rst with its failing case, its fix and what covers it. In short:
+
+| ID | Finding | Covered by |
+|---|---|---|
+| DR1 | Input latches reopened while the last access's wordline was open | pattern, `order_margin_*` |
+| DR2 | Interlock watched phase lines, not wordlines | replica rows, `precharge_clearance_*` |
+| DR3 | Precharge polarity and a latch-up of RD_PH and PRE_B | pattern, read, standby, sequencer testbench |
+| DR4 | Reset released in a high phase wrote half a word | reset bench, sequencer testbench |
+| DR5 | Pattern runs under-budgeted, step tied to the period | run-time table |
+| DR6 | Planted faults rerun their row at every corner | faults aimed at one-run rows, run-time table |
+| DR7 | Write margin short with a weak pass gate | `write_margin_*` and its goal |
+| DR8 | Cell leakage over the standby budget | `standby_current` |
+| DR9 | Energy breakdown left out the input latches | `supply_current` |
+| R1 | Reset release let WE_Q through before PRE_B closed it | run latch, reset bench |
+| R2 | A decoder aliasing eight words passes a checkerboard | pattern order, tests/test_sequence.py |
+| DR10 | Input hold failed with latches closing on PRE_B | `hold_*`, setup and hold bench |
+| DR11 | Reset in a write moved A_Q under an open wordline | `reset_pulse_*` |
+| DR12 | CI past its bound, cells starting metastable | `.ic` and KLU everywhere, run-time table |
+| DR13 | Driven write bitline above the plan's 10 mV | `wbl_low_mv` stated |
+| DR14 | The 60-minute bound counted bench by bench | run-time table |
+| DR15 | Probes of nodes that the C-only extraction lacks | plain-array probes, doc/wire_rc.rst |
+| DR16 | A model with instant wordlines hides interlock faults | model's delayed lines, `sequencer_bench`, fault `busy_dropped` |
+| DR17 | The stock flow re-synthesises and repairs another netlist | flow from the mapped netlist, inserted-cell count |
+| DR18 | Replica wordlines fell before the real ones | extracted dummy load, `precharge_clearance_*`, model bench |
+| DR19 | Reset before the replica rises drops PRE_B in the model | reset_pulse run in that window, outside CI |
+| DR20 | Latch gates over the kit's fanout limit | three gates, flow timing, `hold_*` |
 
 ## Use
 

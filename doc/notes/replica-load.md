@@ -8,7 +8,9 @@ replica no longer saw a real wordline's load. BUSY dropped early, and the precha
 delay of the PRE_B path.
 
 Fix: each dummy section now carries a sixteenth of the drawn strap's resistance and of the extracted capacitance. In
-the same block runs the replica falls 6 to 36 ps before the wordline and rises 12 to 35 ps before it. What is left
+the model bench's block runs of the CI run of f94e303 the replica falls 4 to 35 ps before the wordline and rises 10 to
+57 ps before it, over the five corners and 0.9, 1.08 and 1.32 V. The precharge clearance at ff_hot and 1.08 V rose from
+0.163 to 0.227 ns, and the average supply current from 93.8 to 95.3 uA (with the third latch gate of the same run). What is left
 comes from the predecode: the replica's predecode line drives one row driver, a real one four. The model's testbench
 still keeps each replica no earlier than its wordlines on the fall, because the model switches PRE_B at once, and the
 precharge clearance rows measure the real outcome on transistors.
