@@ -15,6 +15,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings_table import first_error  # noqa: E402
+
 CONFIG = "records/isalow_records.toml"
 BENCH = "setup_hold"
 PERIOD_NS = 20
@@ -28,7 +31,6 @@ CANDIDATES = [(0.3, 0.3), (0.15, 0.25), (0.1, 0.2), (0.05, 0.15), (0.0, 0.1), (-
 FIGURES = ["setup_ok", "hold_ok", "bit_errors", "control_bit_errors", "setup_bit_errors", "hold_bit_errors",
            "setup_pin_ns", "hold_pin_ns", "latch_close_ns", "clock_to_output_ns"]
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-ERROR_LINE = re.compile(r"error|fail|timestep too small|time-out|timed out|traceback|no such", re.IGNORECASE)
 
 
 def tag(corner, setup, hold):
@@ -44,15 +46,6 @@ def command(out, corner, setup, hold):
 
 def commands(out):
     return [command(out, corner, setup, hold) for corner in CORNERS for setup, hold in CANDIDATES]
-
-
-def first_error(*paths):
-    for path in paths:
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                if ERROR_LINE.search(line):
-                    return " ".join(line.split())[:120]
-    return None
 
 
 class Run:
