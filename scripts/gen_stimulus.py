@@ -65,13 +65,8 @@ def instant(at, later=0.0):
     return f"{{period_ns*1e-9*{periods:g}+{seconds:g}}}" if seconds else f"{{period_ns*1e-9*{periods:g}}}"
 
 
-def pwl(name, changes):
-    level = lambda bit: "{vdd}" if bit else "0"
-    if len(changes) == 1:
-        return [f"V{name} {name}_SRC 0 DC {level(changes[0][1])}"]
-    points = [f"0 {level(changes[0][1])}"]
-    for at, bit in changes[1:]:
-        points += [f"{instant(at)} {level(1 - bit)}", f"{instant(at, EDGE)} {level(bit)}"]
+def pwl_lines(name, points):
+    """A PWL source through the points, wrapped into continuation lines."""
     lines, line = [], f"V{name} {name}_SRC 0 PWL("
     for point in points:
         if len(line) + len(point) > 110:
@@ -79,6 +74,16 @@ def pwl(name, changes):
             line = "+"
         line += " " + point if not line.endswith("(") else point
     return lines + [line + ")"]
+
+
+def pwl(name, changes):
+    level = lambda bit: "{vdd}" if bit else "0"
+    if len(changes) == 1:
+        return [f"V{name} {name}_SRC 0 DC {level(changes[0][1])}"]
+    points = [f"0 {level(changes[0][1])}"]
+    for at, bit in changes[1:]:
+        points += [f"{instant(at)} {level(1 - bit)}", f"{instant(at, EDGE)} {level(bit)}"]
+    return pwl_lines(name, points)
 
 
 def storage_nodes(row, column):
@@ -170,13 +175,7 @@ def windowed_pwl(name, trials):
                 points += [f"{window_instant(periods, parameter, sign)} {level(previous)}",
                            f"{window_instant(periods, parameter, sign, EDGE)} {level(bit)}"]
                 previous = bit
-    lines, line = [], f"V{name} {name}_SRC 0 PWL("
-    for point in points:
-        if len(line) + len(point) > 110:
-            lines.append(line)
-            line = "+"
-        line += " " + point if not line.endswith("(") else point
-    return lines + [line + ")"]
+    return pwl_lines(name, points)
 
 
 def write_windowed(trials, path, contents):

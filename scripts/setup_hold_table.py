@@ -9,14 +9,12 @@ REVISION defaults to the one that the commands step found.
 
 import csv
 import io
-import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossings_table import first_error  # noqa: E402
+from crossings_table import figures_of, first_error  # noqa: E402
 
 CONFIG = "records/isalow_records.toml"
 BENCH = "setup_hold"
@@ -30,7 +28,6 @@ CANDIDATES = [(0.3, 0.3), (0.15, 0.25), (0.1, 0.2), (0.05, 0.15), (0.0, 0.1), (-
 
 FIGURES = ["setup_ok", "hold_ok", "bit_errors", "control_bit_errors", "setup_bit_errors", "hold_bit_errors",
            "setup_pin_ns", "hold_pin_ns", "latch_close_ns", "clock_to_output_ns"]
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def tag(corner, setup, hold):
@@ -67,15 +64,7 @@ class Run:
     def read(self, folder, log):
         post = folder / "post.log"
         if post.is_file():
-            for line in post.read_text(errors="replace").splitlines():
-                match = FIGURE_LINE.match(line)
-                if match:
-                    try:
-                        number = float(match.group(2))
-                    except ValueError:
-                        continue
-                    if math.isfinite(number):
-                        self.figures[match.group(1)] = number
+            self.figures.update(figures_of(post))
         missing = [name for name in FIGURES if name not in self.figures]
         if missing:
             reason = first_error(post, folder / "run.log", log)
