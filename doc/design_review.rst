@@ -57,7 +57,7 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
      - Every macro deck gives ``.tran`` a maximum step of 1 ns. Every run uses the KLU solver and starts every cell
        from a stored word (DR12).
      - In place: the run time of each bench and of the whole CI run, in the README's table of run times. The longest
-       pattern run (0.8 V, 200 ns) took 1,615 s and the whole ``.ci/run`` 2,926 s, inside the 60-minute bound.
+       pattern run (0.8 V, 200 ns) took 1,574 s and the whole ``.ci/run`` 2,817 s (5e8082f), inside the 60-minute bound.
    * - DR6
      - risks CI
      - Planted faults rerun their row at every corner, which the CI budget left out.

@@ -96,35 +96,36 @@ doc/crossings.rst; they were run before the last two changes.
 
 ### Run time
 
-The `.ci/run` of the figures above took 2,926 s on 8 cores, eight one-thread runs at a time: 91 s for the drawn
-array's sign-off (DRC 11 s, LVS 4 s, extraction, its five bench runs), and 2,809 s for the macro's, of which the three
-planted faults took the last 340 s. The run before the model, the sequencer's views and the faults (fd6955e) took
-2,343 s. Each time below is the span of one run folder, from its deck to its last output, which for a one-thread run is
-about its CPU time. Every ngspice run uses KLU and starts every cell from a stored word. The macro benches run at reltol
-1e-3, except read and the model bench's own read, which keep 5e-4 (doc/notes/reltol.md).
+The last `.ci/run` on a clean clone, of commit 5e8082f (the design of f94e303 with the documents and two generator
+clean-ups, every row's figure equal to f94e303's), took 2,817 s on 8 cores, eight one-thread runs at a time: 77 s for
+the drawn array's sign-off (DRC, LVS, extraction, its five bench runs), and 2,722 s for the macro's, of which the three
+planted faults took the last 227 s. The run before the model, the sequencer's views and the faults (fd6955e) took
+2,343 s. Each time below is the span of one run folder of that run, from its deck to its last output, which for a
+one-thread run is about its CPU time. Every ngspice run uses KLU and starts every cell from a stored word. The macro
+benches run at reltol 1e-3, except read and the model bench's own read, which keep 5e-4 (doc/notes/reltol.md).
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| pattern, 0.9 V, 100 ns | 5 | 1,171 to 1,401 (ss_cold the longest) |
-| pattern, 0.8 V, 200 ns | 1 | 1,615 |
-| pattern, 1.08 V and 1.2 V, 20 ns | 6 | 962 to 1,135 (tt 1.2 V 1,081) |
-| model: block runs at three supplies, fit, Icarus, transistor read | 5 | 242 to 258 |
-| read, 1.08 V | 5 | 166 to 211 |
-| hold, 1.08 V and 1.32 V | 6 | 171 to 243 |
-| reset_pulse, 1.08 V and 0.9 V | 10 | 113 to 163 |
-| reset, 1.2 V | 1 | 450 |
-| supply, 1.2 V | 1 | 232 |
-| rbl_leak, ff_hot | 1 | 115 |
-| standby, ff_hot | 1 | 59 |
-| snm and write_margin, every corner and sample | 315 | under 1 (230 s in all) |
-| flow, the stock OpenROAD flow and OpenSTA at two corners | 1 | 47 |
+| pattern, 0.9 V, 100 ns | 5 | 1,131 to 1,365 (ss_cold the longest) |
+| pattern, 0.8 V, 200 ns | 1 | 1,574 |
+| pattern, 1.08 V and 1.2 V, 20 ns | 6 | 969 to 1,076 (tt 1.2 V 1,070) |
+| model: block runs at three supplies, fit, Icarus, transistor read | 5 | 249 to 267 |
+| read, 1.08 V | 5 | 150 to 195 |
+| hold, 1.08 V and 1.32 V | 6 | 175 to 244 |
+| reset_pulse, 1.08 V and 0.9 V | 10 | 106 to 147 |
+| reset, 1.2 V | 1 | 445 |
+| supply, 1.2 V | 1 | 249 |
+| rbl_leak, ff_hot | 1 | 117 |
+| standby, ff_hot | 1 | 58 |
+| snm and write_margin, every corner and sample | 315 | under 1 (217 s in all) |
+| flow, the stock OpenROAD flow and OpenSTA at two corners | 1 | 45 |
 | sequencer, Icarus testbench and reset test | 1 | 1 |
-| planted faults: supply row, hold SNM row (150 runs), sequencer bench | 3 | 256, 81 and 1, in parallel |
+| planted faults: supply row, hold SNM row (150 runs), sequencer bench | 3 | 226, 71 and 2, in parallel |
 
 The twelve pattern runs start first, because the locked rows list them first, and the model, hold and reset runs fill
 the cores as the second wave of pattern runs ends. The spans of the macro's run folders add up to about 20,000
-seconds, which is the 41 minutes that the runs took on 8 cores, so the cores stayed busy until the faults. The same
-benches each ran about 10% longer than in the run of fd6955e.
+seconds, about the 42 minutes that the runs took on 8 cores before the faults, so the cores stayed busy. The same
+benches each ran about 5 to 10% longer than in the run of fd6955e.
 
 ## Ports
 
