@@ -11,6 +11,14 @@ module sequencer_tb;
   localparam real FALL_MIN_NS = 0.25;
   localparam real FALL_MAX_NS = 1.05;
 
+  // The precharge returns take the sequencer segment, 0.58 to 2.67 ns over the same runs, as the model's own lines
+  // do. The replica column's sense rises within the bitline segment, 0.18 to 1.06 ns, and drops with the read
+  // precharge's return.
+  localparam real RETURN_MIN_NS = 0.55;
+  localparam real RETURN_MAX_NS = 2.70;
+  localparam real SENSE_MIN_NS = 0.17;
+  localparam real SENSE_MAX_NS = 1.10;
+
   localparam real PERIOD_NS = 20.0;
   localparam int  RANDOM_CYCLES = 1000;
   localparam int  REDRAW_CYCLES = 8;
@@ -94,6 +102,9 @@ module sequencer_tb;
     draw_port(0);
     draw_port(1);
     dut.set_latch_return(uniform(RISE_MIN_NS, RISE_MAX_NS), uniform(FALL_MIN_NS, FALL_MAX_NS));
+    dut.set_read_precharge_return(uniform(RETURN_MIN_NS, RETURN_MAX_NS), uniform(RETURN_MIN_NS, RETURN_MAX_NS));
+    dut.set_write_precharge_return(uniform(RETURN_MIN_NS, RETURN_MAX_NS), uniform(RETURN_MIN_NS, RETURN_MAX_NS));
+    dut.set_replica_sense(uniform(SENSE_MIN_NS, SENSE_MAX_NS), uniform(RETURN_MIN_NS, RETURN_MAX_NS));
   endtask
 
   // Failures
@@ -101,10 +112,11 @@ module sequencer_tb;
   int  checks = 0;
   real cycle_started_at = 0.0;
 
-  typedef enum int {PRECHARGE, INPUTS, PHASES, WORDLINES, LATCH, ACCESS, RESET, RELEASE, DATA, TIMING, COVERAGE,
-                    KINDS} check_t;
-  string check_names [0:KINDS-1] = '{"precharge", "inputs", "phases", "wordlines", "latch", "access", "reset",
-                                     "release", "data", "timing", "coverage"};
+  typedef enum int {READ_PRECHARGE, WRITE_PRECHARGE, PORTS, INPUTS, DATA_LATCHES, PHASES, WORDLINES, LATCH, ACCESS,
+                    RESET, RELEASE, DATA, TIMING, COVERAGE, KINDS} check_t;
+  string check_names [0:KINDS-1] = '{"read precharge", "write precharge", "precharge port", "inputs", "data latches",
+                                     "phases", "wordlines", "latch", "access", "reset", "release", "data", "timing",
+                                     "coverage"};
   int    kind_failures [0:KINDS-1];
 
   initial
@@ -122,7 +134,10 @@ module sequencer_tb;
   endtask
 
   // Line monitors
-  bit precharge_overlap, inputs_moved, phases_together, wordlines_together, new_access, reset_ignored;
+  operation_t operation = NONE;
+  bit read_overlap, write_overlap, inputs_moved, data_moved, phases_together, wordlines_together, new_access;
+  bit reset_ignored, read_precharge_off, write_precharge_off;
+  logic read_precharge_before = 1'b0, write_precharge_before = 1'b0;
   int settle_count = 0;
   int read_phases, write_phases, latch_enables;
   real released_high_at = -1.0;
@@ -140,17 +155,28 @@ module sequencer_tb;
     return count;
   endfunction
 
-  // Lines are judged once their time step has settled, as the model judges them.
-  always @(dut.PRE_B or dut.RWL or dut.WWL or dut.RWL_FB or dut.WWL_FB or dut.LAT_FB or dut.RD_PH or dut.WR_PH or
-           dut.LAT_EN or RST_N)
+  // Lines are judged once their time step has settled, as the model judges them. A precharge line that turns off with
+  // the rising CLK is judged after the cycle's request has been taken, so it counts in the new cycle.
+  always @(dut.PRE_R_B or dut.PRE_W_B or dut.RWL or dut.WWL or dut.RWL_FB or dut.WWL_FB or dut.LAT_FB or dut.RD_PH or
+           dut.WR_PH or dut.LAT_EN or RST_N)
     settle_count <= settle_count + 1;
 
   always @(settle_count) begin
-    if (dut.PRE_B !== 1'b1 && (any_wordline() || dut.RWL_FB !== 1'b0 || dut.WWL_FB !== 1'b0 || dut.LAT_FB !== 1'b0))
-      precharge_overlap = 1;
+    if (dut.PRE_R_B !== 1'b1 && ((dut.RWL !== '0) || dut.RWL_FB !== 1'b0 || dut.LAT_FB !== 1'b0))
+      read_overlap = 1;
+    if (dut.PRE_W_B !== 1'b1 && ((dut.WWL !== '0) || dut.WWL_FB !== 1'b0))
+      write_overlap = 1;
+    if (dut.PRE_R_B !== 1'b0 && read_precharge_before !== 1'b1 && operation != READ)
+      read_precharge_off = 1;
+    if (dut.PRE_W_B !== 1'b0 && write_precharge_before !== 1'b1 && operation != WRITE && operation != BOTH)
+      write_precharge_off = 1;
+    read_precharge_before = dut.PRE_R_B;
+    write_precharge_before = dut.PRE_W_B;
     if (RST_N !== 1'b1 && (dut.RD_PH !== 1'b0 || dut.WR_PH !== 1'b0 || dut.LAT_EN !== 1'b0))
       reset_ignored = 1;
-    if (RST_N !== 1'b1 && dut.RWL_FB === 1'b0 && dut.WWL_FB === 1'b0 && dut.LAT_FB === 1'b0 && dut.PRE_B !== 1'b0)
+    if (RST_N !== 1'b1 && dut.RWL_FB === 1'b0 && dut.LAT_FB === 1'b0 && dut.PRE_R_B !== 1'b0)
+      reset_ignored = 1;
+    if (RST_N !== 1'b1 && dut.WWL_FB === 1'b0 && dut.PRE_W_B !== 1'b0)
       reset_ignored = 1;
     if (dut.RD_PH !== 1'b0 && dut.WR_PH !== 1'b0)
       phases_together = 1;
@@ -161,6 +187,16 @@ module sequencer_tb;
   always @(dut.A_Q or dut.D_Q)
     if (any_wordline())
       inputs_moved = 1;
+
+  // D and WE may change in one time step, and the data latches may then take the new D before WE has shut them.
+  real write_request_moved_at = -1.0;
+
+  always @(WE)
+    write_request_moved_at = $realtime;
+
+  always @(dut.D_Q)
+    if (CLK !== 1'b0 || (WE !== 1'b1 && write_request_moved_at != $realtime))
+      data_moved = 1;
 
   always @(posedge dut.RD_PH) read_phases += 1;
   always @(posedge dut.WR_PH) write_phases += 1;
@@ -182,7 +218,6 @@ module sequencer_tb;
   bit released_in_high;
   int resets_low = 0, resets_read = 0, resets_write = 0, resets_both = 0, resets_idle = 0;
   int releases_low = 0, releases_high = 0;
-  operation_t operation = NONE;
 
   always @(negedge RST_N) begin
     run_expected = 0;
@@ -225,8 +260,12 @@ module sequencer_tb;
     bit interrupted;
     interrupted = reset_in_high;
 
-    judge(PRECHARGE, precharge_overlap, "a wordline, replica or LAT_FB open under the precharge");
+    judge(READ_PRECHARGE, read_overlap, "a read wordline, the read replica or LAT_FB open under the read precharge");
+    judge(WRITE_PRECHARGE, write_overlap, "a write wordline or the write replica open under the write precharge");
+    judge(PORTS, read_precharge_off, "the read precharge off in a cycle that is not a read");
+    judge(PORTS, write_precharge_off, "the write precharge off in a cycle that is not a write");
     judge(INPUTS, inputs_moved, "A_Q or D_Q moved under an open wordline");
+    judge(DATA_LATCHES, data_moved, "D_Q moved outside the low phase of a write request");
     judge(PHASES, phases_together, "RD_PH and WR_PH together");
     judge(WORDLINES, wordlines_together, "two wordlines open");
     judge(LATCH, latch_enables != read_phases, "LAT_EN apart from RD_PH");
@@ -242,7 +281,7 @@ module sequencer_tb;
         judge(ACCESS, read_phases != 0 || write_phases != 0,
               $sformatf("cycle with no access took %0d read and %0d write phases", read_phases, write_phases));
     endcase
-    judge(RESET, reset_ignored, "a phase line on, or the precharge off once the lines were down, under reset");
+    judge(RESET, reset_ignored, "a phase line on, or a precharge off once its port's lines were down, under reset");
     if (released_in_high)
       judge(RELEASE, new_access, "access in the high phase that released reset");
 
@@ -263,8 +302,12 @@ module sequencer_tb;
     if (q_known)
       judge(DATA, Q !== q_expected, $sformatf("Q = %h, %h expected", Q, q_expected));
 
-    precharge_overlap = 0;
+    read_overlap = 0;
+    write_overlap = 0;
+    read_precharge_off = 0;
+    write_precharge_off = 0;
     inputs_moved = 0;
+    data_moved = 0;
     phases_together = 0;
     wordlines_together = 0;
     new_access = 0;

@@ -2,11 +2,12 @@
 
 // Real-number model of the isalow macro.
 //
-// The sequencer's own RTL runs inside, and every line that it waits for (PRE_FB, the 32 wordlines, both replica
-// wordlines and LAT_FB) follows its driving line after a delay of its own, taken from the fitted laws at VDD unless
-// the testbench sets it. A word whose write wordline is open under the precharge or under a moving A_Q or D_Q becomes
-// X, and so does a read under the same conditions or under a precharge that returns before LAT_FB falls. That is how
-// an interlock fault reaches the stored data and Q.
+// The sequencer's own RTL runs inside, and every line that it waits for (both precharge returns, the 32 wordlines,
+// both replica wordlines and LAT_FB) follows its driving line after a delay of its own, taken from the fitted laws at
+// VDD unless the testbench sets it. The column latch enable is LAT_EN gated by the replica read column's sense. A
+// word whose write wordline is open under the write precharge or under a moving A_Q or D_Q becomes X, and so does a
+// read under the read precharge, under a moving A_Q, or under a read precharge that returns before LAT_FB falls. That
+// is how an interlock fault reaches the stored data and Q.
 module isalow (
   input  logic        CLK,
   input  logic        RST_N,
@@ -23,9 +24,12 @@ module isalow (
   localparam int READ_REPLICA = 32;
   localparam int WRITE_REPLICA = 33;
   localparam int LATCH_RETURN = 34;
-  localparam int PRECHARGE_RETURN = 35;
-  localparam int LINES = 36;
-  localparam int NAMES = 30;
+  localparam int READ_PRECHARGE_RETURN = 35;
+  localparam int WRITE_PRECHARGE_RETURN = 36;
+  localparam int REPLICA_SENSE = 37;
+  localparam int LATCH_GATE = 38;
+  localparam int LINES = 39;
+  localparam int NAMES = 33;
 
   // Parameter file
   string param_names [0:NAMES-1];
@@ -42,26 +46,27 @@ module isalow (
   real trip_0, trip_1;
   real iread_k, iread_vt, iread_a;
   real sense_k, sense_vt, sense_a;
+  real lgate_k, lgate_vt, lgate_a;
   real wm_0, wm_1, wm_2;
   real leak_0, leak_1, leak_2;
   real setup_ns, hold_ns;
 
   // Figures at VDD
-  real t_seq_ns, t_dec_ns, t_fall_ns, t_lat_ns, t_bl_ns, t_sense_ns;
+  real t_seq_ns, t_dec_ns, t_fall_ns, t_lat_ns, t_bl_ns, t_sense_ns, t_lgate_ns;
   real trip_v, iread_ua;
   real access_ns, write_margin_mv, standby_ua;
   bit  laws_ready;
 
   // Sequencer
-  logic        PRE_B, RD_PH, WR_PH, LAT_EN;
-  logic        PRE_FB, LAT_FB, RWL_FB, WWL_FB;
+  logic        PRE_R_B, PRE_W_B, RD_PH, WR_PH, LAT_EN;
+  logic        PRE_R_FB, PRE_W_FB, LAT_FB, RWL_FB, WWL_FB;
   logic [3:0]  A_Q;
   logic [15:0] D_Q;
 
   isalow_sequencer sequencer (
     .CLK(CLK), .RST_N(RST_N), .RE(RE), .WE(WE), .A(A), .D(D),
-    .LAT_FB(LAT_FB), .RWL_FB(RWL_FB), .WWL_FB(WWL_FB), .PRE_FB(PRE_FB),
-    .PRE_B(PRE_B), .RD_PH(RD_PH), .WR_PH(WR_PH), .LAT_EN(LAT_EN),
+    .LAT_FB(LAT_FB), .RWL_FB(RWL_FB), .WWL_FB(WWL_FB), .PRE_R_FB(PRE_R_FB), .PRE_W_FB(PRE_W_FB),
+    .PRE_R_B(PRE_R_B), .PRE_W_B(PRE_W_B), .RD_PH(RD_PH), .WR_PH(WR_PH), .LAT_EN(LAT_EN),
     .A_Q(A_Q), .D_Q(D_Q)
   );
 
@@ -76,6 +81,7 @@ module isalow (
   real  line_launched [0:LINES-1][0:15];
 
   logic [WORDS-1:0] RWL, WWL;
+  logic replica_sensed, column_lat_en;
 
   for (genvar word = 0; word < WORDS; word++) begin : decode
     assign line_in[word] = RD_PH & (A_Q == word);
@@ -83,15 +89,21 @@ module isalow (
   end
   assign line_in[READ_REPLICA] = RD_PH;
   assign line_in[WRITE_REPLICA] = WR_PH;
-  assign line_in[LATCH_RETURN] = LAT_EN;
-  assign line_in[PRECHARGE_RETURN] = PRE_B;
+  assign line_in[LATCH_RETURN] = column_lat_en;
+  assign line_in[READ_PRECHARGE_RETURN] = PRE_R_B;
+  assign line_in[WRITE_PRECHARGE_RETURN] = PRE_W_B;
+  assign line_in[REPLICA_SENSE] = RWL_FB;
+  assign line_in[LATCH_GATE] = LAT_EN & replica_sensed;
 
   assign RWL = line_out[WORDS-1:0];
   assign WWL = line_out[WRITE_LINE +: WORDS];
   assign RWL_FB = line_out[READ_REPLICA];
   assign WWL_FB = line_out[WRITE_REPLICA];
   assign LAT_FB = line_out[LATCH_RETURN];
-  assign PRE_FB = line_out[PRECHARGE_RETURN];
+  assign PRE_R_FB = line_out[READ_PRECHARGE_RETURN];
+  assign PRE_W_FB = line_out[WRITE_PRECHARGE_RETURN];
+  assign replica_sensed = line_out[REPLICA_SENSE];
+  assign column_lat_en = line_out[LATCH_GATE];
 
   // A line edge reaches the output after the rise or fall delay, and an edge that a later one overtakes is lost, so
   // a pulse shorter than the difference of the two delays never arrives. Two edges in one time step are a zero-width
@@ -157,8 +169,20 @@ module isalow (
     set_line(LATCH_RETURN, rise, fall);
   endtask
 
-  task automatic set_precharge_return(input real rise, input real fall);
-    set_line(PRECHARGE_RETURN, rise, fall);
+  task automatic set_read_precharge_return(input real rise, input real fall);
+    set_line(READ_PRECHARGE_RETURN, rise, fall);
+  endtask
+
+  task automatic set_write_precharge_return(input real rise, input real fall);
+    set_line(WRITE_PRECHARGE_RETURN, rise, fall);
+  endtask
+
+  task automatic set_replica_sense(input real rise, input real fall);
+    set_line(REPLICA_SENSE, rise, fall);
+  endtask
+
+  task automatic set_latch_gate(input real rise, input real fall);
+    set_line(LATCH_GATE, rise, fall);
   endtask
 
   // Laws
@@ -176,6 +200,7 @@ module isalow (
     t_fall_ns = alpha_law(fall_k, fall_vt, fall_a, volts);
     t_lat_ns = alpha_law(lat_k, lat_vt, lat_a, volts);
     t_sense_ns = alpha_law(sense_k, sense_vt, sense_a, volts);
+    t_lgate_ns = alpha_law(lgate_k, lgate_vt, lgate_a, volts);
     trip_v = trip_0 + trip_1 * volts;
     if (volts <= iread_vt)
       $fatal(1, "isalow model: VDD %g V is not above the read current's threshold %g V", volts, iread_vt);
@@ -183,7 +208,7 @@ module isalow (
     if (!(iread_ua > 0.0) || !(trip_v < volts))
       $fatal(1, "isalow model: no read at VDD %g V (trip %g V, read current %g uA)", volts, trip_v, iread_ua);
     t_bl_ns = rbl_c_ff * (volts - trip_v) / iread_ua;
-    access_ns = t_seq_ns + t_dec_ns + wl_ns + t_bl_ns + t_sense_ns;
+    access_ns = t_seq_ns + t_dec_ns + wl_ns + t_bl_ns + t_sense_ns + t_lgate_ns;
     write_margin_mv = wm_0 + wm_1 * volts + wm_2 * volts ** 2;
     standby_ua = $exp(leak_0 + leak_1 * volts + leak_2 * volts ** 2);
 
@@ -206,9 +231,20 @@ module isalow (
       rise_ns[LATCH_RETURN] = t_lat_ns;
       fall_ns[LATCH_RETURN] = t_lat_ns;
     end
-    if (!line_set[PRECHARGE_RETURN]) begin
-      rise_ns[PRECHARGE_RETURN] = t_seq_ns;
-      fall_ns[PRECHARGE_RETURN] = t_seq_ns;
+    for (int line = READ_PRECHARGE_RETURN; line <= WRITE_PRECHARGE_RETURN; line++)
+      if (!line_set[line]) begin
+        rise_ns[line] = t_seq_ns;
+        fall_ns[line] = t_seq_ns;
+      end
+    // The replica column senses a bitline fall after its wordline opens. Its sense drops once the read precharge is
+    // back, for which the precharge line's delay stands in.
+    if (!line_set[REPLICA_SENSE]) begin
+      rise_ns[REPLICA_SENSE] = t_bl_ns;
+      fall_ns[REPLICA_SENSE] = t_seq_ns;
+    end
+    if (!line_set[LATCH_GATE]) begin
+      rise_ns[LATCH_GATE] = t_lgate_ns;
+      fall_ns[LATCH_GATE] = t_lgate_ns;
     end
     laws_ready = 1;
   endtask
@@ -239,8 +275,8 @@ module isalow (
 
     param_names = '{"seq_k", "seq_vt", "seq_a", "dec_k", "dec_vt", "dec_a", "wl_ns", "fall_k", "fall_vt", "fall_a",
                     "lat_k", "lat_vt", "lat_a", "rbl_c_ff", "trip_0", "trip_1", "iread_k", "iread_vt", "iread_a",
-                    "sense_k", "sense_vt", "sense_a", "wm_0", "wm_1", "wm_2", "leak_0", "leak_1", "leak_2",
-                    "setup_ns", "hold_ns"};
+                    "sense_k", "sense_vt", "sense_a", "lgate_k", "lgate_vt", "lgate_a", "wm_0", "wm_1", "wm_2",
+                    "leak_0", "leak_1", "leak_2", "setup_ns", "hold_ns"};
     for (index = 0; index < NAMES; index++)
       param_given[index] = 0;
 
@@ -290,6 +326,7 @@ module isalow (
     trip_0 = param("trip_0"); trip_1 = param("trip_1");
     iread_k = param("iread_k"); iread_vt = param("iread_vt"); iread_a = param("iread_a");
     sense_k = param("sense_k"); sense_vt = param("sense_vt"); sense_a = param("sense_a");
+    lgate_k = param("lgate_k"); lgate_vt = param("lgate_vt"); lgate_a = param("lgate_a");
     wm_0 = param("wm_0"); wm_1 = param("wm_1"); wm_2 = param("wm_2");
     leak_0 = param("leak_0"); leak_1 = param("leak_1"); leak_2 = param("leak_2");
     setup_ns = param("setup_ns"); hold_ns = param("hold_ns");
@@ -319,6 +356,8 @@ module isalow (
   int   settle_count;
   int   read_ticket;
   bit   read_spoilt;
+  int   read_word;
+  real  bitline_ready_at, column_opened_at;
 
   initial begin
     for (int word = 0; word < WORDS; word++)
@@ -330,6 +369,8 @@ module isalow (
     settle_count = 0;
     read_ticket = 0;
     read_spoilt = 0;
+    read_word = -1;
+    column_opened_at = -1.0;
   end
 
   function automatic int open_lines(input logic [WORDS-1:0] lines);
@@ -347,43 +388,56 @@ module isalow (
 
   task automatic read_arrives(input int ticket, input int word, input real delay_ns);
     #(delay_ns);
-    if (ticket == read_ticket && !read_spoilt && LAT_EN === 1'b1 && RWL[word] === 1'b1)
+    if (ticket == read_ticket && !read_spoilt && column_lat_en === 1'b1 && RWL[word] === 1'b1)
       Q = memory[word];
   endtask
 
-  task automatic start_read(input int word);
+  // Q follows a sense time after both the column latch enable is open and the word's bitline has fallen, whichever
+  // comes later. Each of the two events calls this, and only the later one finds both.
+  task automatic schedule_read();
+    real ready_at;
+    if (read_word < 0 || column_opened_at < 0.0)
+      return;
+    ready_at = bitline_ready_at > column_opened_at ? bitline_ready_at : column_opened_at;
     fork
-      read_arrives(read_ticket, word, t_bl_ns + t_sense_ns);
+      read_arrives(read_ticket, read_word, ready_at - $realtime + t_sense_ns);
     join_none
+  endtask
+
+  task automatic start_read(input int word);
+    read_word = word;
+    bitline_ready_at = $realtime + t_bl_ns;
+    schedule_read();
   endtask
 
   // Lines that change together in one time step are judged once, after the step's last blocking update, so that a
   // replica and its wordline falling at the same instant are not seen as an overlap.
-  always @(WWL or RWL or PRE_B or LAT_FB)
+  always @(WWL or RWL or PRE_R_B or PRE_W_B or LAT_FB)
     settle_count <= settle_count + 1;
 
   always @(settle_count) begin
     for (int word = 0; word < WORDS; word++) begin
       if (WWL[word] !== 1'b0 && wwl_seen[word] === 1'b0) begin
-        if (WWL[word] === 1'b1 && WR_PH === 1'b1 && PRE_B === 1'b1 && !address_moved && open_lines(WWL) == 1)
+        if (WWL[word] === 1'b1 && WR_PH === 1'b1 && PRE_W_B === 1'b1 && !address_moved && open_lines(WWL) == 1)
           memory[word] = D_Q;
         else
           memory[word] = 'x;
       end
-      if (WWL[word] !== 1'b0 && (PRE_B !== 1'b1 || open_lines(WWL) > 1))
+      if (WWL[word] !== 1'b0 && (PRE_W_B !== 1'b1 || open_lines(WWL) > 1))
         memory[word] = 'x;
 
       if (RWL[word] !== 1'b0 && rwl_seen[word] === 1'b0) begin
-        if (RWL[word] === 1'b1 && PRE_B === 1'b1 && !address_moved && open_lines(RWL) == 1)
+        if (RWL[word] === 1'b1 && PRE_R_B === 1'b1 && !address_moved && open_lines(RWL) == 1)
           start_read(word);
         else
           spoil_read();
       end
-      if (RWL[word] !== 1'b0 && (PRE_B !== 1'b1 || open_lines(RWL) > 1))
+      if (RWL[word] !== 1'b0 && (PRE_R_B !== 1'b1 || open_lines(RWL) > 1))
         spoil_read();
     end
-    // The sense latches close at the far end of LAT_EN, so a precharge that returns before LAT_FB falls reaches Q.
-    if (LAT_FB !== 1'b0 && PRE_B !== 1'b1)
+    // The sense latches close at the far end of the column latch enable, so a read precharge that returns before
+    // LAT_FB falls reaches Q.
+    if (LAT_FB !== 1'b0 && PRE_R_B !== 1'b1)
       spoil_read();
     wwl_seen = WWL;
     rwl_seen = RWL;
@@ -416,11 +470,20 @@ module isalow (
           memory[word] = 'x;
 
   // Read data
+  // A read starts with LAT_EN, and Q is unknown from the opening of the column latch enable until it is read.
   always @(LAT_EN)
     if (LAT_EN !== 1'b0) begin
       read_ticket += 1;
       read_spoilt = 0;
+      read_word = -1;
+      column_opened_at = -1.0;
+    end
+
+  always @(column_lat_en)
+    if (column_lat_en !== 1'b0) begin
       Q = 'x;
+      column_opened_at = $realtime;
+      schedule_read();
     end
 
   // Setup and hold

@@ -1,10 +1,10 @@
 // Access sequencer of the isalow macro.
 //
-// The input latches are open only while CLK is low and the precharge is on (PRE_B low), so they close at the rising
-// CLK edge through one gate and open again only once the array reports the latch enable and both replica wordlines
-// down (BUSY). A phase line and LAT_EN rise when the released precharge is seen at the far end (PRE_FB), and fall with
-// CLK or RST_N. Reset ends an access as the falling clock does, so the precharge and the input latches wait for BUSY,
-// and it clears only the requests, never the address or data that an open wordline uses.
+// Each port has its own bitline precharge line, turned off only in that port's access and held off until the port's
+// replica (and LAT_FB for reads) is down. A phase line rises when its port's released precharge is seen at the far end
+// and falls with CLK or RST_N. The request and address latches open in every low phase once the array is idle, and
+// the data latches only in a low phase whose WE asks for a write. Reset ends an access as the falling clock does and
+// clears only the requests.
 module isalow_sequencer (
   input  logic        CLK,
   input  logic        RST_N,
@@ -15,8 +15,10 @@ module isalow_sequencer (
   input  logic        LAT_FB,
   input  logic        RWL_FB,
   input  logic        WWL_FB,
-  input  logic        PRE_FB,
-  output logic        PRE_B,
+  input  logic        PRE_R_FB,
+  input  logic        PRE_W_FB,
+  output logic        PRE_R_B,
+  output logic        PRE_W_B,
   output logic        RD_PH,
   output logic        WR_PH,
   output logic        LAT_EN,
@@ -26,27 +28,34 @@ module isalow_sequencer (
 
   logic busy;
   logic clocked;
+  logic PRE_B;
+  logic write_shut;
   logic open_low;
   logic open_mid;
   logic open_high;
   logic run;
   logic re_q;
   logic we_q;
-  logic access;
   logic read;
 
   // Precharge interlock
+  // Each precharge line is held off by its own port's replica rather than formed from PRE_B and the request, because
+  // reset clears the requests at once while a wordline may still be open.
   assign busy    = LAT_FB | RWL_FB | WWL_FB;
   assign clocked = CLK & RST_N;
+  assign read    = re_q & ~we_q;
   assign PRE_B   = clocked | busy;
+  assign PRE_R_B = (clocked & read) | RWL_FB | LAT_FB;
+  assign PRE_W_B = (clocked & we_q) | WWL_FB;
 
   // Input latches
-  // Each gate is a module of its own so that synthesis keeps it as one NOR of CLK and PRE_B. Three gates share the
-  // 22 latches, at most eight each (the kit's fanout limit), because the delay from CLK into their gate pins is the
-  // hold time of the inputs.
-  isalow_latch_gate gate_low (.CLK(CLK), .PRE_B(PRE_B), .OPEN(open_low));
-  isalow_latch_gate gate_mid (.CLK(CLK), .PRE_B(PRE_B), .OPEN(open_mid));
-  isalow_latch_gate gate_high (.CLK(CLK), .PRE_B(PRE_B), .OPEN(open_high));
+  // Each latch gate is one NOR of CLK and a shut term, kept as a module of its own so that CLK reaches the latches
+  // through that gate alone, because its delay sets the hold time of the inputs. The data gates also stay shut while
+  // WE is low. Three gates share the 22 latches, at most eight each (the kit's fanout limit).
+  isalow_write_shut write_term (.PRE_B(PRE_B), .WE(WE), .SHUT(write_shut));
+  isalow_latch_gate gate_low (.CLK(CLK), .SHUT(PRE_B), .OPEN(open_low));
+  isalow_latch_gate gate_mid (.CLK(CLK), .SHUT(write_shut), .OPEN(open_mid));
+  isalow_latch_gate gate_high (.CLK(CLK), .SHUT(write_shut), .OPEN(open_high));
 
   always_latch begin
     if (!RST_N) begin
@@ -59,20 +68,18 @@ module isalow_sequencer (
   end
 
   always_latch begin
-    if (open_low) begin
-      A_Q      <= A;
-      D_Q[1:0] <= D[1:0];
-    end
+    if (open_low)
+      A_Q <= A;
   end
 
   always_latch begin
     if (open_mid)
-      D_Q[9:2] <= D[9:2];
+      D_Q[7:0] <= D[7:0];
   end
 
   always_latch begin
     if (open_high)
-      D_Q[15:10] <= D[15:10];
+      D_Q[15:8] <= D[15:8];
   end
 
   // Start after reset
@@ -87,20 +94,28 @@ module isalow_sequencer (
   end
 
   // Phase lines
-  assign access = clocked & PRE_FB & run;
-  assign read   = re_q & ~we_q;
-  assign RD_PH  = access & read;
-  assign LAT_EN = access & read;
-  assign WR_PH  = access & we_q;
+  assign RD_PH  = clocked & run & read & PRE_R_FB;
+  assign LAT_EN = clocked & run & read & PRE_R_FB;
+  assign WR_PH  = clocked & run & we_q & PRE_W_FB;
 
 endmodule
 
 module isalow_latch_gate (
   input  logic CLK,
-  input  logic PRE_B,
+  input  logic SHUT,
   output logic OPEN
 );
 
-  assign OPEN = ~(CLK | PRE_B);
+  assign OPEN = ~(CLK | SHUT);
+
+endmodule
+
+module isalow_write_shut (
+  input  logic PRE_B,
+  input  logic WE,
+  output logic SHUT
+);
+
+  assign SHUT = PRE_B | ~WE;
 
 endmodule

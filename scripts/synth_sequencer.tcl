@@ -8,9 +8,9 @@ lassign $argv rtl liberty output
 read_verilog -sv $rtl
 read_liberty -lib $liberty
 
-# The latch gate stays a module of its own until it is mapped, so that logic optimisation cannot fold it into the
-# interlock or copy it for every latch.
-setattr -mod -set keep_hierarchy 1 isalow_latch_gate
+# The latch gate and the data gates' shut term stay modules of their own until they are mapped, so that logic
+# optimisation cannot fold them into the interlock or copy them for every latch.
+setattr -mod -set keep_hierarchy 1 isalow_latch_gate isalow_write_shut
 synth -top isalow_sequencer -flatten
 
 # Latches
@@ -29,34 +29,63 @@ abc -liberty $liberty -dont_use *_4 -dont_use *_8 -dont_use *_16 -dont_use sg13g
 opt_clean
 
 # Latch gates
-# Three nor2 of CLK and PRE_B drive 8, 8 and 6 input latches, within the Liberty fanout limit of 8. They take the
-# double-width cell, whose NMOS close the latches at the rising CLK edge.
-set gate_cells [tee -q -s result.string select -list isalow_latch_gate/t:*]
-if {[llength $gate_cells] != 1 || [llength [tee -q -s result.string select -list isalow_latch_gate/t:sg13g2_nor2_1]] != 1} {
+# Three nor2 of CLK and a shut term drive 6, 8 and 8 input latches, within the Liberty fanout limit of 8. They take
+# the double-width cell, whose NMOS close the latches at the rising CLK edge. The data gates' shut term, PRE_B or a
+# low WE, is one nand2b.
+proc picked {expression} {
+    return [split [string trim [tee -q -s result.string select -list {*}$expression]] "\n"]
+}
+set gate_cells [picked isalow_latch_gate/t:*]
+if {[llength $gate_cells] != 1 || [llength [picked isalow_latch_gate/t:sg13g2_nor2_1]] != 1} {
     error "the latch gate is not one sg13g2_nor2_1: $gate_cells"
 }
+set shut_cells [picked isalow_write_shut/t:*]
+if {[llength $shut_cells] != 1 || [llength [picked isalow_write_shut/t:sg13g2_nand2b_1]] != 1} {
+    error "the data gates' shut term is not one sg13g2_nand2b_1: $shut_cells"
+}
 chtype -set sg13g2_nor2_2 isalow_latch_gate/t:sg13g2_nor2_1
-setattr -mod -unset keep_hierarchy isalow_latch_gate
+setattr -mod -unset keep_hierarchy isalow_latch_gate isalow_write_shut
 flatten -noscopeinfo
 hierarchy -top isalow_sequencer
 opt_clean
 
-# Flattening leaves each gate output with two names, its own and the RTL's.
-foreach {gate net count} {gate_low open_low 8 gate_mid open_mid 8 gate_high open_high 6} {
-    set latches [tee -q -s result.string select -list isalow_sequencer/w:$net isalow_sequencer/w:$gate.OPEN %u \
-        %co1:+\[GATE\] isalow_sequencer/t:sg13g2_dlh* %i]
+# Flattening leaves each gate output with two names, its own and the RTL's. The data gates must take their shut term
+# from the nand2b, and the nand2b must take PRE_B from the net that shuts the request and address latches.
+set top isalow_sequencer
+set shut_of {}
+foreach {gate net count} {gate_low open_low 6 gate_mid open_mid 8 gate_high open_high 8} {
+    set opening [list $top/w:$net $top/w:$gate.OPEN %u]
+    set latches [picked [list {*}$opening {%co1:+[GATE]} $top/t:sg13g2_dlh* %i]]
     if {[llength $latches] != $count} {
         error "expected $count input latches on $net, found [llength $latches]"
     }
+    set nor [list {*}$opening {%ci1:+[Y]} $top/t:sg13g2_nor2_2 %i]
+    if {[llength [picked $nor]] != 1} {
+        error "$net is not driven by one sg13g2_nor2_2: [picked [list {*}$opening %ci1]]"
+    }
+    set clock [picked [list {*}$nor {%ci1:+[A,B]} $top/w:CLK %i]]
+    set shut [list {*}$nor {%ci1:+[A,B]} $top/w:* %i $top/w:CLK %d]
+    if {[llength $clock] != 1 || [llength [picked $shut]] != 1} {
+        error "the gate of $net is not a NOR of CLK and one other net"
+    }
+    dict set shut_of $net $shut
 }
-if {[llength [tee -q -s result.string select -list isalow_sequencer/t:sg13g2_dlh*]] != 22} {
+foreach net {open_mid open_high} {
+    set term [list {*}[dict get $shut_of $net] {%ci1:+[Y]} $top/t:sg13g2_nand2b_1 %i]
+    if {[llength [picked $term]] != 1
+        || [picked [list {*}$term {%ci1:+[A_N]} $top/w:* %i]] ne [picked [dict get $shut_of open_low]]
+        || [picked [list {*}$term {%ci1:+[B]} $top/w:* %i]] ne "$top/WE"} {
+        error "the gate of $net is not shut by PRE_B or a low WE through one sg13g2_nand2b_1"
+    }
+}
+if {[llength [picked $top/t:sg13g2_dlh*]] != 22} {
     error "expected 22 input latches"
 }
 
 # Output drivers
 # RD_PH and LAT_EN are the same function and would share one net, so each output gets a buffer of its own.
-iopadmap -bits -outpad sg13g2_buf_2 A:X isalow_sequencer/w:PRE_B isalow_sequencer/w:RD_PH \
-    isalow_sequencer/w:WR_PH isalow_sequencer/w:LAT_EN
+iopadmap -bits -outpad sg13g2_buf_2 A:X isalow_sequencer/w:PRE_R_B isalow_sequencer/w:PRE_W_B \
+    isalow_sequencer/w:RD_PH isalow_sequencer/w:WR_PH isalow_sequencer/w:LAT_EN
 
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean

@@ -58,7 +58,7 @@ def expected(params, volts):
     current = params["iread_k"] * (volts - params["iread_vt"]) ** params["iread_a"]
     bitline = params["rbl_c_ff"] * (volts - trip) / current
     access = alpha(params, "seq", volts) + alpha(params, "dec", volts) + params["wl_ns"] + bitline \
-        + alpha(params, "sense", volts)
+        + alpha(params, "sense", volts) + alpha(params, "lgate", volts)
     margin = params["wm_0"] + params["wm_1"] * volts + params["wm_2"] * volts ** 2
     standby = math.exp(params["leak_0"] + params["leak_1"] * volts + params["leak_2"] * volts ** 2)
     return access, margin, standby
@@ -66,7 +66,7 @@ def expected(params, volts):
 
 def test_hand_set_params_give_round_figures_at_1v08():
     access, margin, standby = expected(read_params(PARAMS), 1.08)
-    assert access == pytest.approx(0.6 + 0.45 + 0.0001 + 0.45 + 0.45, rel=1e-9)
+    assert access == pytest.approx(0.6 + 0.45 + 0.0001 + 0.45 + 0.45 + 0.45, rel=1e-9)
     assert expected(read_params(PARAMS), 0.9)[1] == pytest.approx(250.0, rel=1e-9)
     assert expected(read_params(PARAMS), 1.2)[2] == pytest.approx(0.3, rel=0.01)
 
@@ -88,11 +88,25 @@ def test_access_is_slower_at_the_lower_supply(model_program):
     assert float(low["model_access_ns"]) > float(high["model_access_ns"]) * 1.1
 
 
+def test_latch_gate_segment_adds_to_the_access(model_program, tmp_path):
+    # A slower latch gate law (0.675 ns in place of 0.45 ns at 1.08 V) moves the access by the difference alone.
+    text = PARAMS.read_text()
+    assert "lgate_vt 0.36" in text
+    slower = tmp_path / "params.txt"
+    slower.write_text(text.replace("lgate_vt 0.36", "lgate_vt 0.6", 1))
+    base = float(run(model_program, f"+params={PARAMS}", "+vdd=1.08")[1]["model_access_ns"])
+    status, figures = run(model_program, f"+params={slower}", "+vdd=1.08")
+    assert status == 0
+    assert expected(read_params(slower), 1.08)[0] - expected(read_params(PARAMS), 1.08)[0] == pytest.approx(0.225)
+    assert float(figures["model_access_ns"]) - base == pytest.approx(0.225, rel=0.01)
+
+
 GARBLED = {
     "not_a_number": ("seq_k 0.4", "seq_k fast"),
     "trailing_text": ("dec_k 0.3", "dec_k 0.3x"),
     "unknown_name": ("wl_ns 0.0001", "wl_ns 0.0001\nwl_ps 0.1"),
     "missing_name": ("hold_ns 0.1", ""),
+    "missing_latch_gate": ("lgate_vt 0.36", ""),
     "given_twice": ("seq_a 1", "seq_a 1\nseq_a 2"),
     "no_value": ("trip_0 0.11", "trip_0"),
 }

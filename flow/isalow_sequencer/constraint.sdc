@@ -21,13 +21,15 @@ set_input_delay -clock CLK -max $flop_clock_to_q_max $requests
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK A[*] D[*] RE WE RST_N}]
 
 # Array feedback
-# PRE_FB is PRE_B seen at the far end of its line, so it rises after CLK rises and falls after BUSY falls. The replica
-# wordlines and the far end of LAT_EN rise within the high phase and fall after CLK falls.
+# PRE_R_FB and PRE_W_FB are the precharge lines seen at their far ends, so each rises after CLK rises and falls after
+# its port's replica falls. The replica wordlines and the far end of LAT_EN rise within the high phase and fall after
+# CLK falls.
 set replicas [get_ports {LAT_FB RWL_FB WWL_FB}]
-set_input_delay -clock CLK -rise -min 0.1 [get_ports PRE_FB]
-set_input_delay -clock CLK -rise -max 1.0 [get_ports PRE_FB]
-set_input_delay -clock CLK -clock_fall -fall -min 0.2 -add_delay [get_ports PRE_FB]
-set_input_delay -clock CLK -clock_fall -fall -max 3.0 -add_delay [get_ports PRE_FB]
+set returns [get_ports {PRE_R_FB PRE_W_FB}]
+set_input_delay -clock CLK -rise -min 0.1 $returns
+set_input_delay -clock CLK -rise -max 1.0 $returns
+set_input_delay -clock CLK -clock_fall -fall -min 0.2 -add_delay $returns
+set_input_delay -clock CLK -clock_fall -fall -max 3.0 -add_delay $returns
 set_input_delay -clock CLK -rise -min 0.2 $replicas
 set_input_delay -clock CLK -rise -max 5.0 $replicas
 set_input_delay -clock CLK -clock_fall -fall -min 0.2 -add_delay $replicas
@@ -44,10 +46,11 @@ set_output_delay -clock CLK -fall -min 0.0 -add_delay $phases
 set_output_delay -clock CLK -fall -max [expr {$period / 2 - 1.0}] -add_delay $phases
 
 # Precharge
-# PRE_B rises on the clock itself. Its fall follows BUSY and must come 5 ns before the next rising edge at the
-# latest, which leaves that time for the bitline precharge and the input latches.
-set_output_delay -clock CLK -fall -min 0.0 [get_ports PRE_B]
-set_output_delay -clock CLK -fall -max 5.0 [get_ports PRE_B]
+# PRE_R_B and PRE_W_B rise on the clock itself. Each falls after its port's replica and must come 5 ns before the
+# next rising edge at the latest, which leaves that time for the bitline precharge.
+set precharges [get_ports {PRE_R_B PRE_W_B}]
+set_output_delay -clock CLK -fall -min 0.0 $precharges
+set_output_delay -clock CLK -fall -max 5.0 $precharges
 
 # Latched address and data settle before the rising edge that starts the access
 set latched [get_ports {A_Q[*] D_Q[*]}]
@@ -57,26 +60,28 @@ set_output_delay -clock CLK -max 0.0 $latched
 set_load 0.01 [all_outputs]
 
 # Exceptions
-# CLK closes the input latches through one NOR each, and PRE_B, which is CLK delayed, only holds them shut until BUSY
-# falls. CLK therefore stops as a clock at the NOR's PRE_B pin, or the closing edge would be timed late by the PRE_B
-# path.
-set precharge_pins {}
+# CLK closes the input latches through one NOR each, and the shut term on the NOR's other pin (PRE_B, or for the data
+# latches PRE_B or a low WE), which is CLK delayed, only holds them shut until BUSY falls. CLK therefore stops as a
+# clock at the NOR's shut pin, or the closing edge would be timed late by the PRE_B path. WE needs no exception: it
+# meets PRE_B in the data gates' nand2b, where the inferred clock gating check requires it to settle before PRE_B
+# falls in the low phase and opens the data latches.
+set shut_pins {}
 foreach clock_pin [all_registers -level_sensitive -clock_pins] {
   foreach driver [get_pins -of_objects [get_nets -of_objects $clock_pin] -filter "direction == output"] {
     foreach pin [get_pins -of_objects [get_cells -of_objects $driver] -filter "direction == input"] {
       if {[get_full_name [get_nets -of_objects $pin]] ne "CLK"} {
-        lappend precharge_pins $pin
+        lappend shut_pins $pin
       }
     }
   }
 }
-if {[llength $precharge_pins] == 0} {
-  error "no latch gate with a PRE_B pin found"
+if {[llength $shut_pins] == 0} {
+  error "no latch gate with a shut pin found"
 }
 # Only in the final timing runs, which set the flip-flop figure: the flow repairs nothing in this frozen netlist, and
 # a clock sense left behind when the clock is taken away for the tree builder crashed OpenROAD's SDC writer.
 if {[info exists ::env(ISALOW_FLOP_CLOCK_TO_Q_NS)]} {
-  set_sense -type clock -stop_propagation -clocks [get_clocks CLK] $precharge_pins
+  set_sense -type clock -stop_propagation -clocks [get_clocks CLK] $shut_pins
 }
 
 # Reset may fall and rise at any time: it ends an access at once, like the falling clock, and the run latch holds
@@ -96,8 +101,8 @@ set_disable_inferred_clock_gating $reset_gates
 # holds shut. The clock gating checks on that gate time them against the rising edge.
 set_false_path -from [all_registers -level_sensitive] -to $phases
 
-# PRE_FB falls only after CLK, which has taken the phase lines down already.
-set_false_path -fall_from [get_ports PRE_FB] -to $phases
+# PRE_R_FB and PRE_W_FB fall only after CLK, which has taken the phase lines down already.
+set_false_path -fall_from $returns -to $phases
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
