@@ -3,29 +3,48 @@ isalow reset pulse bench: RST_N pulsed in the high phase of a write and in a low
 .include ../build/stim/reset_pulse.inc
 .param vdd=1.2 period_ns=20
 
+* spare precharge device of each port, swept for |Vtp| at this corner
+* The spares have a supply of their own and stay off in the transient, so no bench current takes them in.
+VSPARE_SOURCE SPARE_SOURCE 0 {vdd}
+VSPARE_GATE SPARE_SOURCE SPARE_GATE 0
+* read precharge size, as in isalow_read_column
+XSPARE_READ SPARE_READ_DRAIN SPARE_GATE SPARE_SOURCE SPARE_SOURCE sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p
++ ad=0.204p ps=1.88u pd=1.88u
+VSPARE_READ SPARE_READ_DRAIN 0 0
+* write precharge size, as in isalow_write_column
+XSPARE_WRITE SPARE_WRITE_DRAIN SPARE_GATE SPARE_SOURCE SPARE_SOURCE sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.17p
++ ad=0.17p ps=1.68u pd=1.68u
+VSPARE_WRITE SPARE_WRITE_DRAIN 0 0
+* The post takes |Vtp| from this sweep. A .meas would print it here, but in batch mode it makes ngspice run
+* every analysis, the transient too, a second time. Each point solves the whole macro, so the sweep covers only
+* the range where |Vtp| lies at every corner, in 5 mV steps.
+.dc VSPARE_GATE 0.1 0.8 5m
+
 * the maximum step stays at 1 ns whatever the period
 .tran 0.1n {stop_periods*period_ns*1e-9} 0 1n
-.save v(clk) v(vdd) v(rst_n) v(xdut.pre_b0) v(xdut.pre_fb) v(xdut.a_q0) v(xdut.a_q1) v(xdut.a_q2) v(xdut.a_q3)
-+ v(xdut.d_q0) v(xdut.d_q1) v(xdut.d_q2) v(xdut.d_q3) v(xdut.d_q4) v(xdut.d_q5) v(xdut.d_q6) v(xdut.d_q7)
-+ v(xdut.d_q8) v(xdut.d_q9) v(xdut.d_q10) v(xdut.d_q11) v(xdut.d_q12) v(xdut.d_q13) v(xdut.d_q14)
-+ v(xdut.d_q15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6)
-+ v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14)
-+ v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6)
-+ v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14)
-+ v(xdut.wwl15)
+.save v(clk) v(vdd) v(rst_n) v(xdut.pre_r0) v(xdut.pre_r_fb) v(xdut.pre_w0) v(xdut.pre_w_fb) v(xdut.a_q0)
++ v(xdut.a_q1) v(xdut.a_q2) v(xdut.a_q3) v(xdut.d_q0) v(xdut.d_q1) v(xdut.d_q2) v(xdut.d_q3) v(xdut.d_q4)
++ v(xdut.d_q5) v(xdut.d_q6) v(xdut.d_q7) v(xdut.d_q8) v(xdut.d_q9) v(xdut.d_q10) v(xdut.d_q11) v(xdut.d_q12)
++ v(xdut.d_q13) v(xdut.d_q14) v(xdut.d_q15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4)
++ v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12)
++ v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4)
++ v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12)
++ v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) i(vspare_read) i(vspare_write)
 
 * the stimulus names every cell's storage nodes in $storage
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata reset_pulse.txt v(clk) v(vdd) v(rst_n) v(xdut.pre_b0) v(xdut.pre_fb) v(xdut.a_q0) v(xdut.a_q1)
-+ v(xdut.a_q2) v(xdut.a_q3) v(xdut.d_q0) v(xdut.d_q1) v(xdut.d_q2) v(xdut.d_q3) v(xdut.d_q4) v(xdut.d_q5)
-+ v(xdut.d_q6) v(xdut.d_q7) v(xdut.d_q8) v(xdut.d_q9) v(xdut.d_q10) v(xdut.d_q11) v(xdut.d_q12) v(xdut.d_q13)
-+ v(xdut.d_q14) v(xdut.d_q15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5)
-+ v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13)
-+ v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5)
-+ v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13)
-+ v(xdut.wwl14) v(xdut.wwl15)
+wrdata reset_pulse.txt v(clk) v(vdd) v(rst_n) v(xdut.pre_r0) v(xdut.pre_r_fb) v(xdut.pre_w0) v(xdut.pre_w_fb)
++ v(xdut.a_q0) v(xdut.a_q1) v(xdut.a_q2) v(xdut.a_q3) v(xdut.d_q0) v(xdut.d_q1) v(xdut.d_q2) v(xdut.d_q3)
++ v(xdut.d_q4) v(xdut.d_q5) v(xdut.d_q6) v(xdut.d_q7) v(xdut.d_q8) v(xdut.d_q9) v(xdut.d_q10) v(xdut.d_q11)
++ v(xdut.d_q12) v(xdut.d_q13) v(xdut.d_q14) v(xdut.d_q15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3)
++ v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11)
++ v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3)
++ v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11)
++ v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 wrdata reset_pulse_cells.txt $storage
+setplot dc1
+wrdata precharge_vtp.txt i(vspare_read) i(vspare_write)
 .endc

@@ -6,6 +6,8 @@ from .timing import MeasureError, at, crossings, intervals
 
 HIGH, LOW = 0.9, 0.1  # valid output levels, as shares of VDD
 SAMPLE_BEFORE = 0.1  # Q is sampled this share of a period before the next rising edge
+OPEN = 0.1  # a wordline is open above this share of VDD
+THRESHOLD_CURRENT = 100e-9  # drain current per square at |Vtp|
 
 
 def clock_edges(time, clock, vdd):
@@ -85,7 +87,7 @@ def order_margin(time, wordlines, moving, vdd):
     A bit that moves while a wordline is still open gives a negative margin. Moves before the first
     access are not counted.
     """
-    open_lines = _above_any(time, wordlines, 0.1 * vdd)
+    open_lines = _above_any(time, wordlines, OPEN * vdd)
     if not open_lines:
         raise MeasureError("no wordline opened, so there is no ordering to measure")
     moves = np.sort(np.concatenate([crossings(time, line, vdd / 2) for line in moving])) if moving else []
@@ -102,23 +104,53 @@ def order_margin(time, wordlines, moving, vdd):
     return min(margins)
 
 
-def precharge_overlap(time, precharge, wordlines, vdd):
-    """Longest time that a precharge gate is below VDD/2 while a wordline is above 10% of VDD.
+def threshold_voltage(sweep, current, width, length):
+    """|Vtp| from a DC sweep of a PMOS's source-gate voltage and its drain current.
 
-    Where they never overlap, the figure is minus the closest approach, so it is negative.
+    This is the constant-current threshold, the source-gate voltage at which the drain current reaches
+    100 nA times W/L. The current must cross that level once, rising.
     """
-    open_lines = _above_any(time, wordlines, 0.1 * vdd)
-    if not open_lines:
-        raise MeasureError("no wordline opened, so there is no overlap to measure")
+    if not width > 0 or not length > 0:
+        raise MeasureError(f"a device of {width} by {length} m has no threshold current")
+    target = THRESHOLD_CURRENT * width / length
+    found = crossings(sweep, current, target)
+    if len(found) != 1 or not current[-1] > target:
+        raise MeasureError(f"the drain current crosses {target * 1e9:.1f} nA {len(found)} times in the sweep, "
+                           "not once rising")
+    return float(found[0])
+
+
+def precharge_overlap(time, precharge, wordlines, vdd, vtp):
+    """Longest time that a precharge gate is below VDD - |Vtp| while a wordline is above 10% of VDD.
+
+    Where they never overlap, the figure is minus the closest approach, so it is negative. It is None
+    where no wordline opens. A precharge that never turns on under wordlines that do open fails.
+    """
     if not precharge:
         raise MeasureError("no precharge line given")
+    if not 0 < vtp < vdd:
+        raise MeasureError(f"a threshold of {vtp:.4g} V lies outside 0 to VDD ({vdd:.4g} V)")
+    open_lines = _above_any(time, wordlines, OPEN * vdd)
+    if not open_lines:
+        return None
     lowest = np.min(np.vstack(precharge), axis=0)
-    charging = intervals(time, -lowest, -vdd / 2)
+    charging = intervals(time, -lowest, vtp - vdd)
     if not charging:
-        raise MeasureError("the precharge never turned on")
-    worst = None
-    for start, end in open_lines:
-        for on, off in charging:
-            shared = min(end, off) - max(start, on)
-            worst = shared if worst is None else max(worst, shared)
-    return worst
+        raise MeasureError("the wordlines opened but the precharge never turned on")
+    return max(min(end, off) - max(start, on) for start, end in open_lines for on, off in charging)
+
+
+def precharge_clearance(time, ports, vdd):
+    """Clearance of each port, minus the longest overlap of its open wordlines and its own precharge.
+
+    ports maps a port's name to its precharge lines, its wordlines and the |Vtp| of its precharge
+    device. A port whose wordlines never open gives no clearance, and one port at least must give one.
+    """
+    found = {}
+    for name, (precharge, wordlines, vtp) in ports.items():
+        overlap = precharge_overlap(time, precharge, wordlines, vdd, vtp)
+        if overlap is not None:
+            found[name] = -overlap
+    if not found:
+        raise MeasureError("no port opened a wordline, so there is no precharge clearance to measure")
+    return found

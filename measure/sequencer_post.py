@@ -8,7 +8,9 @@ import numpy as np
 
 from . import sequence
 from .hold import clock_to_output, latch_close
-from .pattern import bit_errors, order_margin, precharge_overlap
+from .pattern import bit_errors, order_margin
+from .pattern_post import (LATCHED, READ_PRECHARGE, WORDLINES, WRITE_PRECHARGE, clearances, print_interlock,
+                           thresholds)
 from .storage import extra_wordlines, pulse_windows, second_wordline_peak, stored_words, words_changed
 from .timing import MeasureError
 from .waves import read_wrdata
@@ -16,9 +18,6 @@ from .waves import read_wrdata
 PINS = ["v(re)", "v(we)"] + [f"v(a{i})" for i in range(4)] + [f"v(d{i})" for i in range(16)]
 OUTPUTS = [f"v(q{i})" for i in range(16)]
 GATES = ["v(xdut.xseq.open_low)", "v(xdut.xseq.open_mid)", "v(xdut.xseq.open_high)"]
-WORDLINES = [f"v(xdut.{port}wl{row})" for port in "rw" for row in range(16)]
-LATCHED = [f"v(xdut.a_q{i})" for i in range(4)] + [f"v(xdut.d_q{i})" for i in range(16)]
-PRECHARGE = ["v(xdut.pre_b0)", "v(xdut.pre_fb)"]
 
 
 def hold(folder):
@@ -45,20 +44,20 @@ def final_storage(path, vdd):
 
 
 def reset_pulse(folder):
-    names = ["time", "v(clk)", "v(vdd)", "v(rst_n)"] + PRECHARGE + LATCHED + WORDLINES
+    names = ["time", "v(clk)", "v(vdd)", "v(rst_n)"] + READ_PRECHARGE + WRITE_PRECHARGE + LATCHED + WORDLINES
     table = read_wrdata(Path(folder) / "reset_pulse.txt", names)
     time, vdd = table["time"], float(table["v(vdd)"].mean())
     wordlines = [table[name] for name in WORDLINES]
     expected = sequence.expected_words(sequence.reset_pulse(), sequence.reset_pulse_contents())
     stored = final_storage(Path(folder) / "reset_pulse_cells.txt", vdd)
     windows = pulse_windows(time, table["v(clk)"], table["v(rst_n)"], vdd)
-    overlap = precharge_overlap(time, [table[name] for name in PRECHARGE], wordlines, vdd)
     margin = order_margin(time, wordlines, [table[name] for name in LATCHED], vdd)
+    vtp = thresholds(folder)
+    clearance = clearances(table, vdd, vtp)
     print(f"other_words_changed = {words_changed(expected, stored)}")
     print(f"extra_wordlines = {extra_wordlines(time, wordlines, windows, vdd)}")
     print(f"second_wordline_peak = {second_wordline_peak(time, wordlines, windows, vdd):.4f}")
-    print(f"precharge_clearance_ns = {-overlap * 1e9:.4f}")
-    print(f"order_margin_ns = {margin * 1e9:.4f}")
+    print_interlock(margin, vtp, clearance)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.pattern import access_time, bit_errors, order_margin, precharge_overlap
+from measure.pattern import (access_time, bit_errors, order_margin, precharge_clearance, precharge_overlap,
+                             threshold_voltage)
 from measure.timing import MeasureError
 from waveforms import PERIOD, VDD, clock, grid, rise, steps
 
@@ -118,20 +119,24 @@ def test_order_margin_needs_a_move_after_an_access():
         order_margin(time, [np.zeros_like(time)], [steps(time, 0, [(rise(2), 1)])], VDD)
 
 
-def precharge_gate(time, offs, ons):
+def precharge_gate(time, offs, ons, edge=100e-12):
     """Precharge off (gate high) from each off time to the matching on time."""
     changes = sorted([(t, 1) for t in offs] + [(t, 0) for t in ons])
-    return steps(time, 0, changes, edge=100e-12)
+    return steps(time, 0, changes, edge=edge)
+
+
+HALF = VDD / 2  # a threshold at VDD/2, where both edges of a 100 ps ramp cross 50 ps after they start
+VTP = 0.36  # VDD - |Vtp| is 70% of VDD: a 100 ps gate fall crosses after 30 ps, a rise after 70 ps
 
 
 def test_no_overlap_is_minus_the_closest_gap():
     time = grid(3)
     lines = [wordline(time, rise(1) + 1e-9, rise(1) + 5e-9)]
-    # wordline above 10% from 1.01 ns to 5.09 ns after the edge; the gate crosses VDD/2 50 ps after each move
+    # wordline above 10% from 1.01 ns to 5.09 ns after the edge
     early_close = precharge_gate(time, [rise(1) + 0.2e-9], [rise(1) + 6.0e-9])  # gaps 0.76 and 0.96 ns
     late_open = precharge_gate(time, [rise(1) + 0.0e-9], [rise(1) + 5.8e-9])  # gaps 0.96 and 0.76 ns
     for gate in (early_close, late_open):
-        assert precharge_overlap(time, [gate], lines, VDD) == pytest.approx(-0.76e-9, abs=2e-11)
+        assert precharge_overlap(time, [gate], lines, VDD, HALF) == pytest.approx(-0.76e-9, abs=2e-11)
 
 
 def test_overlap_is_positive_and_the_longest():
@@ -140,13 +145,149 @@ def test_overlap_is_positive_and_the_longest():
     short = precharge_gate(time, [rise(1) + 0.5e-9], [rise(1) + 4.5e-9])  # overlap 0.54 ns
     long = precharge_gate(time, [rise(1) + 0.5e-9], [rise(1) + 4.0e-9])  # overlap 1.04 ns
     for order in ([short, long], [long, short]):
-        assert precharge_overlap(time, order, lines, VDD) == pytest.approx(1.04e-9, abs=2e-11)
+        assert precharge_overlap(time, order, lines, VDD, HALF) == pytest.approx(1.04e-9, abs=2e-11)
 
 
-def test_overlap_needs_both_signals():
+def test_overlap_is_the_longest_over_accesses_in_either_order():
+    time = grid(4)
+    lines = [wordline(time, rise(1) + 1e-9, rise(1) + 5e-9), wordline(time, rise(2) + 1e-9, rise(2) + 5e-9)]
+    first = [rise(1) + 4.5e-9, rise(2) + 4.0e-9]  # overlaps 0.54 then 1.04 ns
+    second = [rise(1) + 4.0e-9, rise(2) + 4.5e-9]  # 1.04 then 0.54 ns
+    for ons in (first, second):
+        gate = precharge_gate(time, [rise(1) + 0.5e-9, rise(2) + 0.5e-9], ons)
+        assert precharge_overlap(time, [gate], lines, VDD, HALF) == pytest.approx(1.04e-9, abs=2e-11)
+
+
+def test_the_threshold_moves_the_turn_on():
     time = grid(3)
     lines = [wordline(time, rise(1) + 1e-9, rise(1) + 5e-9)]
+    # a 1 ns fall from VDD from 4 ns: VDD/2 at 4.5 ns, VDD - |Vtp| at 4.3 ns, against the close at 5.09 ns
+    gate = steps(time, 0, [(rise(1), 1), (rise(1) + 4e-9, 0)], edge=1e-9)
+    assert precharge_overlap(time, [gate], lines, VDD, HALF) == pytest.approx(0.59e-9, abs=5e-12)
+    assert precharge_overlap(time, [gate], lines, VDD, VTP) == pytest.approx(0.79e-9, abs=5e-12)
+    assert precharge_overlap(time, [gate], lines, VDD, 0.12) == pytest.approx(0.99e-9, abs=5e-12)
+
+
+def test_the_threshold_moves_the_turn_off():
+    time = grid(3)
+    lines = [wordline(time, rise(1) + 1e-9, rise(1) + 5e-9)]
+    # a 1 ns rise from 0 ns: past VDD/2 at 0.5 ns, past VDD - |Vtp| at 0.7 ns, against the open at 1.01 ns
+    gate = steps(time, 0, [(rise(1), 1), (rise(1) + 7e-9, 0)], edge=1e-9)
+    assert precharge_overlap(time, [gate], lines, VDD, HALF) == pytest.approx(-0.51e-9, abs=5e-12)
+    assert precharge_overlap(time, [gate], lines, VDD, VTP) == pytest.approx(-0.31e-9, abs=5e-12)
+
+
+def test_the_lowest_precharge_line_counts_in_either_order():
+    time = grid(3)
+    lines = [wordline(time, rise(1) + 1e-9, rise(1) + 5e-9)]
+    driver = precharge_gate(time, [rise(1) + 0.5e-9], [rise(1) + 5.5e-9])  # gap 0.47 ns
+    far = precharge_gate(time, [rise(1) + 0.5e-9], [rise(1) + 4.5e-9])  # overlap 0.56 ns
+    for order in ([driver, far], [far, driver]):
+        assert precharge_overlap(time, order, lines, VDD, VTP) == pytest.approx(0.56e-9, abs=2e-11)
+
+
+def test_a_port_whose_wordlines_stay_shut_gives_nothing():
+    time = grid(3)
+    gate = precharge_gate(time, [rise(1) + 0.5e-9], [rise(1) + 4.5e-9])
+    assert precharge_overlap(time, [gate], [np.zeros_like(time)] * 16, VDD, VTP) is None
+
+
+def test_overlap_needs_both_signals_and_a_threshold():
+    time = grid(3)
+    lines = [wordline(time, rise(1) + 1e-9, rise(1) + 5e-9)]
+    gate = precharge_gate(time, [rise(1) + 0.5e-9], [rise(1) + 4.5e-9])
     with pytest.raises(MeasureError):
-        precharge_overlap(time, [], lines, VDD)
+        precharge_overlap(time, [], lines, VDD, VTP)
     with pytest.raises(MeasureError):
-        precharge_overlap(time, [np.full_like(time, VDD)], lines, VDD)
+        precharge_overlap(time, [gate], [], VDD, VTP)
+    with pytest.raises(MeasureError, match="never turned on"):
+        precharge_overlap(time, [np.full_like(time, VDD)], lines, VDD, VTP)
+    for threshold in (0.0, -0.36, VDD, 1.5, float("nan")):
+        with pytest.raises(MeasureError):
+            precharge_overlap(time, [gate], lines, VDD, threshold)
+
+
+def two_ports(time, read_cycle):
+    """A read port whose precharge also turns on under the write wordline, and a write port with a 0.44 ns gap.
+
+    The read wordline opens in read_cycle, the write wordline in cycle 1. The read precharge turns off 0.2 ns
+    after the edge of cycle 2 and back on 4 ns after the edge of cycle 1; the write precharge is on from 6 ns
+    after the edge of cycle 1 to the end, over the read wordline of cycle 2.
+    """
+    read_gate = precharge_gate(time, [rise(1), rise(2) + 0.2e-9], [rise(1) + 4e-9, rise(2) + 6e-9])
+    write_gate = precharge_gate(time, [rise(1) + 0.5e-9], [rise(1) + 6e-9])
+    shut = np.zeros_like(time)
+    read_lines = [shut] * 15 + [wordline(time, rise(read_cycle) + 1e-9, rise(read_cycle) + 5e-9)]
+    write_lines = [wordline(time, rise(1) + 1e-9, rise(1) + 5e-9)] + [shut] * 15
+    return {"read": ([read_gate, read_gate], read_lines, VTP), "write": ([write_gate, write_gate], write_lines, VTP)}
+
+
+def test_the_other_ports_precharge_is_no_overlap():
+    time = grid(4)
+    found = precharge_clearance(time, two_ports(time, read_cycle=2), VDD)
+    # read: off at 0.27 ns against the open at 1.01 ns; write: off at 0.57 ns against 1.01 ns
+    assert found["read"] == pytest.approx(0.74e-9, abs=2e-11)
+    assert found["write"] == pytest.approx(0.44e-9, abs=2e-11)
+
+
+def test_the_same_overlap_on_its_own_port_shows():
+    time = grid(4)
+    found = precharge_clearance(time, two_ports(time, read_cycle=1), VDD)
+    # the read precharge on at 4.03 ns under the read wordline, open to 5.09 ns
+    assert found["read"] == pytest.approx(-1.06e-9, abs=2e-11)
+    assert found["write"] == pytest.approx(0.44e-9, abs=2e-11)
+
+
+def test_a_port_that_never_opens_leaves_the_other():
+    time = grid(4)
+    ports = two_ports(time, read_cycle=2)
+    gates, _, vtp = ports["read"]
+    ports["read"] = (gates, [np.zeros_like(time)] * 16, vtp)
+    assert precharge_clearance(time, ports, VDD) == {"write": pytest.approx(0.44e-9, abs=2e-11)}
+
+
+def test_a_run_with_no_open_wordline_fails():
+    time = grid(4)
+    ports = {port: (gates, [np.zeros_like(time)] * 16, vtp) for port, (gates, _, vtp) in two_ports(time, 2).items()}
+    with pytest.raises(MeasureError, match="no port"):
+        precharge_clearance(time, ports, VDD)
+    with pytest.raises(MeasureError):
+        precharge_clearance(time, {}, VDD)
+
+
+def test_a_port_whose_precharge_never_turns_on_fails():
+    time = grid(4)
+    ports = two_ports(time, read_cycle=2)
+    _, lines, vtp = ports["write"]
+    ports["write"] = ([np.full_like(time, VDD)] * 2, lines, vtp)
+    with pytest.raises(MeasureError, match="never turned on"):
+        precharge_clearance(time, ports, VDD)
+
+
+# Drain current of a PMOS swept in source-gate voltage: 80 mV a decade through 100 nA times 0.60/0.13 at 400 mV
+SWEEP = np.arange(0, 1.2 + 0.5e-3, 1e-3)
+READ_CURRENT = 100e-9 * 0.60 / 0.13 * 10 ** ((SWEEP - 0.400) / 0.080)
+
+
+def test_threshold_is_the_constant_current_crossing():
+    assert threshold_voltage(SWEEP, READ_CURRENT, 0.60e-6, 0.13e-6) == pytest.approx(0.400, abs=0.2e-3)
+    # the narrower write device reaches its own, lower current 80 mV x log10(0.60/0.50) sooner
+    expected = 0.400 - 0.080 * np.log10(0.60 / 0.50)
+    assert threshold_voltage(SWEEP, READ_CURRENT, 0.50e-6, 0.13e-6) == pytest.approx(expected, abs=0.2e-3)
+    assert threshold_voltage(SWEEP, READ_CURRENT, 0.60e-6, 0.26e-6) == pytest.approx(0.400 - 0.080 * np.log10(2),
+                                                                                     abs=0.2e-3)
+
+
+def test_threshold_needs_one_rising_crossing():
+    with pytest.raises(MeasureError):
+        threshold_voltage(SWEEP, -READ_CURRENT, 0.60e-6, 0.13e-6)  # drain meter the wrong way round
+    with pytest.raises(MeasureError):
+        threshold_voltage(SWEEP, np.minimum(READ_CURRENT, 400e-9), 0.60e-6, 0.13e-6)  # never reaches 461.5 nA
+    with pytest.raises(MeasureError):
+        threshold_voltage(SWEEP, READ_CURRENT[::-1], 0.60e-6, 0.13e-6)  # starts above it
+    with pytest.raises(MeasureError):
+        threshold_voltage(SWEEP, np.minimum(READ_CURRENT, READ_CURRENT[::-1]), 0.60e-6, 0.13e-6)  # crosses twice
+    with pytest.raises(MeasureError):
+        threshold_voltage(SWEEP, READ_CURRENT, 0.0, 0.13e-6)
+    with pytest.raises(MeasureError):
+        threshold_voltage(SWEEP[:1], READ_CURRENT[:1], 0.60e-6, 0.13e-6)
