@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 from . import sequence
-from .current import average
+from .current import average, split, worst
 from .pattern import access_time, bit_errors, clock_edges
-from .pattern_post import MACRO, columns, ordering
+from .pattern_post import MACRO, columns, ordering, print_interlock
 from .readport import held_one_margin, sense_trip
 from .timing import MeasureError, crossings
 from .waves import read_wrdata
@@ -28,11 +28,10 @@ def read(folder):
     reads = sequence.reads(cycles)
     outputs = columns(table, "q", 16)
     far = access_time(table["time"], table["v(clk)"], outputs, reads, vdd, previous=0, address=15)
-    margin, overlap = ordering(table, vdd)
+    interlock = ordering(folder, table, vdd)
     print(f"bit_errors = {bit_errors(table['time'], table['v(clk)'], outputs, reads, vdd)}")
     print(f"access_ns = {far * 1e9:.4f}")
-    print(f"order_margin_ns = {margin * 1e9:.4f}")
-    print(f"precharge_clearance_ns = {-overlap * 1e9:.4f}")
+    print_interlock(*interlock)
 
 
 def rbl_leak(folder):
@@ -65,16 +64,36 @@ def standby(folder):
     print(f"array_standby_ua = {-average(table['time'], table['i(vdda)'], start, end) * 1e6:.4f}")
 
 
+# Supply rails of each block group inside the macro, as resistor currents from the pin into the group
+RAILS = {"sequencer": ["rsup_seq"], "row": ["rsup_row"], "write_columns": ["rsup_wcol", "rsupa_wcol"],
+         "read_columns": ["rsup_rcol", "rsupa_rcol"], "array": ["rsupa_array"]}
+RAIL_COLUMNS = [f"@r.xdut.{rail}[i]" for rails in RAILS.values() for rail in rails]
+
+
 def supply(folder):
-    table = table_of(folder, "supply")
-    vdd = supply_of(table)
-    edges = clock_edges(table["time"], table["v(clk)"], vdd)
+    table = table_of(folder, "supply", ["time", "v(clk)", "v(vdd)", "i(vdd)", "i(vdda)"] + RAIL_COLUMNS)
+    time, vdd = table["time"], supply_of(table)
+    edges = clock_edges(time, table["v(clk)"], vdd)
     period = edges[1] - edges[0]
-    # whole cycles, each from one falling edge to the next
-    start = edges[sequence.SUPPLY_WARM_UP] - period / 2
-    end = start + sequence.SUPPLY_AVERAGED * period
-    total = table["i(vdd)"] + table["i(vdda)"]
-    print(f"supply_avg_ua = {-average(table['time'], total, start, end) * 1e6:.3f}")
+    total = -(table["i(vdd)"] + table["i(vdda)"])
+    groups = {name: sum(table[f"@r.xdut.{rail}[i]"] for rail in rails) for name, rails in RAILS.items()}
+    figures, splits = {}, {}
+    for name, first, count in sequence.SUPPLY_PATTERNS:
+        # whole cycles, each from one falling edge to the next
+        if first + count > len(edges):
+            raise MeasureError(f"the run ends before the {name} pattern's last averaged cycle")
+        start = edges[first] - period / 2
+        end = start + count * period
+        figures[name] = average(time, total, start, end)
+        splits[name] = split(time, groups, total, start, end)
+        print(f"supply_{name}_ua = {figures[name] * 1e6:.3f}")
+    name, value = worst(figures)
+    print(f"supply_avg_ua = {value * 1e6:.3f}")
+    print(f"supply_worst_pattern = {[pattern for pattern, _, _ in sequence.SUPPLY_PATTERNS].index(name)}")
+    # charge a cycle as energy from the supply, for the energy split of each pattern
+    for pattern, means in splits.items():
+        for group, mean in means.items():
+            print(f"energy_{pattern}_{group}_pj = {mean * period * vdd * 1e12:.4f}")
 
 
 def reset(folder):

@@ -96,21 +96,40 @@ def standby_contents():
     return [0x0000] * WORDS
 
 
+# Supply patterns: a name, the first averaged cycle and how many are averaged. Each pattern opens with two warm-up
+# accesses of its own, so every averaged cycle follows a cycle of the same pattern.
+SUPPLY_AVERAGED = 8
+SUPPLY_PATTERNS = (("checkerboard", 3, SUPPLY_AVERAGED), ("zeros", 13, SUPPLY_AVERAGED))
+SUPPLY_ZERO_READS = (5, 6, 7)  # words that hold zeros through the run
+SUPPLY_FLIPPED = tuple(range(8, 16))  # words that the zeros pattern writes, each with its own inverse
+
+
 def supply():
-    """Alternating writes and reads of the checkerboard, after two warm-up cycles."""
+    """Alternating writes and reads, first of the checkerboard, then of the worst data.
+
+    The worst data reads words of zeros, so every read bitline falls in every read and Q stays at zero, while each
+    write flips every cell of its word and every data bit, because the flipped words alternate between all ones and
+    all zeros.
+    """
     cycles = [Cycle("idle"), Cycle("write", 0, checkerboard(0)), Cycle("read", 0, checkerboard(0))]
     for word in range(1, 5):
         cycles += [Cycle("write", word, checkerboard(word)), Cycle("read", word - 1, checkerboard(word - 1))]
+    stored = supply_contents()
+    for index, word in enumerate(SUPPLY_FLIPPED[:5]):
+        read = SUPPLY_ZERO_READS[index % len(SUPPLY_ZERO_READS)]
+        cycles += [Cycle("write", word, inverse(stored[word])), Cycle("read", read, 0x0000)]
     cycles.append(Cycle("idle"))
     return cycles
 
 
 def supply_contents():
-    return pattern_contents()
+    words = pattern_contents()
+    for word in SUPPLY_ZERO_READS:
+        words[word] = 0x0000
+    for word in SUPPLY_FLIPPED:
+        words[word] = MASK if word % 2 == 0 else 0x0000
+    return words
 
-
-SUPPLY_WARM_UP = 3  # cycles before the averaged ones: the idle one that leaves reset and two warm-up accesses
-SUPPLY_AVERAGED = 8
 
 # Every run starts in reset, which the first cycle releases a quarter period in, before the first rising edge.
 # Reset released at these points of a high phase (CLK is high from 0.5 to 1.0 of a cycle).
