@@ -69,7 +69,7 @@ XWPB0 PBS0 PB0 VSS isalow_wire length=45.30 width=0.2 cap_per_um={m2_cap}
 XWPB1 PBS1 PB1 VSS isalow_wire length=34.90 width=0.2 cap_per_um={m2_cap}
 XWPB2 PBS2 PB2 VSS isalow_wire length=24.50 width=0.2 cap_per_um={m2_cap}
 XWPB3 PBS3 PB3 VSS isalow_wire length=14.10 width=0.2 cap_per_um={m2_cap}
-XWRPR RPRS RPR VSS isalow_wire length=47 width=0.2 cap_per_um={m2_cap}
+XWRPR RPRS RPR VSS isalow_wire length=5 width=0.2 cap_per_um={m2_cap}
 XWWPR WPRS WPR VSS isalow_wire length=5 width=0.2 cap_per_um={m2_cap}
 
 * row drivers at the array centre
@@ -106,12 +106,14 @@ XWDRV14 WPA2 PB3 WWL14 VDD_ROW VSS isalow_row_driver
 XRDRV15 RPA3 PB3 RWL15 VDD_ROW VSS isalow_row_driver
 XWDRV15 WPA3 PB3 WWL15 VDD_ROW VSS isalow_row_driver
 
-* replica rows, one for each port, below row 0 and above row 15, each returning the far end of a dummy wordline
+* replica rows, one for each port, both above row 15 beside the sequencer, each returning the far end of a dummy
+* wordline. The read replica's far end also drives the replica column's reading cells, down the array's right side.
 XRREP RPR VDD_ROW RWL_REP VDD_ROW VSS isalow_row_driver
 XWREP WPR VDD_ROW WWL_REP VDD_ROW VSS isalow_row_driver
 XRDUM RWL_REP RWL_FAR VSS isalow_dummy_rwl
 XWDUM WWL_REP WWL_FAR VSS isalow_dummy_wwl
-XWRFB RWL_FAR RWL_FB VSS isalow_wire length=96.3 width=0.3 cap_per_um={m3_cap}
+XWRFB RWL_FAR RWL_FB VSS isalow_wire length=51.3 width=0.3 cap_per_um={m3_cap}
+XWRCOL RWL_FAR RWL_REPCOL VSS isalow_wire length=45 width=0.2 cap_per_um={m2_cap}
 XWWFB WWL_FAR WWL_FB VSS isalow_wire length=51.3 width=0.3 cap_per_um={m3_cap}
 
 * array
@@ -172,7 +174,7 @@ XRCOL12 RBL12 PRE_R13 LAT_EN13 Q12 VDD_RCOL VDDA_RCOL VSS isalow_read_column
 XRCOL13 RBL13 PRE_R14 LAT_EN14 Q13 VDD_RCOL VDDA_RCOL VSS isalow_read_column
 XRCOL14 RBL14 PRE_R15 LAT_EN15 Q14 VDD_RCOL VDDA_RCOL VSS isalow_read_column
 XRCOL15 RBL15 PRE_R16 LAT_EN16 Q15 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRREPCOL RWL_FAR PRE_R_REP REP_SNS VDD_RCOL VDDA_RCOL VSS isalow_replica_column
+XRREPCOL RWL_REPCOL PRE_R_REP REP_SNS VDD_RCOL VDDA_RCOL VSS isalow_replica_column
 XWREPSNS REP_SNS REP_SNS_C VSS isalow_wire length=58.0 width=0.3 cap_per_um={m3_cap}
 
 * read precharge along the read columns and the replica column, returned from the replica and up the channel

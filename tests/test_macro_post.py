@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from measure import macro_post, sequence
+from measure.waves import WaveError
+
+PERIOD = 20e-9
+VDD = 1.2
+
+
+def supply_table(path, pattern_currents, columns=None):
+    """A supply run whose cycles draw a constant current each, the first pattern's averaged cycles at one level and the
+    second's at another; every rail carries its share of the total."""
+    cycles = len(sequence.supply())
+    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    phase = (time % PERIOD) / PERIOD
+    clock = np.where(phase < 0.5, 0.0, VDD)
+    total = np.full_like(time, 50e-6)
+    for (name, first, count), current in zip(sequence.SUPPLY_PATTERNS, pattern_currents):
+        inside = (time >= first * PERIOD) & (time <= (first + count) * PERIOD)
+        total[inside] = current
+    shares = {"rsup_seq": 0.4, "rsup_row": 0.1, "rsup_wcol": 0.05, "rsupa_wcol": 0.15, "rsup_rcol": 0.05,
+              "rsupa_rcol": 0.2, "rsupa_array": 0.05}
+    data = {"time": time, "v(clk)": clock, "v(vdd)": np.full_like(time, VDD), "i(vdd)": -0.8 * total,
+            "i(vdda)": -0.2 * total}
+    data.update({f"@r.xdut.{rail}[i]": share * total for rail, share in shares.items()})
+    names = columns or list(data)
+    lines = [" ".join(names)] + [" ".join(f"{data[name][k]:.9g}" for name in names) for k in range(len(time))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines()}
+
+
+@pytest.mark.parametrize("currents, worst", [((90e-6, 110e-6), 1), ((110e-6, 90e-6), 0)])
+def test_supply_is_the_worst_pattern_in_either_order(tmp_path, capsys, currents, worst):
+    supply_table(tmp_path / "supply.txt", currents)
+    macro_post.supply(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["supply_checkerboard_ua"] == pytest.approx(currents[0] * 1e6, rel=2e-3)
+    assert found["supply_zeros_ua"] == pytest.approx(currents[1] * 1e6, rel=2e-3)
+    assert found["supply_avg_ua"] == pytest.approx(110.0, rel=2e-3)
+    assert found["supply_worst_pattern"] == worst
+
+
+def test_energy_split_is_charge_a_cycle_times_the_supply(tmp_path, capsys):
+    supply_table(tmp_path / "supply.txt", (100e-6, 100e-6))
+    macro_post.supply(tmp_path)
+    found = figures(capsys.readouterr().out)
+    # 100 uA for 20 ns at 1.2 V is 2.4 pJ a cycle; the array's rail carries 5% of it
+    assert found["energy_zeros_array_pj"] == pytest.approx(0.12, rel=2e-3)
+    assert found["energy_zeros_write_columns_pj"] == pytest.approx(0.48, rel=2e-3)
+    assert sum(value for name, value in found.items() if name.startswith("energy_zeros_")) == pytest.approx(2.4, rel=2e-3)
+
+
+def test_a_missing_rail_fails(tmp_path):
+    names = ["time", "v(clk)", "v(vdd)", "i(vdd)", "i(vdda)"] + [column for column in macro_post.RAIL_COLUMNS
+                                                                 if "rsupa_array" not in column]
+    supply_table(tmp_path / "supply.txt", (100e-6, 100e-6), names)
+    with pytest.raises(WaveError, match="missing column"):
+        macro_post.supply(tmp_path)
+
+
+def test_a_run_cut_short_fails(tmp_path):
+    supply_table(tmp_path / "supply.txt", (100e-6, 100e-6))
+    lines = (tmp_path / "supply.txt").read_text().splitlines()
+    (tmp_path / "supply.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(Exception, match="ends before|not inside"):
+        macro_post.supply(tmp_path)
