@@ -29,10 +29,9 @@ import wire_ratio  # noqa: E402
 
 SUPPLIES = (0.9, 1.08, 1.32)
 BLOCKS = ("front", "bitline", "write", "cell", "leak")
-DISCHARGING = range(0, 16, 2)  # the zeros of 0xAAAA, the word read in the bitline block
-FAR_WORD = 0xAAAA
+FAR_WORD = 0xAAAA  # word 15, read in the front and bitline blocks
+DISCHARGING = [bit for bit in range(16) if not FAR_WORD >> bit & 1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SEQUENCER = ROOT / "build/rtl/isalow_sequencer.spice"
 ARRAY_GDS = ROOT / "build/gds/isalow_array.gds"
 MODEL_SOURCES = ["model/isalow.sv", "rtl/isalow_sequencer.sv", "benches/model_read_tb.sv"]
 FORMULA_TOLERANCE = 0.005  # the model's own access against the fitted laws, relative
@@ -73,16 +72,24 @@ def with_supply(header, volts):
     return "\n".join(lines) + "\n"
 
 
-def macro_top(folder):
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def macro_top(folder, netlist_text):
     """The macro's top level without its blocks, which come from the sign-off netlist."""
-    lines = []
+    defined = subcircuits(netlist_text)
+    lines, missing = [], []
     for line in (ROOT / "spice/isalow.spice").read_text().splitlines():
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if match and match.group(1).startswith("isalow_"):
+            missing += sorted(subcircuits((ROOT / "spice" / match.group(1)).read_text()) - defined)
             continue
         if match:
             line = f".include {(ROOT / 'spice' / match.group(1)).resolve()}"
         lines.append(line)
+    if missing:
+        raise BenchError(f"sign-off's netlist lacks {', '.join(missing)}, which the bench's cell list must name")
     (folder / "macro_top.spice").write_text("\n".join(lines) + "\n")
     macro = (ROOT / "benches/macro.inc").read_text()
     macro, count = re.subn(r"(?im)^\.include\s+\S*isalow\.spice\s*$", ".include macro_top.spice", macro)
@@ -91,7 +98,7 @@ def macro_top(folder):
     (folder / "macro.inc").write_text(macro)
 
 
-def prepare(folder, header, netlist, volts, wire=None):
+def prepare(folder, header, netlist, volts):
     folder.mkdir(parents=True, exist_ok=True)
     stdcells = Path(environment("PDK_ROOT")) / STDCELLS
     if not stdcells.is_file():
@@ -99,14 +106,18 @@ def prepare(folder, header, netlist, volts, wire=None):
     (folder / "model_run.inc").write_text(
         "* one supply of one corner, written by measure/model_bench.py\n"
         + with_supply(header, volts)
-        + f".include {netlist}\n.include {stdcells}\n"
-        + (f".param rwl_wire_c={wire['RWL15']:.6g} wwl_wire_c={wire['WWL15']:.6g}\n" if wire else ""))
-    (folder / "sequencer.inc").write_text(f".include {SEQUENCER}\n")
-    contents = sequence.read_access_contents()
-    ic = [line.replace("xdut.xarray.", "xarray.") for line in gen_stimulus.initial(contents)]
-    (folder / "model_ic.inc").write_text("\n".join(ic) + "\n")
-    zeros = [line.replace("xdut.xarray.", "xarray.") for line in gen_stimulus.initial([0] * sequence.WORDS)]
-    (folder / "model_zeros.inc").write_text("\n".join(zeros) + "\n")
+        + f".include {netlist}\n.include {stdcells}\n")
+
+    # stored words, as cells of the macro and of a bare array
+    words = gen_stimulus.initial(sequence.read_access_contents())
+    zeros = gen_stimulus.initial([0] * sequence.WORDS)
+    (folder / "model_ic.inc").write_text("\n".join(words) + "\n")
+    (folder / "model_array_ic.inc").write_text(bare_array(words))
+    (folder / "model_zeros.inc").write_text(bare_array(zeros))
+
+
+def bare_array(lines):
+    return "\n".join(line.replace("xdut.xarray.", "xarray.") for line in lines) + "\n"
 
 
 def first(times, what):
@@ -115,21 +126,47 @@ def first(times, what):
     return float(times[0])
 
 
-def front_figures(folder, volts):
-    table = read_wrdata(folder / "front.txt")
+FRONT_COLUMNS = ["time", "v(clk)", "v(xdut.rd_ph)", "v(xdut.rwl15)", "v(xdut.rwl_fb)", "v(xdut.lat_ens)",
+                 "v(xdut.lat_en1)", "v(xdut.lat_en16)", "v(xdut.lat_fb)", "v(xdut.xrrepcol.rbl)",
+                 *[f"v(q{column})" for column in DISCHARGING]]
+
+
+def front_figures(folder, volts, trip):
+    """Segments of the one read of word 15 through the macro top, trip being the sense inverter's."""
+    table = read_wrdata(folder / "front.txt", FRONT_COLUMNS)
     time = table["time"]
-    clock = first(crossings(time, table["v(clk)"], volts / 2, 1), "CLK rising")
-    phase = first(crossings(time, table["v(rd_ph)"], volts / 2, 1), "RD_PH rising")
-    line = first(crossings(time, table["v(rwl15)"], volts / 2, 1), "RWL15 rising")
-    phase_fall = first(crossings(time, table["v(rd_ph)"], volts / 2, -1), "RD_PH falling")
-    line_fall = first(crossings(time, table["v(rwl15)"], 0.1 * volts, -1), "RWL15 falling below 10%")
-    replica = first(crossings(time, table["v(rwl_fb)"], volts / 2, 1), "RWL_FB rising")
-    replica_fall = first(crossings(time, table["v(rwl_fb)"], 0.1 * volts, -1), "RWL_FB falling below 10%")
-    latch = first(crossings(time, table["v(lat_ens)"], volts / 2, 1), "LAT_EN rising")
-    latch_far = first(crossings(time, table["v(lat_en0)"], volts / 2, 1), "LAT_EN at the columns rising")
+
+    def edge(name, level, direction, what):
+        return first(crossings(time, table[f"v({name})"], level, direction), what)
+
+    clock = edge("clk", volts / 2, 1, "CLK rising")
+    phase = edge("xdut.rd_ph", volts / 2, 1, "RD_PH rising")
+    line = edge("xdut.rwl15", volts / 2, 1, "RWL15 rising")
+    phase_fall = edge("xdut.rd_ph", volts / 2, -1, "RD_PH falling")
+    line_fall = edge("xdut.rwl15", 0.1 * volts, -1, "RWL15 falling below 10%")
+    replica = edge("xdut.rwl_fb", volts / 2, 1, "RWL_FB rising")
+    replica_fall = edge("xdut.rwl_fb", 0.1 * volts, -1, "RWL_FB falling below 10%")
+    latch = edge("xdut.lat_ens", volts / 2, 1, "LAT_ENS rising")
+    replica_trip = edge("xdut.xrrepcol.rbl", trip, -1, "the replica bitline reaching the trip")
+    # the two ends of the column latch enable, the later of which opens the last latch
+    opened = max(edge("xdut.lat_en1", volts / 2, 1, "LAT_EN1 rising"),
+                 edge("xdut.lat_en16", volts / 2, 1, "LAT_EN16 rising"))
+    # The model's LAT_FB follows its column latch enable, which already carries the gate's delay, so lat is the
+    # return from the far end alone.
+    returned = edge("xdut.lat_fb", volts / 2, 1, "LAT_FB rising")
     if not clock < phase < line or not phase_fall < line_fall:
-        raise MeasureError("the front block's edges are out of order")
-    return {"seq": phase - clock, "dec": line - phase, "fall": line_fall - phase_fall, "lat": latch_far - latch,
+        raise MeasureError("the front block's wordline edges are out of order")
+    if not latch < opened or not phase < replica_trip < opened < returned:
+        raise MeasureError("the front block's latch enable edges are out of order")
+
+    settled = []
+    for column in DISCHARGING:
+        output = table[f"v(q{column})"]
+        if crossings(time[time <= opened], output[time <= opened], volts / 2, -1).size:
+            raise MeasureError(f"Q{column} falls before the column latch enable opens")
+        settled.append(edge(f"q{column}", volts / 2, -1, f"Q{column} falling"))
+    return {"seq": phase - clock, "dec": line - phase, "fall": line_fall - phase_fall, "lat": returned - opened,
+            "lgate": opened - replica_trip, "sense": max(settled) - opened,
             "replica_lead": line - replica, "replica_lag": replica_fall - line_fall}
 
 
@@ -152,20 +189,17 @@ def cell_figures(folder, volts):
 
 
 def bitline_figures(folder, volts, trip):
-    table = read_wrdata(folder / "bitline.txt")
+    """The slowest discharging read bitline, from RWL15 at half swing to the sense trip."""
+    table = read_wrdata(folder / "bitline.txt", ["time", "v(rwl15)", *[f"v(rbl{column})" for column in DISCHARGING]])
     time = table["time"]
     line = first(crossings(time, table["v(rwl15)"], volts / 2, 1), "RWL15 rising")
     worst = None
     for column in DISCHARGING:
         tripped = first(crossings(time, table[f"v(rbl{column})"], trip, -1), f"RBL{column} reaching the trip")
-        output = crossings(time, table[f"v(q{column})"], volts / 2, -1)
-        output = output[output > tripped]
-        settled = first(output, f"Q{column} falling after its bitline trips")
         if tripped < line:
             raise MeasureError(f"RBL{column} trips before the wordline opens")
-        if worst is None or settled - line > worst[0] + worst[1]:
-            worst = (tripped - line, settled - tripped)
-    return {"bitline": worst[0], "sense": worst[1]}
+        worst = tripped - line if worst is None else max(worst, tripped - line)
+    return {"bitline": worst}
 
 
 def leak_figure(log):
@@ -198,23 +232,24 @@ def setup_hold(path, corner):
 
 
 def blocks(folder, header, netlist, netlist_text):
-    wire = wire_ratio.capacitance(netlist_text, ["RWL15", "WWL15"])
     figures = {}
     for volts in SUPPLIES:
         run = folder / f"blocks_{volts:.2f}"
-        prepare(run, header, netlist, volts, wire)
+        prepare(run, header, netlist, volts)
+        macro_top(run, netlist_text)
         for block in BLOCKS:
             shutil.copy(ROOT / f"benches/model/{block}.sp", run / f"{block}.sp")
         logs = {block: run_ngspice(run, f"{block}.sp") for block in BLOCKS}
         cell = cell_figures(run, volts)
-        figures[volts] = {**front_figures(run, volts), **cell, **bitline_figures(run, volts, cell["trip"]),
-                          "standby_ua": leak_figure(logs["leak"])}
+        figures[volts] = {**front_figures(run, volts, cell["trip"]), **cell,
+                          **bitline_figures(run, volts, cell["trip"]), "standby_ua": leak_figure(logs["leak"])}
     return figures
 
 
 def fit(figures, wl_ns, setup_ns, hold_ns):
     volts = list(figures)
-    series = {name: [figures[v][name] * 1e9 for v in volts] for name in ("seq", "dec", "fall", "lat", "sense")}
+    series = {name: [figures[v][name] * 1e9 for v in volts]
+              for name in ("seq", "dec", "fall", "lat", "sense", "lgate")}
     parameters = {"wl_ns": wl_ns, "setup_ns": setup_ns, "hold_ns": hold_ns}
     for name, values in series.items():
         parameters[f"{name}_k"], parameters[f"{name}_vt"], parameters[f"{name}_a"] = model_fit.delay_law(volts, values)
@@ -253,10 +288,10 @@ def run_model(folder, parameters_file, volts):
     return figures
 
 
-def transistor_read(folder, header, netlist, volts):
+def transistor_read(folder, header, netlist, netlist_text, volts):
     run = folder / "read"
     prepare(run, header, netlist, volts)
-    macro_top(run)
+    macro_top(run, netlist_text)
     stimulus = ROOT / "build/stim/read_access.inc"
     if not stimulus.is_file():
         raise BenchError(f"no stimulus at {stimulus}; run make first")
@@ -294,7 +329,8 @@ def main(argv=None):
         + ", ".join(f"{v} V" for v in SUPPLIES)])
 
     for v in SUPPLIES:
-        print(f"block_access_{v:.2f}_ns = {sum(figures[v][s] for s in ('seq', 'dec', 'bitline', 'sense')) * 1e9:.4f}")
+        block_access = sum(figures[v][name] for name in ("seq", "dec", "bitline", "lgate", "sense"))
+        print(f"block_access_{v:.2f}_ns = {block_access * 1e9:.4f}")
         print(f"rbl_c_{v:.2f}_ff = {capacitances[SUPPLIES.index(v)]:.3f}")
         # The sequencer's testbench assumes that the replica rises before the wordline and falls after it.
         print(f"replica_lead_{v:.2f}_ns = {figures[v]['replica_lead'] * 1e9:.4f}")
@@ -307,6 +343,7 @@ def main(argv=None):
         "wordline_rc": p["wl_ns"],
         "bitline": model_fit.bitline_time(p["rbl_c_ff"], trip,
                                           model_fit.current(p["iread_k"], p["iread_vt"], p["iread_a"], volts), volts),
+        "lgate": model_fit.delay(p["lgate_k"], p["lgate_vt"], p["lgate_a"], volts),
         "sense": model_fit.delay(p["sense_k"], p["sense_vt"], p["sense_a"], volts),
     }
     for name, value in segments.items():
@@ -318,7 +355,7 @@ def main(argv=None):
     formula = model_fit.access(parameters, volts)
     if abs(model["model_access_ns"] - formula) > FORMULA_TOLERANCE * formula:
         raise BenchError(f"the model's access {model['model_access_ns']} ns is not its laws' {formula:.4f} ns")
-    transistors = transistor_read(folder, header, netlist, volts) * 1e9
+    transistors = transistor_read(folder, header, netlist, netlist_text, volts) * 1e9
 
     print(f"model_supply_v = {volts:.3f}")
     print(f"model_access_ns = {model['model_access_ns']:.4f}")

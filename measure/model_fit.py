@@ -21,6 +21,7 @@ PARAMETERS = [
     "trip_0", "trip_1",
     "iread_k", "iread_vt", "iread_a",
     "sense_k", "sense_vt", "sense_a",
+    "lgate_k", "lgate_vt", "lgate_a",
     "wm_0", "wm_1", "wm_2",
     "leak_0", "leak_1", "leak_2",
     "setup_ns", "hold_ns",
@@ -176,4 +177,5 @@ def access(parameters, volts):
             + delay(p["dec_k"], p["dec_vt"], p["dec_a"], volts)
             + p["wl_ns"]
             + bitline_time(p["rbl_c_ff"], trip, read_ua, volts)
-            + delay(p["sense_k"], p["sense_vt"], p["sense_a"], volts))
+            + delay(p["sense_k"], p["sense_vt"], p["sense_a"], volts)
+            + delay(p["lgate_k"], p["lgate_vt"], p["lgate_a"], volts))

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import datasheet_tables  # noqa: E402
 from measure import model_fit  # noqa: E402
 
-SEGMENTS = {"sequencer": 1.0, "decoder": 0.3, "wordline_rc": 0.0001, "bitline": 0.5, "sense": 0.4}
+SEGMENTS = {"sequencer": 1.0, "decoder": 0.3, "wordline_rc": 0.0001, "bitline": 0.5, "lgate": 0.2, "sense": 0.4}
 
 
 def results(tmp_path, skip=None):
@@ -27,8 +27,8 @@ def results(tmp_path, skip=None):
     params = tmp_path / "params"
     params.mkdir()
     values = {name: 1.0 for name in model_fit.PARAMETERS}
-    values.update(seq_vt=0.4, dec_vt=0.4, fall_vt=0.4, lat_vt=0.4, sense_vt=0.4, iread_vt=0.4, trip_0=0.0,
-                  trip_1=0.6, rbl_c_ff=20.0, iread_k=10.0, iread_a=1.0, wl_ns=0.0)
+    values.update(seq_vt=0.4, dec_vt=0.4, fall_vt=0.4, lat_vt=0.4, sense_vt=0.4, lgate_vt=0.4, iread_vt=0.4,
+                  trip_0=0.0, trip_1=0.6, rbl_c_ff=20.0, iread_k=10.0, iread_a=1.0, wl_ns=0.0)
     for corner in datasheet_tables.CORNERS:
         model_fit.write(params / f"{corner}.txt", values)
     return folder, params
@@ -37,14 +37,22 @@ def results(tmp_path, skip=None):
 def test_budget_rows_and_the_model_at_1v08(tmp_path):
     folder, params = results(tmp_path)
     text = datasheet_tables.tables(folder, params)
-    assert "| ss_cold | 1.08 | 1.000 | 0.300 | 0.00010 | 0.500 | 0.400 | 2.200 | 2.100 | 4.8% |" in text
-    # three segments of 1.08 / 0.68 ns and 20 fF over 0.432 V at 6.8 uA
-    model = 3 * 1.08 / 0.68 + 20e-15 * 0.432 / 6.8e-6 * 1e9
+    assert "| ss_cold | 1.08 | 1.000 | 0.300 | 0.00010 | 0.500 | 0.200 | 0.400 | 2.200 | 2.100 | 4.8% |" in text
+    # four segments of 1.08 / 0.68 ns and 20 fF over 0.432 V at 6.8 uA
+    model = 4 * 1.08 / 0.68 + 20e-15 * 0.432 / 6.8e-6 * 1e9
     assert f"| tt | {model:.3f} | 2.000 | {abs(model - 2.0) / 2.0 * 100:.1f}% |" in text
 
 
 def test_a_missing_corner_fails(tmp_path):
     folder, params = results(tmp_path, skip="ff_hot")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.tables(folder, params)
+
+
+def test_a_log_without_the_latch_gate_segment_fails(tmp_path):
+    folder, params = results(tmp_path)
+    log = folder / "spec/model/sf_cold/command.log"
+    log.write_text(log.read_text().replace("segment_lgate_ns", "segment_latch_ns"))
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.tables(folder, params)
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import model_bench
+from measure import model_bench, model_fit
 from measure.model_bench import BenchError
 from measure.timing import MeasureError
 from tests.waveforms import steps
@@ -22,79 +22,143 @@ def ramp(time, start, changes):
     return steps(time, start, changes, edge=EDGE)
 
 
-def front_table(tmp_path, replica_rise=11.25e-9, replica_fall=20.40e-9):
-    time = np.arange(0, 25e-9, 5e-12)
-    write_table(tmp_path / "front.txt", {
+TRIP = 0.72
+REPLICA_TRIP = 11.9e-9  # the replica bitline's fall through TRIP
+
+
+def front_columns(time, near=12.10e-9, far=12.15e-9, slow_column=14, early_column=None):
+    """One read of word 15: the latch enable ends at half swing at near (LAT_EN1) and far (LAT_EN16), LAT_FB 20 ps
+    after the later, and every zero of 0xAAAA at half swing 0.3 ns after it, slow_column 0.4 ns."""
+    opened = max(near, far)
+    columns = {
         "time": time,
         "v(clk)": ramp(time, 0, [(10e-9, 1), (20e-9, 0)]),
-        "v(rd_ph)": ramp(time, 0, [(11e-9, 1), (20.2e-9, 0)]),
-        "v(rwl15)": ramp(time, 0, [(11.3e-9, 1), (20.5e-9, 0)]),
-        "v(rwl_fb)": ramp(time, 0, [(replica_rise, 1), (replica_fall, 0)]),
-        "v(lat_ens)": ramp(time, 0, [(11e-9, 1), (20.1e-9, 0)]),
-        "v(lat_en0)": ramp(time, 0, [(11.1e-9, 1), (20.2e-9, 0)]),
-        "v(pre_b0)": ramp(time, 0, [(10.2e-9, 1), (21e-9, 0)]),
-    })
+        "v(xdut.rd_ph)": ramp(time, 0, [(11e-9, 1), (20.2e-9, 0)]),
+        "v(xdut.rwl15)": ramp(time, 0, [(11.3e-9, 1), (20.5e-9, 0)]),
+        "v(xdut.rwl_fb)": ramp(time, 0, [(11.25e-9, 1), (20.4e-9, 0)]),
+        "v(xdut.lat_ens)": ramp(time, 0, [(11.05e-9, 1), (20.1e-9, 0)]),
+        "v(xdut.lat_en1)": ramp(time, 0, [(near - EDGE / 2, 1), (20.3e-9, 0)]),
+        "v(xdut.lat_en16)": ramp(time, 0, [(far - EDGE / 2, 1), (20.3e-9, 0)]),
+        "v(xdut.lat_fb)": ramp(time, 0, [(opened + 20e-12 - EDGE / 2, 1), (20.35e-9, 0)]),
+        # a straight fall of 1.2 V/ns from the precharged level
+        "v(xdut.xrrepcol.rbl)": np.clip(TRIP - 1.2e9 * (time - REPLICA_TRIP), 0, VDD),
+    }
+    for column in model_bench.DISCHARGING:
+        delay = 0.4e-9 if column == slow_column else 0.3e-9
+        falls = [(opened + delay - EDGE / 2, 0)]
+        if column == early_column:
+            falls = [(opened - 0.2e-9, 0)]
+        columns[f"v(q{column})"] = ramp(time, 1, falls)
+    return columns
 
 
-def test_front_segments(tmp_path):
-    front_table(tmp_path)
-    figures = model_bench.front_figures(tmp_path, VDD)
+def front_table(tmp_path, **options):
+    write_table(tmp_path / "front.txt", front_columns(np.arange(0, 25e-9, 5e-12), **options))
+
+
+@pytest.mark.parametrize("near, far, slow_column", [(12.10e-9, 12.15e-9, 14), (12.15e-9, 12.10e-9, 0)])
+def test_front_segments(tmp_path, near, far, slow_column):
+    front_table(tmp_path, near=near, far=far, slow_column=slow_column)
+    figures = model_bench.front_figures(tmp_path, VDD, TRIP)
     assert figures["seq"] == pytest.approx(1.0e-9, abs=2e-12)  # both at half swing
     assert figures["dec"] == pytest.approx(0.3e-9, abs=2e-12)
     # RD_PH at half swing (20.2 + 0.025 ns) to RWL15 below 10% (20.5 + 0.045 ns)
     assert figures["fall"] == pytest.approx(0.32e-9, abs=2e-12)
-    assert figures["lat"] == pytest.approx(0.1e-9, abs=2e-12)
+    # the later end of the latch enable, at 12.15 ns, against the replica's trip and LAT_FB
+    assert figures["lgate"] == pytest.approx(0.25e-9, abs=2e-12)
+    assert figures["lat"] == pytest.approx(0.02e-9, abs=2e-12)
+    assert figures["sense"] == pytest.approx(0.4e-9, abs=2e-12)
     assert figures["replica_lead"] == pytest.approx(0.05e-9, abs=2e-12)
     assert figures["replica_lag"] == pytest.approx(-0.1e-9, abs=2e-12)
 
 
 def test_front_refuses_a_wordline_before_its_phase_line(tmp_path):
     time = np.arange(0, 25e-9, 5e-12)
-    write_table(tmp_path / "front.txt", {
-        "time": time,
-        "v(clk)": ramp(time, 0, [(10e-9, 1), (20e-9, 0)]),
-        "v(rd_ph)": ramp(time, 0, [(11.5e-9, 1), (20.2e-9, 0)]),
-        "v(rwl15)": ramp(time, 0, [(11.3e-9, 1), (20.5e-9, 0)]),
-        "v(rwl_fb)": ramp(time, 0, [(11.3e-9, 1), (20.5e-9, 0)]),
-        "v(lat_ens)": ramp(time, 0, [(11e-9, 1), (20.1e-9, 0)]),
-        "v(lat_en0)": ramp(time, 0, [(11.1e-9, 1), (20.2e-9, 0)]),
-        "v(pre_b0)": ramp(time, 0, [(10.2e-9, 1), (21e-9, 0)]),
-    })
+    columns = front_columns(time)
+    columns["v(xdut.rd_ph)"] = ramp(time, 0, [(11.5e-9, 1), (20.2e-9, 0)])
+    write_table(tmp_path / "front.txt", columns)
     with pytest.raises(MeasureError):
-        model_bench.front_figures(tmp_path, VDD)
+        model_bench.front_figures(tmp_path, VDD, TRIP)
+
+
+def test_front_refuses_a_latch_enable_before_the_replica_trips(tmp_path):
+    time = np.arange(0, 25e-9, 5e-12)
+    columns = front_columns(time)
+    columns["v(xdut.xrrepcol.rbl)"] = np.clip(TRIP - 1.2e9 * (time - 12.3e-9), 0, VDD)
+    write_table(tmp_path / "front.txt", columns)
+    with pytest.raises(MeasureError):
+        model_bench.front_figures(tmp_path, VDD, TRIP)
+
+
+def test_front_refuses_a_return_before_the_latch_enable(tmp_path):
+    time = np.arange(0, 25e-9, 5e-12)
+    columns = front_columns(time)
+    columns["v(xdut.lat_fb)"] = ramp(time, 0, [(12.0e-9, 1), (20.35e-9, 0)])
+    write_table(tmp_path / "front.txt", columns)
+    with pytest.raises(MeasureError):
+        model_bench.front_figures(tmp_path, VDD, TRIP)
+
+
+def test_front_refuses_an_output_that_moves_before_its_latch_opens(tmp_path):
+    front_table(tmp_path, early_column=6)
+    with pytest.raises(MeasureError):
+        model_bench.front_figures(tmp_path, VDD, TRIP)
+
+
+def test_front_refuses_an_output_that_never_falls(tmp_path):
+    time = np.arange(0, 25e-9, 5e-12)
+    columns = front_columns(time)
+    columns["v(q8)"] = np.full_like(time, VDD)
+    write_table(tmp_path / "front.txt", columns)
+    with pytest.raises(MeasureError):
+        model_bench.front_figures(tmp_path, VDD, TRIP)
+
+
+@pytest.mark.parametrize("missing", ["v(xdut.lat_en16)", "v(xdut.xrrepcol.rbl)", "v(q14)"])
+def test_front_without_a_column_fails(tmp_path, missing):
+    columns = front_columns(np.arange(0, 25e-9, 5e-12))
+    del columns[missing]
+    write_table(tmp_path / "front.txt", columns)
+    with pytest.raises(ValueError):
+        model_bench.front_figures(tmp_path, VDD, TRIP)
 
 
 def test_front_without_its_table_fails(tmp_path):
     with pytest.raises(ValueError):
-        model_bench.front_figures(tmp_path, VDD)
+        model_bench.front_figures(tmp_path, VDD, TRIP)
 
 
-def bitline_table(tmp_path, slow_column, slow_extra):
-    """RWL15 at half swing at 1.025 ns; every even bitline reaches 0.72 V (the trip) 0.4 ns later and its Q falls
-    0.3 ns after that, except slow_column, whose bitline and Q are both slow_extra later."""
+def bitline_table(tmp_path, slow_column, slow_extra, drop=None, held=None):
+    """RWL15 at half swing at 1.025 ns; every even bitline reaches 0.72 V (the trip) 0.4 ns later, except
+    slow_column, which is slow_extra later, and held, which stops at 0.8 V."""
     time = np.arange(0, 4e-9, 2e-12)
     columns = {"time": time, "v(rwl15)": ramp(time, 0, [(1e-9, 1)])}
     for column in model_bench.DISCHARGING:
         extra = slow_extra if column == slow_column else 0.0
-        tripped = 1.425e-9 + extra
-        # a straight fall of 1.2 V/ns through 0.72 V at tripped
-        columns[f"v(rbl{column})"] = np.clip(0.72 - 1.2e9 * (time - tripped), 0, VDD)
-        columns[f"v(q{column})"] = ramp(time, 1, [(tripped + 0.3e-9 - EDGE / 2, 0)])
+        # a straight fall of 1.2 V/ns through 0.72 V
+        floor = 0.8 if column == held else 0.0
+        columns[f"v(rbl{column})"] = np.clip(0.72 - 1.2e9 * (time - 1.425e-9 - extra), floor, VDD)
+    if drop:
+        del columns[drop]
     write_table(tmp_path / "bitline.txt", columns)
 
 
 @pytest.mark.parametrize("slow_column", [0, 14])
 def test_bitline_takes_the_slowest_column(tmp_path, slow_column):
     bitline_table(tmp_path, slow_column, 0.2e-9)
-    figures = model_bench.bitline_figures(tmp_path, VDD, 0.72)
-    assert figures["bitline"] == pytest.approx(0.6e-9, abs=3e-12)
-    assert figures["sense"] == pytest.approx(0.3e-9, abs=3e-12)
+    assert model_bench.bitline_figures(tmp_path, VDD, 0.72) == {"bitline": pytest.approx(0.6e-9, abs=3e-12)}
 
 
 def test_bitline_that_never_trips_fails(tmp_path):
-    bitline_table(tmp_path, 4, 0.0)
+    bitline_table(tmp_path, 4, 0.0, held=12)
     with pytest.raises(MeasureError):
-        model_bench.bitline_figures(tmp_path, VDD, 0.1)
+        model_bench.bitline_figures(tmp_path, VDD, 0.72)
+
+
+def test_bitline_without_a_column_fails(tmp_path):
+    bitline_table(tmp_path, 4, 0.0, drop="v(rbl10)")
+    with pytest.raises(ValueError):
+        model_bench.bitline_figures(tmp_path, VDD, 0.72)
 
 
 def cell_tables(tmp_path, flip=0.7, trip=0.6, read_current=20e-6, lost=False):
@@ -153,3 +217,54 @@ def test_setup_hold_of_one_corner(tmp_path):
         model_bench.setup_hold(path, "ff_hot")
     with pytest.raises(BenchError):
         model_bench.setup_hold(tmp_path / "none.csv", "tt")
+
+
+def law_figures():
+    """Block figures at the three supplies from known laws: each delay k V / (V - 0.4)^1.3 s with its own k."""
+    ks = {"seq": 1.0, "dec": 0.4, "fall": 0.5, "lat": 0.01, "sense": 0.3, "lgate": 0.6}
+    figures = {}
+    for volts in model_bench.SUPPLIES:
+        row = {name: k * volts / (volts - 0.4) ** 1.3 * 1e-9 for name, k in ks.items()}
+        row.update(trip=0.6 * volts, read_ua=20.0 * (volts - 0.4) ** 1.5, write_margin_mv=300 * volts,
+                   standby_ua=0.1 * volts)
+        # 20 fF from the precharged level to the trip
+        row["bitline"] = 20e-15 * 0.4 * volts / (row["read_ua"] * 1e-6)
+        figures[volts] = row
+    return ks, figures
+
+
+def test_fit_takes_the_latch_gate_law(tmp_path):
+    ks, figures = law_figures()
+    parameters, capacitances = model_bench.fit(figures, 0.001, 0.05, 0.06)
+    for name, k in ks.items():
+        law = [parameters[f"{name}_{part}"] for part in ("k", "vt", "a")]
+        assert model_fit.delay(*law, 1.2) == pytest.approx(k * 1.2 / 0.8 ** 1.3, rel=2e-3), name
+    assert capacitances == pytest.approx([20.0] * 3)
+    model_fit.write(tmp_path / "params.txt", parameters)
+    # the access is the six segments, the latch gate's among them
+    delays = sum(ks.values()) - ks["fall"] - ks["lat"]
+    expected = delays * 1.2 / 0.8 ** 1.3 + 0.001 + 20e-15 * 0.48 / (20e-6 * 0.8 ** 1.5) * 1e9
+    assert model_fit.access(parameters, 1.2) == pytest.approx(expected, rel=2e-3)
+
+
+def block_netlist(leave_out=()):
+    names = set()
+    for path in (model_bench.ROOT / "spice").glob("isalow_*.spice"):
+        names |= model_bench.subcircuits(path.read_text())
+    return "".join(f".SUBCKT {name} A VSS\n.ends\n" for name in sorted(names - set(leave_out)))
+
+
+def test_macro_top_takes_its_blocks_from_the_netlist(tmp_path):
+    model_bench.macro_top(tmp_path, block_netlist())
+    top = (tmp_path / "macro_top.spice").read_text()
+    assert ".subckt isalow " in top
+    assert not [line for line in top.splitlines() if line.startswith(".include") and "/isalow_" in line
+                and "isalow_sequencer" not in line]
+    assert ".include macro_top.spice" in (tmp_path / "macro.inc").read_text()
+
+
+@pytest.mark.parametrize("leave_out", [["isalow_wire"], ["isalow_replica_column", "isalow_dummy_rwl"]])
+def test_macro_top_refuses_a_netlist_without_a_block(tmp_path, leave_out):
+    with pytest.raises(BenchError, match=leave_out[-1]):
+        model_bench.macro_top(tmp_path, block_netlist(leave_out))
+    assert not (tmp_path / "macro_top.spice").exists()

@@ -85,8 +85,8 @@ def test_bitline_time():
 
 def parameters():
     values = {name: 1.0 for name in model_fit.PARAMETERS}
-    values.update(seq_vt=0.4, dec_vt=0.4, fall_vt=0.4, lat_vt=0.4, sense_vt=0.4, iread_vt=0.4, trip_0=0.0,
-                  trip_1=0.6, rbl_c_ff=20.0, iread_k=10.0, iread_a=1.0, wl_ns=0.001)
+    values.update(seq_vt=0.4, dec_vt=0.4, fall_vt=0.4, lat_vt=0.4, sense_vt=0.4, lgate_vt=0.4, iread_vt=0.4,
+                  trip_0=0.0, trip_1=0.6, rbl_c_ff=20.0, iread_k=10.0, iread_a=1.0, wl_ns=0.001)
     return values
 
 
@@ -98,9 +98,19 @@ def test_parameter_file_round_trip(tmp_path):
 
 def test_access_is_the_sum_of_the_segments():
     p = parameters()
-    # three delay segments (sequencer, decoder, sense) of 1.0 * 1.0 / 0.6 ns, the wire, and 20 fF over 0.4 V at 6 uA
-    expected = 3 * 1.0 / 0.6 + 0.001 + 20e-15 * 0.4 / 6e-6 * 1e9
+    # four delay segments (sequencer, decoder, latch gate, sense) of 1.0 * 1.0 / 0.6 ns, the wire, and 20 fF over
+    # 0.4 V at 6 uA
+    expected = 4 * 1.0 / 0.6 + 0.001 + 20e-15 * 0.4 / 6e-6 * 1e9
     assert model_fit.access(p, 1.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("name, counted", [("lgate", True), ("sense", True), ("lat", False), ("fall", False)])
+def test_access_takes_each_delay_law_of_the_read_once(name, counted):
+    p = parameters()
+    base = model_fit.access(p, 1.0)
+    p[f"{name}_k"] = 3.0
+    # k from 1 to 3 adds 2 / 0.6 ns through a segment of the access, and nothing through a return line
+    assert model_fit.access(p, 1.0) - base == pytest.approx(2.0 / 0.6 if counted else 0.0, abs=1e-12)
 
 
 def test_write_refuses_a_missing_parameter(tmp_path):

@@ -6,8 +6,8 @@ VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdd}
 
 VWR WR_PH 0 {vdd}
-VPRE PRE_B 0 {vdd}
-XWCOL WBL WBLB 0 WR_PH PRE_B VDD VDDA 0 isalow_write_column
+VPREW PRE_W 0 {vdd}
+XWCOL WBL WBLB 0 WR_PH PRE_W VDD VDDA 0 isalow_write_column
 * During a write WBLB floats at VDDA on its own capacitance, so a source stands in for it here.
 VWBLB WBLB 0 {vdd}
 VWWL WWL 0 0
