@@ -29,14 +29,40 @@ module sequencer_reset_tb;
   wire         RD_PH;
   wire         WR_PH;
   wire         LAT_EN;
-  wire  [3:0]  A_Q;
-  wire  [15:0] D_Q;
+  wire         ADDRESS_OPEN;
+  wire         DATA_OPEN_LOW;
+  wire         DATA_OPEN_HIGH;
 
   isalow_sequencer dut (
-    .CLK(CLK), .RST_N(RST_N), .RE(RE), .WE(WE), .A(A), .D(D),
+    .CLK(CLK), .RST_N(RST_N), .RE(RE), .WE(WE),
     .LAT_FB(LAT_FB), .RWL_FB(RWL_FB), .WWL_FB(WWL_FB), .PRE_R_FB(PRE_R_FB), .PRE_W_FB(PRE_W_FB),
-    .PRE_R_B(PRE_R_B), .PRE_W_B(PRE_W_B), .RD_PH(RD_PH), .WR_PH(WR_PH), .LAT_EN(LAT_EN), .A_Q(A_Q), .D_Q(D_Q)
+    .PRE_R_B(PRE_R_B), .PRE_W_B(PRE_W_B), .RD_PH(RD_PH), .WR_PH(WR_PH), .LAT_EN(LAT_EN),
+    .ADDRESS_OPEN(ADDRESS_OPEN), .DATA_OPEN_LOW(DATA_OPEN_LOW), .DATA_OPEN_HIGH(DATA_OPEN_HIGH)
   );
+
+  // Address and data latches
+  // Small latches on the three gate outputs stand in for the latch block beside the sequencer. A gate output that is
+  // neither high nor low leaves its latches unknown.
+  logic [3:0]  A_Q;
+  logic [15:0] D_Q;
+
+  always @(ADDRESS_OPEN or A)
+    if (ADDRESS_OPEN === 1'b1)
+      A_Q = A;
+    else if (ADDRESS_OPEN !== 1'b0)
+      A_Q = 'x;
+
+  always @(DATA_OPEN_LOW or D)
+    if (DATA_OPEN_LOW === 1'b1)
+      D_Q[7:0] = D[7:0];
+    else if (DATA_OPEN_LOW !== 1'b0)
+      D_Q[7:0] = 'x;
+
+  always @(DATA_OPEN_HIGH or D)
+    if (DATA_OPEN_HIGH === 1'b1)
+      D_Q[15:8] = D[15:8];
+    else if (DATA_OPEN_HIGH !== 1'b0)
+      D_Q[15:8] = 'x;
 
   // Array stand-in
   // Once follow is set, each feedback line repeats its output after the delay of its line in the array. Until then
@@ -60,25 +86,26 @@ module sequencer_reset_tb;
   assign WWL_FB = follow ? wwl_far : wwl_fb_drive;
 
   // Checks
-  // Each output bit that is ever unknown at a check point counts once.
-  logic [24:0] unknown_bits = '0;
+  // Each output bit, or latch bit behind a gate output, that is ever unknown at a check point counts once.
+  logic [27:0] unknown_bits = '0;
   int          failures = 0;
   int          checks = 0;
 
-  function automatic logic [24:0] outputs();
-    return {PRE_R_B, PRE_W_B, RD_PH, WR_PH, LAT_EN, A_Q, D_Q};
+  function automatic logic [27:0] outputs();
+    return {PRE_R_B, PRE_W_B, RD_PH, WR_PH, LAT_EN, ADDRESS_OPEN, DATA_OPEN_LOW, DATA_OPEN_HIGH, A_Q, D_Q};
   endfunction
 
   task automatic check_known(input string point);
-    logic [24:0] sample;
-    logic [24:0] unknown;
+    logic [27:0] sample;
+    logic [27:0] unknown;
     sample = outputs();
-    for (int bit_index = 0; bit_index < 25; bit_index++)
+    for (int bit_index = 0; bit_index < 28; bit_index++)
       unknown[bit_index] = (sample[bit_index] !== 1'b0) && (sample[bit_index] !== 1'b1);
     checks++;
     if (unknown != '0) begin
-      $display("%8.2f ns  %s: unknown outputs PRE_R_B PRE_W_B RD_PH WR_PH LAT_EN=%b%b%b%b%b A_Q=%b D_Q=%b", $realtime,
-               point, PRE_R_B, PRE_W_B, RD_PH, WR_PH, LAT_EN, A_Q, D_Q);
+      $display("%8.2f ns  %s: unknown outputs PRE_R_B PRE_W_B RD_PH WR_PH LAT_EN=%b%b%b%b%b gates=%b%b%b A_Q=%b D_Q=%b",
+               $realtime, point, PRE_R_B, PRE_W_B, RD_PH, WR_PH, LAT_EN, ADDRESS_OPEN, DATA_OPEN_LOW, DATA_OPEN_HIGH,
+               A_Q, D_Q);
       unknown_bits |= unknown;
     end
   endtask

@@ -17,7 +17,7 @@ from .waves import read_wrdata
 
 PINS = ["v(re)", "v(we)"] + [f"v(a{i})" for i in range(4)] + [f"v(d{i})" for i in range(16)]
 OUTPUTS = [f"v(q{i})" for i in range(16)]
-GATES = ["v(xdut.xseq.open_low)", "v(xdut.xseq.open_mid)", "v(xdut.xseq.open_high)"]
+GATES = ["v(xdut.address_gate)", "v(xdut.data_gate_low)", "v(xdut.data_gate_high)"]
 
 
 def hold(folder):

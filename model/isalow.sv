@@ -60,15 +60,32 @@ module isalow (
   // Sequencer
   logic        PRE_R_B, PRE_W_B, RD_PH, WR_PH, LAT_EN;
   logic        PRE_R_FB, PRE_W_FB, LAT_FB, RWL_FB, WWL_FB;
+  logic        ADDRESS_OPEN, DATA_OPEN_LOW, DATA_OPEN_HIGH;
+
+  isalow_sequencer sequencer (
+    .CLK(CLK), .RST_N(RST_N), .RE(RE), .WE(WE),
+    .LAT_FB(LAT_FB), .RWL_FB(RWL_FB), .WWL_FB(WWL_FB), .PRE_R_FB(PRE_R_FB), .PRE_W_FB(PRE_W_FB),
+    .PRE_R_B(PRE_R_B), .PRE_W_B(PRE_W_B), .RD_PH(RD_PH), .WR_PH(WR_PH), .LAT_EN(LAT_EN),
+    .ADDRESS_OPEN(ADDRESS_OPEN), .DATA_OPEN_LOW(DATA_OPEN_LOW), .DATA_OPEN_HIGH(DATA_OPEN_HIGH)
+  );
+
+  // Address and data latches
+  // Behavioural stand-ins for the macro's SPICE input latch block, transparent while the sequencer's latch gate for
+  // them is high. They take no delay of their own, so the sequencer's gates alone set when they close.
   logic [3:0]  A_Q;
   logic [15:0] D_Q;
 
-  isalow_sequencer sequencer (
-    .CLK(CLK), .RST_N(RST_N), .RE(RE), .WE(WE), .A(A), .D(D),
-    .LAT_FB(LAT_FB), .RWL_FB(RWL_FB), .WWL_FB(WWL_FB), .PRE_R_FB(PRE_R_FB), .PRE_W_FB(PRE_W_FB),
-    .PRE_R_B(PRE_R_B), .PRE_W_B(PRE_W_B), .RD_PH(RD_PH), .WR_PH(WR_PH), .LAT_EN(LAT_EN),
-    .A_Q(A_Q), .D_Q(D_Q)
-  );
+  always_latch
+    if (ADDRESS_OPEN)
+      A_Q <= A;
+
+  always_latch
+    if (DATA_OPEN_LOW)
+      D_Q[7:0] <= D[7:0];
+
+  always_latch
+    if (DATA_OPEN_HIGH)
+      D_Q[15:8] <= D[15:8];
 
   // Delayed lines
   logic [LINES-1:0] line_in;
@@ -510,13 +527,13 @@ module isalow (
   endtask
 
   // The input latches closed with the RTL's zero-delay edge, so a violation is written into the latched value
-  // afterwards. The sequencer's own latches hold it until they next open.
+  // afterwards. The latches hold it until they next open.
   task automatic spoil_latched(input bit address, input bit read, input bit write, input logic [15:0] data);
     if (address)
-      sequencer.A_Q = 'x;
+      A_Q = 'x;
     for (int bit_index = 0; bit_index < 16; bit_index++)
       if (data[bit_index])
-        sequencer.D_Q[bit_index] = 1'bx;
+        D_Q[bit_index] = 1'bx;
     if (RST_N === 1'b1) begin
       if (read)
         sequencer.re_q = 1'bx;

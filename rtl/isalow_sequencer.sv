@@ -2,16 +2,14 @@
 //
 // Each port has its own bitline precharge line, turned off only in that port's access and held off until the port's
 // replica (and LAT_FB for reads) is down. A phase line rises when its port's released precharge is seen at the far end
-// and falls with CLK or RST_N. The request and address latches open in every low phase once the array is idle, and
-// the data latches only in a low phase whose WE asks for a write. Reset ends an access as the falling clock does and
-// clears only the requests.
+// and falls with CLK or RST_N. Three latch gates open the request latches and the address and data latches beside the
+// block in every low phase once the array is idle, the data gates only when WE asks for a write. Reset ends an access
+// as the falling clock does and clears only the requests.
 module isalow_sequencer (
   input  logic        CLK,
   input  logic        RST_N,
   input  logic        RE,
   input  logic        WE,
-  input  logic [3:0]  A,
-  input  logic [15:0] D,
   input  logic        LAT_FB,
   input  logic        RWL_FB,
   input  logic        WWL_FB,
@@ -22,8 +20,9 @@ module isalow_sequencer (
   output logic        RD_PH,
   output logic        WR_PH,
   output logic        LAT_EN,
-  output logic [3:0]  A_Q,
-  output logic [15:0] D_Q
+  output logic        ADDRESS_OPEN,
+  output logic        DATA_OPEN_LOW,
+  output logic        DATA_OPEN_HIGH
 );
 
   logic busy;
@@ -48,15 +47,21 @@ module isalow_sequencer (
   assign PRE_R_B = (clocked & read) | RWL_FB | LAT_FB;
   assign PRE_W_B = (clocked & we_q) | WWL_FB;
 
-  // Input latches
-  // Each latch gate is one NOR of CLK and a shut term, kept as a module of its own so that CLK reaches the latches
-  // through that gate alone, because its delay sets the hold time of the inputs. The data gates also stay shut while
-  // WE is low. Three gates share the 22 latches, at most eight each (the kit's fanout limit).
+  // Latch gates
+  // Each latch gate is one NOR of CLK and a shut term, kept as a module of its own and driving its port directly, so
+  // that CLK reaches the latches through that gate alone, because its delay sets the hold time of the inputs. The
+  // request latches and the four address latches share the first gate. The data gates, eight data latches each, also
+  // stay shut while WE is low.
   isalow_write_shut write_term (.PRE_B(PRE_B), .WE(WE), .SHUT(write_shut));
   isalow_latch_gate gate_low (.CLK(CLK), .SHUT(PRE_B), .OPEN(open_low));
   isalow_latch_gate gate_mid (.CLK(CLK), .SHUT(write_shut), .OPEN(open_mid));
   isalow_latch_gate gate_high (.CLK(CLK), .SHUT(write_shut), .OPEN(open_high));
 
+  assign ADDRESS_OPEN   = open_low;
+  assign DATA_OPEN_LOW  = open_mid;
+  assign DATA_OPEN_HIGH = open_high;
+
+  // Request latches
   always_latch begin
     if (!RST_N) begin
       re_q <= 1'b0;
@@ -65,21 +70,6 @@ module isalow_sequencer (
       re_q <= RE;
       we_q <= WE;
     end
-  end
-
-  always_latch begin
-    if (open_low)
-      A_Q <= A;
-  end
-
-  always_latch begin
-    if (open_mid)
-      D_Q[7:0] <= D[7:0];
-  end
-
-  always_latch begin
-    if (open_high)
-      D_Q[15:8] <= D[15:8];
   end
 
   // Start after reset

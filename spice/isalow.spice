@@ -4,6 +4,7 @@
 .include isalow_bitcell.spice
 .include isalow_array.spice
 .include isalow_wire.spice
+.include isalow_input_latch.spice
 .include isalow_predecode.spice
 .include isalow_row_driver.spice
 .include isalow_dummy_wordline.spice
@@ -33,9 +34,33 @@ RSUPA_RCOL VDDA VDDA_RCOL 0.352 tc1=3.53e-3
 RSUPA_ARRAY VDDA VDDA_ARRAY 0.352 tc1=3.53e-3
 
 * sequencer, kit cells
-XSEQ CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 LAT_FB RWL_FB WWL_FB
-+ PRE_R_FB PRE_W_FB PRE_RBS PRE_WBS RD_PH WR_PH LAT_ENS A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6
-+ D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VDD_SEQ VSS isalow_sequencer
+XSEQ CLK RST_N RE WE LAT_FB RWL_FB WWL_FB PRE_R_FB PRE_W_FB PRE_RBS PRE_WBS RD_PH WR_PH LAT_ENS ADDRESS_OPEN
++ DATA_OPEN_LOW DATA_OPEN_HIGH VDD_SEQ VSS isalow_sequencer
+
+* address and data latches beside the sequencer, opened by its three latch gates
+XWAG ADDRESS_OPEN ADDRESS_GATE VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
+XWDGL DATA_OPEN_LOW DATA_GATE_LOW VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
+XWDGH DATA_OPEN_HIGH DATA_GATE_HIGH VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
+XALAT0 A0 ADDRESS_GATE A_Q0 VDD_SEQ VSS isalow_input_latch
+XALAT1 A1 ADDRESS_GATE A_Q1 VDD_SEQ VSS isalow_input_latch
+XALAT2 A2 ADDRESS_GATE A_Q2 VDD_SEQ VSS isalow_input_latch
+XALAT3 A3 ADDRESS_GATE A_Q3 VDD_SEQ VSS isalow_input_latch
+XDLAT0 D0 DATA_GATE_LOW D_Q0 VDD_SEQ VSS isalow_input_latch
+XDLAT1 D1 DATA_GATE_LOW D_Q1 VDD_SEQ VSS isalow_input_latch
+XDLAT2 D2 DATA_GATE_LOW D_Q2 VDD_SEQ VSS isalow_input_latch
+XDLAT3 D3 DATA_GATE_LOW D_Q3 VDD_SEQ VSS isalow_input_latch
+XDLAT4 D4 DATA_GATE_LOW D_Q4 VDD_SEQ VSS isalow_input_latch
+XDLAT5 D5 DATA_GATE_LOW D_Q5 VDD_SEQ VSS isalow_input_latch
+XDLAT6 D6 DATA_GATE_LOW D_Q6 VDD_SEQ VSS isalow_input_latch
+XDLAT7 D7 DATA_GATE_LOW D_Q7 VDD_SEQ VSS isalow_input_latch
+XDLAT8 D8 DATA_GATE_HIGH D_Q8 VDD_SEQ VSS isalow_input_latch
+XDLAT9 D9 DATA_GATE_HIGH D_Q9 VDD_SEQ VSS isalow_input_latch
+XDLAT10 D10 DATA_GATE_HIGH D_Q10 VDD_SEQ VSS isalow_input_latch
+XDLAT11 D11 DATA_GATE_HIGH D_Q11 VDD_SEQ VSS isalow_input_latch
+XDLAT12 D12 DATA_GATE_HIGH D_Q12 VDD_SEQ VSS isalow_input_latch
+XDLAT13 D13 DATA_GATE_HIGH D_Q13 VDD_SEQ VSS isalow_input_latch
+XDLAT14 D14 DATA_GATE_HIGH D_Q14 VDD_SEQ VSS isalow_input_latch
+XDLAT15 D15 DATA_GATE_HIGH D_Q15 VDD_SEQ VSS isalow_input_latch
 
 * write line drivers above the channel
 XBUF_PREW PRE_W0 PRE_WBS VDD_SEQ VSS sg13g2_buf_4

@@ -60,9 +60,9 @@ def write_run(folder, setups=None, holds=None, wrong_reads=(), snapshot_words=No
     gate = []
     for index in range(len(TRIALS)):
         gate += [(index * PERIOD + 2e-9, 1), (rise(index) + gate_close, 0)]
-    columns["v(xdut.xseq.open_low)"] = steps(time, 0, gate, edge=20e-12)
-    columns["v(xdut.xseq.open_mid)"] = steps(time, 0, gate, edge=20e-12)
-    columns["v(xdut.xseq.open_high)"] = steps(time, 0, gate, edge=20e-12)
+    columns["v(xdut.address_gate)"] = steps(time, 0, gate, edge=20e-12)
+    columns["v(xdut.data_gate_low)"] = steps(time, 0, gate, edge=20e-12)
+    columns["v(xdut.data_gate_high)"] = steps(time, 0, gate, edge=20e-12)
     words = output_words(wrong_reads)
     for bit in range(16):
         columns[f"v(q{bit})"] = steps(time, 0, [(when, word >> bit & 1) for when, word in words])

@@ -15,10 +15,10 @@ if {[info exists ::env(ISALOW_FLOP_CLOCK_TO_Q_NS)]} {
 }
 set flop_clock_to_q_max 1.0
 
-set requests [get_ports {A[*] D[*] RE WE RST_N}]
+set requests [get_ports {RE WE RST_N}]
 set_input_delay -clock CLK -min $flop_clock_to_q_min $requests
 set_input_delay -clock CLK -max $flop_clock_to_q_max $requests
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK A[*] D[*] RE WE RST_N}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK RE WE RST_N}]
 
 # Array feedback
 # PRE_R_FB and PRE_W_FB are the precharge lines seen at their far ends, so each rises after CLK rises and falls after
@@ -52,37 +52,48 @@ set precharges [get_ports {PRE_R_B PRE_W_B}]
 set_output_delay -clock CLK -fall -min 0.0 $precharges
 set_output_delay -clock CLK -fall -max 5.0 $precharges
 
-# Latched address and data settle before the rising edge that starts the access
-set latched [get_ports {A_Q[*] D_Q[*]}]
-set_output_delay -clock CLK -min 0.0 $latched
-set_output_delay -clock CLK -max 0.0 $latched
+# Latch gates
+# ADDRESS_OPEN, DATA_OPEN_LOW and DATA_OPEN_HIGH open the address and data latches beside the block. Each must fall
+# within 0.2 ns of the rising CLK, because that delay sets the hold time of A and D, which must stay below the clock to
+# output of the kit flip-flops that drive them in the hold bench. Each must rise once the replicas are down and 5 ns
+# before the next rising edge at the latest, as the precharge lines must, so that the latches pass A and D on to the
+# predecoder and the write columns in time. An early edge harms nothing, so there is no minimum.
+set gates [get_ports {ADDRESS_OPEN DATA_OPEN_LOW DATA_OPEN_HIGH}]
+set_output_delay -clock CLK -fall -max [expr {$period - 0.2}] $gates
+set_output_delay -clock CLK -rise -max 5.0 -add_delay $gates
 
 set_load 0.01 [all_outputs]
 
 # Exceptions
-# CLK closes the input latches through one NOR each, and the shut term on the NOR's other pin (PRE_B, or for the data
-# latches PRE_B or a low WE), which is CLK delayed, only holds them shut until BUSY falls. CLK therefore stops as a
-# clock at the NOR's shut pin, or the closing edge would be timed late by the PRE_B path. WE needs no exception: it
-# meets PRE_B in the data gates' nand2b, where the inferred clock gating check requires it to settle before PRE_B
-# falls in the low phase and opens the data latches.
+# CLK shuts each latch gate through one NOR, and the shut term on the NOR's other pin (PRE_B, or for the data gates
+# PRE_B or a low WE), which is CLK delayed, only holds the gate shut until BUSY falls. CLK therefore stops as a clock
+# at the NOR's shut pin, or the closing edge would be timed late by the PRE_B path. WE then reaches the data gates as
+# data, and their rise limit times it. The netlist may keep each port's net under the gate's name, so the gates are
+# found from the ports' fanin.
 set shut_pins {}
-foreach clock_pin [all_registers -level_sensitive -clock_pins] {
-  foreach driver [get_pins -of_objects [get_nets -of_objects $clock_pin] -filter "direction == output"] {
-    foreach pin [get_pins -of_objects [get_cells -of_objects $driver] -filter "direction == input"] {
-      if {[get_full_name [get_nets -of_objects $pin]] ne "CLK"} {
-        lappend shut_pins $pin
-      }
+foreach driver [get_fanin -to $gates -flat -pin_levels 1] {
+  if {[get_property $driver is_port] || [get_property $driver direction] ne "output"} {
+    continue
+  }
+  foreach pin [get_pins -of_objects [get_cells -of_objects $driver] -filter "direction == input"] {
+    if {[get_full_name [get_nets -of_objects $pin]] ne "CLK"} {
+      lappend shut_pins $pin
     }
   }
 }
-if {[llength $shut_pins] == 0} {
-  error "no latch gate with a shut pin found"
+if {[llength $shut_pins] != 3} {
+  error "expected three latch gates with a shut pin each, found [llength $shut_pins] shut pins"
 }
 # Only in the final timing runs, which set the flip-flop figure: the flow repairs nothing in this frozen netlist, and
 # a clock sense left behind when the clock is taken away for the tree builder crashed OpenROAD's SDC writer.
 if {[info exists ::env(ISALOW_FLOP_CLOCK_TO_Q_NS)]} {
   set_sense -type clock -stop_propagation -clocks [get_clocks CLK] $shut_pins
 }
+
+# A gate's fall needs the 0.2 ns limit only when CLK rises. Its shut term rises otherwise only with the replicas or
+# with reset released, while CLK already holds the gate low, or with a falling WE, which leaves the data latches no
+# write to hold.
+set_false_path -through $shut_pins -fall_to $gates
 
 # Reset may fall and rise at any time: it ends an access at once, like the falling clock, and the run latch holds
 # off the next one, so the clock gating check on the gate of CLK and RST_N does not apply.
