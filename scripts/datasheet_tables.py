@@ -80,6 +80,34 @@ def tables(results, params):
     return "\n".join(lines)
 
 
+GROUPS = [("sequencer", "Sequencer, input latches and line drivers"), ("row", "Predecode and row drivers"),
+          ("write_columns", "Write columns"), ("read_columns", "Read columns and replica column"), ("array", "Array")]
+PATTERNS = ["checkerboard", "zeros"]
+CHARGE_VOLTS, CHARGE_PERIOD_NS = 1.2, 20.0  # the supply bench's conditions, tt 1.2 V 50 MHz
+
+
+def energy(results):
+    """Energy a cycle of each block group in both supply patterns, from the supply bench's post."""
+    logs = list((results / "spec/supply").glob("tt*/post.log"))
+    if len(logs) != 1:
+        raise TableError(f"{len(logs)} supply bench logs at tt, not one")
+    names = [f"energy_{pattern}_{group}_pj" for pattern in PATTERNS for group, _ in GROUPS]
+    found = figures(logs[0].read_text(), names + [f"supply_{pattern}_ua" for pattern in PATTERNS])
+    lines = ["| Block group | Checkerboard (pJ) | Zeros (pJ) | Zeros (fC a cycle) | Zeros (uA) |", "|---|---|---|---|---|"]
+    for group, title in GROUPS:
+        board, zeros = (found[f"energy_{pattern}_{group}_pj"] for pattern in PATTERNS)
+        charge = zeros / CHARGE_VOLTS * 1e3
+        lines.append(f"| {title} | {board:.3f} | {zeros:.3f} | {charge:.0f} | {charge / CHARGE_PERIOD_NS:.1f} |")
+    totals = [sum(found[f"energy_{pattern}_{group}_pj"] for group, _ in GROUPS) for pattern in PATTERNS]
+    for pattern, total in zip(PATTERNS, totals):
+        current = total / CHARGE_VOLTS / CHARGE_PERIOD_NS * 1e3
+        if abs(current - found[f"supply_{pattern}_ua"]) > 0.01 * found[f"supply_{pattern}_ua"]:
+            raise TableError(f"the {pattern} groups do not add up to the bench's supply current")
+    charge = totals[1] / CHARGE_VOLTS * 1e3
+    lines.append(f"| Total | {totals[0]:.3f} | {totals[1]:.3f} | {charge:.0f} | {charge / CHARGE_PERIOD_NS:.1f} |")
+    return "\n".join(lines)
+
+
 def setup_hold(path):
     rows = list(csv.DictReader(line for line in Path(path).open() if not line.startswith("#")))
     if sorted(row["corner"] for row in rows) != sorted(CORNERS):
@@ -116,6 +144,7 @@ def main():
         document = args.datasheet.read_text()
         updated = replace(document, "access", tables(args.results, args.params))
         updated = replace(updated, "setup and hold", setup_hold(SETUP_HOLD))
+        updated = replace(updated, "energy", energy(args.results))
     except (TableError, OSError, model_fit.FitError) as error:
         sys.exit(f"datasheet_tables: {error}")
     if args.check:

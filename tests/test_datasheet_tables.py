@@ -75,3 +75,36 @@ def test_replace_needs_its_markers():
     assert "old" not in datasheet_tables.replace(document, name, "new")
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.replace("no markers", name, "new")
+
+
+def supply_log(tmp_path, energies, currents):
+    run = tmp_path / "results/spec/supply/tt_period_ns_20"
+    run.mkdir(parents=True)
+    lines = [f"supply_{pattern}_ua = {value}" for pattern, value in currents.items()]
+    lines += [f"energy_{pattern}_{group}_pj = {value}" for (pattern, group), value in energies.items()]
+    (run / "post.log").write_text("\n".join(lines) + "\n")
+    return tmp_path / "results"
+
+
+def test_energy_table_gives_each_group_in_charge_and_current(tmp_path):
+    # the zeros pattern's groups add up to 2.4 pJ, 2,000 fC a cycle, 100 uA at 1.2 V and 50 MHz
+    zeros = dict(zip([group for group, _ in datasheet_tables.GROUPS], [1.2, 0.36, 0.48, 0.3, 0.06]))
+    board = dict(zip([group for group, _ in datasheet_tables.GROUPS], [1.0, 0.3, 0.4, 0.5, 0.08]))
+    energies = {**{("zeros", group): value for group, value in zeros.items()},
+                **{("checkerboard", group): value for group, value in board.items()}}
+    table = datasheet_tables.energy(supply_log(tmp_path, energies, {"checkerboard": 95.0, "zeros": 100.0}))
+    assert "| Sequencer, input latches and line drivers | 1.000 | 1.200 | 1000 | 50.0 |" in table
+    assert "| Write columns | 0.400 | 0.480 | 400 | 20.0 |" in table
+    assert "| Total | 2.280 | 2.400 | 2000 | 100.0 |" in table
+
+
+def test_energy_groups_that_miss_the_total_fail(tmp_path):
+    energies = {(pattern, group): 0.4 for pattern in datasheet_tables.PATTERNS for group, _ in datasheet_tables.GROUPS}
+    # five groups of 0.4 pJ are 83.3 uA, not 100 uA
+    with pytest.raises(datasheet_tables.TableError, match="add up"):
+        datasheet_tables.energy(supply_log(tmp_path, energies, {"checkerboard": 83.3, "zeros": 100.0}))
+
+
+def test_energy_without_a_supply_log_fails(tmp_path):
+    with pytest.raises(datasheet_tables.TableError, match="supply bench"):
+        datasheet_tables.energy(tmp_path)
