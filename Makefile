@@ -20,7 +20,9 @@ STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
 ARRAY_GDS = $(BUILD)/gds/isalow_array.gds
 
-all: $(SEQUENCER).spice $(STIMULUS_FILES) $(ARRAY_GDS)
+SPLIT_TOP = $(BUILD)/stim/isalow_split.spice
+
+all: $(SEQUENCER).spice $(STIMULUS_FILES) $(SPLIT_TOP) $(ARRAY_GDS)
 
 # Sequencer
 $(SEQUENCER).json: $(SEQUENCER_RTL) scripts/synth_sequencer.tcl
@@ -33,6 +35,10 @@ $(SEQUENCER).spice: $(SEQUENCER).json scripts/sequencer_spice.py
 # Bench inputs
 $(BUILD)/stim/%.inc: scripts/gen_stimulus.py measure/sequence.py
 	$(PYTHON) scripts/gen_stimulus.py $* $@
+
+# The macro top with a supply pair for each block group, for the supply bench
+$(SPLIT_TOP): spice/isalow.spice scripts/split_supplies.py
+	$(PYTHON) scripts/split_supplies.py $< $@
 
 # Crossing corners, outside sign-off, three runs at a time. The table is written even when runs fail.
 crossings: all

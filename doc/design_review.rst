@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, and a second reading of the plan and the specification added
 two cases (R1 and R2). A second round at the first circuit's review ran sequences on its transistors that its benches
 did not contain, measured its run times and read the plan's new sections, and added DR10 to DR17. A third round came
-with the model, the sequencer's views and the flow, and added DR18 to DR20. Each finding below is kept with its
+with the model, the sequencer's views and the flow, and added DR18 to DR20. A fourth round, at the review of the built
+specification, ran worst-case data and sequences on the landed macro; its findings on the supply current, the
+periphery's wires and the precharge clearance are DR21, DR22, DR24 and DR26. Each finding below is kept with its
 failing case, its severity, the fix, and the test or run that covers it. "In place" means the covering test or run
 exists and runs in CI now; "pending" means it waits for a part that is not built yet and stands in
 ``signoff/pending``.
@@ -33,9 +35,9 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
        WWL was still high (a 6T read of the row just written).
      - A replica row driver for each port, fed through the same phase gating and loaded by a dummy wordline, returns
        its far end into BUSY_FB.
-     - In place: ``precharge_clearance_ns`` (minus the longest overlap of an open wordline and a precharge gate below
-       VDD/2), printed by pattern and read and held at 0 or more by ``precharge_clearance_1v08`` and
-       ``precharge_clearance_0v9``.
+     - In place: ``precharge_clearance_ns`` (minus the longest overlap of an open wordline and its own port's
+       precharge gate below VDD - abs(Vtp), DR24), printed by pattern and read and held at 0 or more by
+       ``precharge_clearance_1v08`` and ``precharge_clearance_0v9``.
    * - DR3
      - blocks
      - PRE_B = CLK or IDLE_FB turned the precharge off when idle, so a read of 1 after a read of 0 returned 0, and
@@ -207,6 +209,51 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
      - Three gates drive 8, 8 and 6 latches. The hold margin at ff_hot and 1.32 V rose from 0.075 to 0.086 ns.
      - In place: the synthesis script checks the count on each gate, the flow prints no fanout violation, and the hold
        rows measure the margin at every corner.
+   * - DR21
+     - risks a row
+     - Supply on the worst data. Reads of words of zeros between writes that flip every cell drew 106.9 uA at tt,
+       1.2 V and 50 MHz (108.0 uA with every data bit flipping too) against the 100 uA limit, where the checkerboard
+       gave 95.3 uA. The transparent sense latches opened with RD_PH while the read bitlines were still precharged, so
+       Q went to one and back in every read of a zero after a zero.
+     - The latch enable is timed by a replica read column, so the latches open once the bitlines have resolved, the
+       data latches open only in cycles that request a write, and each port has its own precharge line, held by its
+       own replica. The address and data latches are a small latch block of our own in place of the kit's latches
+       (DR26).
+     - In place: the supply bench runs the checkerboard and the zeros pattern and ``supply.supply_avg_ua`` is the worse
+       of the two, judged by ``supply_current`` (86.5 uA on the zeros, 81.7 uA on the checkerboard) and by the
+       project's row ``supply_current_aim`` at 90 uA. The datasheet gives the energy of each block group in both
+       patterns.
+   * - DR22
+     - risks a row
+     - The periphery's wires were estimated for a 3.4 um column and a 36 um array side, while the drawn column is
+       6.71 um and the array 112.4 by 41.6 um, and the array's own lines extracted at two to three and a half times
+       their estimate.
+     - Every periphery line is a chain of one wire-section subcircuit (``isalow_wire``) at the lengths of a floorplan
+       around the drawn array, with the extracted capacitance per micrometre of the array's own lines, the larger
+       figure of each layer (Metal3 0.274 fF/um, Metal2 0.324 fF/um).
+     - In place: every macro bench. With the wires at the drawn lengths and the three levers of DR21 the zeros drew
+       100.56 uA; the read access at ss_cold and 1.08 V is 3.06 ns against 2.64 ns before, of which the replica-timed
+       latch enable is most (doc/notes/replica-latch-enable.md).
+   * - DR24
+     - minor
+     - The precharge clearance counted a precharge gate as off until VDD/2, but the PMOS conducts from VDD - abs(Vtp).
+     - Each port's clearance takes its own precharge gate's crossing of VDD - abs(Vtp), with abs(Vtp) the
+       constant-current threshold (100 nA times W/L) of a spare kit PMOS of each precharge size, swept in the same
+       run at the run's corner, and against its own port's wordlines only.
+     - In place: ``precharge_clearance_*`` and ``reset_pulse_clearance_*``, which print the threshold of each port
+       (``vtp_read_mv``, ``vtp_write_mv``, 262 mV at ff_hot to 520 mV at ss_cold, 1.08 V) and the clearance of each
+       port.
+   * - DR26
+     - risks a row
+     - The three levers of DR21 save about 21 uA on the zeros, and the replica column and the heavier wires add 3 to
+       5 uA back, so 10% margin was at the edge. Measured, the levers and the wires gave 100.56 uA, and one enable
+       device shared by both sides of each write column 100.20 uA.
+     - The energy split goes in before each change. A rail on each of the sequencer's cells put a third of the
+       macro's charge in its kit latches (about 33 fC a data latch a write, 30 fC an address or request latch a
+       cycle), so the address and data latches became a hand-written latch block with devices of 0.15 to 0.60 um.
+     - In place: the supply bench's energy split (``energy_*_pj``), the datasheet's energy table, and
+       doc/notes/supply-worst-data.md with each attempt. The hold rows and the sequencer's flow cover the new latch
+       gates.
 
 6T read SNM and the interlock
 -----------------------------
@@ -218,4 +265,4 @@ DR11) reads the cell the 6T way, so the snm bench also prints that butterfly as 
 four sigma is 52 mV. Across the crossings the least sample is 52.8 mV (ff 85 C with worst-case passives, 1.32 V). So
 a cell survives a wordline opened under the precharge at DC, but with no more margin than a small disturbance takes.
 The interlock therefore stays a hard requirement: the rows ``precharge_clearance_*`` and ``reset_pulse_clearance_*``
-hold every overlap of an open wordline and a precharge gate below VDD/2 at zero.
+hold every overlap of an open wordline and its own port's precharge gate below VDD - abs(Vtp) at zero.

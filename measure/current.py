@@ -25,14 +25,3 @@ def worst(figures):
     name = max(figures, key=lambda key: figures[key])
     return name, figures[name]
 
-
-def split(time, groups, total, start, end, tolerance=0.01):
-    """Mean current of each group over the window, checked against the mean of the total.
-
-    A split that does not add up to the total, within tolerance of it, has left a supply path out or counted one twice.
-    """
-    means = {name: average(time, current, start, end) for name, current in groups.items()}
-    whole = average(time, total, start, end)
-    if not means or abs(sum(means.values()) - whole) > tolerance * abs(whole):
-        raise MeasureError(f"the groups add up to {sum(means.values()):.4g} A against a total of {whole:.4g} A")
-    return means

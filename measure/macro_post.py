@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import sequence
-from .current import average, split, worst
+from .current import average, worst
 from .pattern import access_time, bit_errors, clock_edges
 from .pattern_post import MACRO, columns, ordering, print_interlock
 from .readport import held_one_margin, sense_trip
@@ -64,19 +64,18 @@ def standby(folder):
     print(f"array_standby_ua = {-average(table['time'], table['i(vdda)'], start, end) * 1e6:.4f}")
 
 
-# Supply rails of each block group inside the macro, as resistor currents from the pin into the group
-RAILS = {"sequencer": ["rsup_seq"], "row": ["rsup_row"], "write_columns": ["rsup_wcol", "rsupa_wcol"],
-         "read_columns": ["rsup_rcol", "rsupa_rcol"], "array": ["rsupa_array"]}
-RAIL_COLUMNS = [f"@r.xdut.{rail}[i]" for rails in RAILS.values() for rail in rails]
+# Each block group runs from a VDD and a VDDA source of its own in the supply bench (scripts/split_supplies.py)
+GROUPS = ("sequencer", "row", "write_columns", "read_columns", "array")
+SOURCES = [f"i({supply}_{group})" for group in GROUPS for supply in ("vdd", "vdda")]
 
 
 def supply(folder):
-    table = table_of(folder, "supply", ["time", "v(clk)", "v(vdd)", "i(vdd)", "i(vdda)"] + RAIL_COLUMNS)
-    time, vdd = table["time"], supply_of(table)
+    table = table_of(folder, "supply", ["time", "v(clk)", "v(vdd_sequencer)"] + SOURCES)
+    time, vdd = table["time"], float(table["v(vdd_sequencer)"].mean())
     edges = clock_edges(time, table["v(clk)"], vdd)
     period = edges[1] - edges[0]
-    total = -(table["i(vdd)"] + table["i(vdda)"])
-    groups = {name: sum(table[f"@r.xdut.{rail}[i]"] for rail in rails) for name, rails in RAILS.items()}
+    groups = {group: -(table[f"i(vdd_{group})"] + table[f"i(vdda_{group})"]) for group in GROUPS}
+    total = sum(groups.values())
     figures, splits = {}, {}
     for name, first, count in sequence.SUPPLY_PATTERNS:
         # whole cycles, each from one falling edge to the next
@@ -85,7 +84,7 @@ def supply(folder):
         start = edges[first] - period / 2
         end = start + count * period
         figures[name] = average(time, total, start, end)
-        splits[name] = split(time, groups, total, start, end)
+        splits[name] = {group: average(time, current, start, end) for group, current in groups.items()}
         print(f"supply_{name}_ua = {figures[name] * 1e6:.3f}")
     name, value = worst(figures)
     print(f"supply_avg_ua = {value * 1e6:.3f}")

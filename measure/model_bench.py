@@ -95,6 +95,9 @@ def macro_top(folder, netlist_text):
     macro, count = re.subn(r"(?im)^\.include\s+\S*isalow\.spice\s*$", ".include macro_top.spice", macro)
     if count != 1:
         raise BenchError("benches/macro.inc does not include the macro top once")
+    # the bench's other includes, such as the output loads, from the benches folder
+    macro = re.sub(r"(?im)^\.include\s+(?!macro_top\.spice)(\S+)\s*$",
+                   lambda match: f".include {(ROOT / 'benches' / match.group(1)).resolve()}", macro)
     (folder / "macro.inc").write_text(macro)
 
 
@@ -128,7 +131,7 @@ def first(times, what):
 
 FRONT_COLUMNS = ["time", "v(clk)", "v(xdut.rd_ph)", "v(xdut.rwl15)", "v(xdut.rwl_fb)", "v(xdut.lat_ens)",
                  "v(xdut.lat_en1)", "v(xdut.lat_en16)", "v(xdut.lat_fb)", "v(xdut.xrrepcol.rbl)",
-                 *[f"v(q{column})" for column in DISCHARGING]]
+                 *[f"v(q{column})" for column in DISCHARGING], *[f"v(xdut.rbl{column})" for column in DISCHARGING]]
 
 
 def front_figures(folder, volts, trip):
@@ -148,6 +151,9 @@ def front_figures(folder, volts, trip):
     replica_fall = edge("xdut.rwl_fb", 0.1 * volts, -1, "RWL_FB falling below 10%")
     latch = edge("xdut.lat_ens", volts / 2, 1, "LAT_ENS rising")
     replica_trip = edge("xdut.xrrepcol.rbl", trip, -1, "the replica bitline reaching the trip")
+    # The model opens the latches t_lgate after the real bitlines trip, so lgate is taken from the slowest of them;
+    # the replica, whose wordline leads, trips a little earlier.
+    tripped = max(edge(f"xdut.rbl{column}", trip, -1, f"RBL{column} reaching the trip") for column in DISCHARGING)
     # the two ends of the column latch enable, the later of which opens the last latch
     opened = max(edge("xdut.lat_en1", volts / 2, 1, "LAT_EN1 rising"),
                  edge("xdut.lat_en16", volts / 2, 1, "LAT_EN16 rising"))
@@ -156,7 +162,7 @@ def front_figures(folder, volts, trip):
     returned = edge("xdut.lat_fb", volts / 2, 1, "LAT_FB rising")
     if not clock < phase < line or not phase_fall < line_fall:
         raise MeasureError("the front block's wordline edges are out of order")
-    if not latch < opened or not phase < replica_trip < opened < returned:
+    if not latch < opened or not phase < replica_trip < opened < returned or not line < tripped < opened:
         raise MeasureError("the front block's latch enable edges are out of order")
 
     settled = []
@@ -166,7 +172,7 @@ def front_figures(folder, volts, trip):
             raise MeasureError(f"Q{column} falls before the column latch enable opens")
         settled.append(edge(f"q{column}", volts / 2, -1, f"Q{column} falling"))
     return {"seq": phase - clock, "dec": line - phase, "fall": line_fall - phase_fall, "lat": returned - opened,
-            "lgate": opened - replica_trip, "sense": max(settled) - opened,
+            "lgate": opened - tripped, "sense": max(settled) - opened,
             "replica_lead": line - replica, "replica_lag": replica_fall - line_fall}
 
 

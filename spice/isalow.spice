@@ -24,55 +24,46 @@
 * wordline strap, 30.0 fF over 109.4 um), Metal2 0.324 fF/um (an inner read bitline, 13.6 fF over 42 um).
 .param m2_cap=0.324 m3_cap=0.274
 
-* supply rails of the block groups, 5 um of Metal3 over 20 um from the pins
-RSUP_SEQ VDD VDD_SEQ 0.352 tc1=3.53e-3
-RSUP_ROW VDD VDD_ROW 0.352 tc1=3.53e-3
-RSUP_WCOL VDD VDD_WCOL 0.352 tc1=3.53e-3
-RSUP_RCOL VDD VDD_RCOL 0.352 tc1=3.53e-3
-RSUPA_WCOL VDDA VDDA_WCOL 0.352 tc1=3.53e-3
-RSUPA_RCOL VDDA VDDA_RCOL 0.352 tc1=3.53e-3
-RSUPA_ARRAY VDDA VDDA_ARRAY 0.352 tc1=3.53e-3
-
 * sequencer, kit cells
 XSEQ CLK RST_N RE WE LAT_FB RWL_FB WWL_FB PRE_R_FB PRE_W_FB PRE_RBS PRE_WBS RD_PH WR_PH LAT_ENS ADDRESS_OPEN
-+ DATA_OPEN_LOW DATA_OPEN_HIGH VDD_SEQ VSS isalow_sequencer
++ DATA_OPEN_LOW DATA_OPEN_HIGH VDD VSS isalow_sequencer
 
 * address and data latches beside the sequencer, opened by its three latch gates
 XWAG ADDRESS_OPEN ADDRESS_GATE VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
 XWDGL DATA_OPEN_LOW DATA_GATE_LOW VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
 XWDGH DATA_OPEN_HIGH DATA_GATE_HIGH VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
-XALAT0 A0 ADDRESS_GATE A_Q0 VDD_SEQ VSS isalow_input_latch
-XALAT1 A1 ADDRESS_GATE A_Q1 VDD_SEQ VSS isalow_input_latch
-XALAT2 A2 ADDRESS_GATE A_Q2 VDD_SEQ VSS isalow_input_latch
-XALAT3 A3 ADDRESS_GATE A_Q3 VDD_SEQ VSS isalow_input_latch
-XDLAT0 D0 DATA_GATE_LOW D_Q0 VDD_SEQ VSS isalow_input_latch
-XDLAT1 D1 DATA_GATE_LOW D_Q1 VDD_SEQ VSS isalow_input_latch
-XDLAT2 D2 DATA_GATE_LOW D_Q2 VDD_SEQ VSS isalow_input_latch
-XDLAT3 D3 DATA_GATE_LOW D_Q3 VDD_SEQ VSS isalow_input_latch
-XDLAT4 D4 DATA_GATE_LOW D_Q4 VDD_SEQ VSS isalow_input_latch
-XDLAT5 D5 DATA_GATE_LOW D_Q5 VDD_SEQ VSS isalow_input_latch
-XDLAT6 D6 DATA_GATE_LOW D_Q6 VDD_SEQ VSS isalow_input_latch
-XDLAT7 D7 DATA_GATE_LOW D_Q7 VDD_SEQ VSS isalow_input_latch
-XDLAT8 D8 DATA_GATE_HIGH D_Q8 VDD_SEQ VSS isalow_input_latch
-XDLAT9 D9 DATA_GATE_HIGH D_Q9 VDD_SEQ VSS isalow_input_latch
-XDLAT10 D10 DATA_GATE_HIGH D_Q10 VDD_SEQ VSS isalow_input_latch
-XDLAT11 D11 DATA_GATE_HIGH D_Q11 VDD_SEQ VSS isalow_input_latch
-XDLAT12 D12 DATA_GATE_HIGH D_Q12 VDD_SEQ VSS isalow_input_latch
-XDLAT13 D13 DATA_GATE_HIGH D_Q13 VDD_SEQ VSS isalow_input_latch
-XDLAT14 D14 DATA_GATE_HIGH D_Q14 VDD_SEQ VSS isalow_input_latch
-XDLAT15 D15 DATA_GATE_HIGH D_Q15 VDD_SEQ VSS isalow_input_latch
+XALAT0 A0 ADDRESS_GATE A_Q0 VDD VSS isalow_input_latch
+XALAT1 A1 ADDRESS_GATE A_Q1 VDD VSS isalow_input_latch
+XALAT2 A2 ADDRESS_GATE A_Q2 VDD VSS isalow_input_latch
+XALAT3 A3 ADDRESS_GATE A_Q3 VDD VSS isalow_input_latch
+XDLAT0 D0 DATA_GATE_LOW D_Q0 VDD VSS isalow_input_latch
+XDLAT1 D1 DATA_GATE_LOW D_Q1 VDD VSS isalow_input_latch
+XDLAT2 D2 DATA_GATE_LOW D_Q2 VDD VSS isalow_input_latch
+XDLAT3 D3 DATA_GATE_LOW D_Q3 VDD VSS isalow_input_latch
+XDLAT4 D4 DATA_GATE_LOW D_Q4 VDD VSS isalow_input_latch
+XDLAT5 D5 DATA_GATE_LOW D_Q5 VDD VSS isalow_input_latch
+XDLAT6 D6 DATA_GATE_LOW D_Q6 VDD VSS isalow_input_latch
+XDLAT7 D7 DATA_GATE_LOW D_Q7 VDD VSS isalow_input_latch
+XDLAT8 D8 DATA_GATE_HIGH D_Q8 VDD VSS isalow_input_latch
+XDLAT9 D9 DATA_GATE_HIGH D_Q9 VDD VSS isalow_input_latch
+XDLAT10 D10 DATA_GATE_HIGH D_Q10 VDD VSS isalow_input_latch
+XDLAT11 D11 DATA_GATE_HIGH D_Q11 VDD VSS isalow_input_latch
+XDLAT12 D12 DATA_GATE_HIGH D_Q12 VDD VSS isalow_input_latch
+XDLAT13 D13 DATA_GATE_HIGH D_Q13 VDD VSS isalow_input_latch
+XDLAT14 D14 DATA_GATE_HIGH D_Q14 VDD VSS isalow_input_latch
+XDLAT15 D15 DATA_GATE_HIGH D_Q15 VDD VSS isalow_input_latch
 
 * write line drivers above the channel
-XBUF_PREW PRE_W0 PRE_WBS VDD_SEQ VSS sg13g2_buf_4
-XBUF_WR WR_EN0 WR_PH VDD_SEQ VSS sg13g2_buf_4
+XBUF_PREW PRE_W0 PRE_WBS VDD VSS sg13g2_buf_4
+XBUF_WR WR_EN0 WR_PH VDD VSS sg13g2_buf_4
 
 * read line drivers below the channel, their inputs carried down from the sequencer
 * LAT_EN opens only once the replica column has seen its zero, so Q never shows the precharged bitline first
 XWPRE_DOWN PRE_RBS PRE_RBT VSS isalow_wire length=45 width=0.2 cap_per_um={m2_cap}
 XWLAT_DOWN LAT_ENS LAT_ENT VSS isalow_wire length=45 width=0.2 cap_per_um={m2_cap}
-XBUF_PRER PRE_R0 PRE_RBT VDD_SEQ VSS sg13g2_buf_4
-XLAT_NAND LAT_ENB LAT_ENT REP_SNS_C VDD_SEQ VSS sg13g2_nand2_2
-XLAT_INV LAT_EN0 LAT_ENB VDD_SEQ VSS sg13g2_inv_4
+XBUF_PRER PRE_R0 PRE_RBT VDD VSS sg13g2_buf_4
+XLAT_NAND LAT_ENB LAT_ENT REP_SNS_C VDD VSS sg13g2_nand2_2
+XLAT_INV LAT_EN0 LAT_ENB VDD VSS sg13g2_inv_4
 
 * predecode above the channel, its lines down the row driver column
 XWAQ0 A_Q0 A_QP0 VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
@@ -80,7 +71,7 @@ XWAQ1 A_Q1 A_QP1 VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
 XWAQ2 A_Q2 A_QP2 VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
 XWAQ3 A_Q3 A_QP3 VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
 XPRED A_QP0 A_QP1 A_QP2 A_QP3 RD_PH WR_PH RPS0 RPS1 RPS2 RPS3 WPS0 WPS1 WPS2 WPS3 PBS0 PBS1 PBS2 PBS3 RPRS WPRS
-+ VDD_ROW VSS isalow_predecode
++ VDD VSS isalow_predecode
 * each predecode line as one section to the farthest row that it serves, 5 um above row 15
 XWRPA0 RPS0 RPA0 VSS isalow_wire length=45.30 width=0.2 cap_per_um={m2_cap}
 XWWPA0 WPS0 WPA0 VSS isalow_wire length=45.30 width=0.2 cap_per_um={m2_cap}
@@ -98,43 +89,43 @@ XWRPR RPRS RPR VSS isalow_wire length=5 width=0.2 cap_per_um={m2_cap}
 XWWPR WPRS WPR VSS isalow_wire length=5 width=0.2 cap_per_um={m2_cap}
 
 * row drivers at the array centre
-XRDRV0 RPA0 PB0 RWL0 VDD_ROW VSS isalow_row_driver
-XWDRV0 WPA0 PB0 WWL0 VDD_ROW VSS isalow_row_driver
-XRDRV1 RPA1 PB0 RWL1 VDD_ROW VSS isalow_row_driver
-XWDRV1 WPA1 PB0 WWL1 VDD_ROW VSS isalow_row_driver
-XRDRV2 RPA2 PB0 RWL2 VDD_ROW VSS isalow_row_driver
-XWDRV2 WPA2 PB0 WWL2 VDD_ROW VSS isalow_row_driver
-XRDRV3 RPA3 PB0 RWL3 VDD_ROW VSS isalow_row_driver
-XWDRV3 WPA3 PB0 WWL3 VDD_ROW VSS isalow_row_driver
-XRDRV4 RPA0 PB1 RWL4 VDD_ROW VSS isalow_row_driver
-XWDRV4 WPA0 PB1 WWL4 VDD_ROW VSS isalow_row_driver
-XRDRV5 RPA1 PB1 RWL5 VDD_ROW VSS isalow_row_driver
-XWDRV5 WPA1 PB1 WWL5 VDD_ROW VSS isalow_row_driver
-XRDRV6 RPA2 PB1 RWL6 VDD_ROW VSS isalow_row_driver
-XWDRV6 WPA2 PB1 WWL6 VDD_ROW VSS isalow_row_driver
-XRDRV7 RPA3 PB1 RWL7 VDD_ROW VSS isalow_row_driver
-XWDRV7 WPA3 PB1 WWL7 VDD_ROW VSS isalow_row_driver
-XRDRV8 RPA0 PB2 RWL8 VDD_ROW VSS isalow_row_driver
-XWDRV8 WPA0 PB2 WWL8 VDD_ROW VSS isalow_row_driver
-XRDRV9 RPA1 PB2 RWL9 VDD_ROW VSS isalow_row_driver
-XWDRV9 WPA1 PB2 WWL9 VDD_ROW VSS isalow_row_driver
-XRDRV10 RPA2 PB2 RWL10 VDD_ROW VSS isalow_row_driver
-XWDRV10 WPA2 PB2 WWL10 VDD_ROW VSS isalow_row_driver
-XRDRV11 RPA3 PB2 RWL11 VDD_ROW VSS isalow_row_driver
-XWDRV11 WPA3 PB2 WWL11 VDD_ROW VSS isalow_row_driver
-XRDRV12 RPA0 PB3 RWL12 VDD_ROW VSS isalow_row_driver
-XWDRV12 WPA0 PB3 WWL12 VDD_ROW VSS isalow_row_driver
-XRDRV13 RPA1 PB3 RWL13 VDD_ROW VSS isalow_row_driver
-XWDRV13 WPA1 PB3 WWL13 VDD_ROW VSS isalow_row_driver
-XRDRV14 RPA2 PB3 RWL14 VDD_ROW VSS isalow_row_driver
-XWDRV14 WPA2 PB3 WWL14 VDD_ROW VSS isalow_row_driver
-XRDRV15 RPA3 PB3 RWL15 VDD_ROW VSS isalow_row_driver
-XWDRV15 WPA3 PB3 WWL15 VDD_ROW VSS isalow_row_driver
+XRDRV0 RPA0 PB0 RWL0 VDD VSS isalow_row_driver
+XWDRV0 WPA0 PB0 WWL0 VDD VSS isalow_row_driver
+XRDRV1 RPA1 PB0 RWL1 VDD VSS isalow_row_driver
+XWDRV1 WPA1 PB0 WWL1 VDD VSS isalow_row_driver
+XRDRV2 RPA2 PB0 RWL2 VDD VSS isalow_row_driver
+XWDRV2 WPA2 PB0 WWL2 VDD VSS isalow_row_driver
+XRDRV3 RPA3 PB0 RWL3 VDD VSS isalow_row_driver
+XWDRV3 WPA3 PB0 WWL3 VDD VSS isalow_row_driver
+XRDRV4 RPA0 PB1 RWL4 VDD VSS isalow_row_driver
+XWDRV4 WPA0 PB1 WWL4 VDD VSS isalow_row_driver
+XRDRV5 RPA1 PB1 RWL5 VDD VSS isalow_row_driver
+XWDRV5 WPA1 PB1 WWL5 VDD VSS isalow_row_driver
+XRDRV6 RPA2 PB1 RWL6 VDD VSS isalow_row_driver
+XWDRV6 WPA2 PB1 WWL6 VDD VSS isalow_row_driver
+XRDRV7 RPA3 PB1 RWL7 VDD VSS isalow_row_driver
+XWDRV7 WPA3 PB1 WWL7 VDD VSS isalow_row_driver
+XRDRV8 RPA0 PB2 RWL8 VDD VSS isalow_row_driver
+XWDRV8 WPA0 PB2 WWL8 VDD VSS isalow_row_driver
+XRDRV9 RPA1 PB2 RWL9 VDD VSS isalow_row_driver
+XWDRV9 WPA1 PB2 WWL9 VDD VSS isalow_row_driver
+XRDRV10 RPA2 PB2 RWL10 VDD VSS isalow_row_driver
+XWDRV10 WPA2 PB2 WWL10 VDD VSS isalow_row_driver
+XRDRV11 RPA3 PB2 RWL11 VDD VSS isalow_row_driver
+XWDRV11 WPA3 PB2 WWL11 VDD VSS isalow_row_driver
+XRDRV12 RPA0 PB3 RWL12 VDD VSS isalow_row_driver
+XWDRV12 WPA0 PB3 WWL12 VDD VSS isalow_row_driver
+XRDRV13 RPA1 PB3 RWL13 VDD VSS isalow_row_driver
+XWDRV13 WPA1 PB3 WWL13 VDD VSS isalow_row_driver
+XRDRV14 RPA2 PB3 RWL14 VDD VSS isalow_row_driver
+XWDRV14 WPA2 PB3 WWL14 VDD VSS isalow_row_driver
+XRDRV15 RPA3 PB3 RWL15 VDD VSS isalow_row_driver
+XWDRV15 WPA3 PB3 WWL15 VDD VSS isalow_row_driver
 
 * replica rows, one for each port, both above row 15 beside the sequencer, each returning the far end of a dummy
 * wordline. The read replica's far end also drives the replica column's reading cells, down the array's right side.
-XRREP RPR VDD_ROW RWL_REP VDD_ROW VSS isalow_row_driver
-XWREP WPR VDD_ROW WWL_REP VDD_ROW VSS isalow_row_driver
+XRREP RPR VDD RWL_REP VDD VSS isalow_row_driver
+XWREP WPR VDD WWL_REP VDD VSS isalow_row_driver
 XRDUM RWL_REP RWL_FAR VSS isalow_dummy_rwl
 XWDUM WWL_REP WWL_FAR VSS isalow_dummy_wwl
 XWRFB RWL_FAR RWL_FB VSS isalow_wire length=51.3 width=0.3 cap_per_um={m3_cap}
@@ -146,25 +137,25 @@ XARRAY WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13
 + WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4
 + RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8
 + WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12
-+ RWL13 RWL14 RWL15 VDDA_ARRAY VSS isalow_array
++ RWL13 RWL14 RWL15 VDDA VSS isalow_array
 
 * write columns, their data carried out along the columns
-XWCOL0 WBL0 WBLB0 D_QW0 WR_EN1 PRE_W1 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL1 WBL1 WBLB1 D_QW1 WR_EN2 PRE_W2 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL2 WBL2 WBLB2 D_QW2 WR_EN3 PRE_W3 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL3 WBL3 WBLB3 D_QW3 WR_EN4 PRE_W4 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL4 WBL4 WBLB4 D_QW4 WR_EN5 PRE_W5 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL5 WBL5 WBLB5 D_QW5 WR_EN6 PRE_W6 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL6 WBL6 WBLB6 D_QW6 WR_EN7 PRE_W7 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL7 WBL7 WBLB7 D_QW7 WR_EN8 PRE_W8 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL8 WBL8 WBLB8 D_QW8 WR_EN9 PRE_W9 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL9 WBL9 WBLB9 D_QW9 WR_EN10 PRE_W10 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL10 WBL10 WBLB10 D_QW10 WR_EN11 PRE_W11 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL11 WBL11 WBLB11 D_QW11 WR_EN12 PRE_W12 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL12 WBL12 WBLB12 D_QW12 WR_EN13 PRE_W13 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL13 WBL13 WBLB13 D_QW13 WR_EN14 PRE_W14 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL14 WBL14 WBLB14 D_QW14 WR_EN15 PRE_W15 VDD_WCOL VDDA_WCOL VSS isalow_write_column
-XWCOL15 WBL15 WBLB15 D_QW15 WR_EN16 PRE_W16 VDD_WCOL VDDA_WCOL VSS isalow_write_column
+XWCOL0 WBL0 WBLB0 D_QW0 WR_EN1 PRE_W1 VDD VDDA VSS isalow_write_column
+XWCOL1 WBL1 WBLB1 D_QW1 WR_EN2 PRE_W2 VDD VDDA VSS isalow_write_column
+XWCOL2 WBL2 WBLB2 D_QW2 WR_EN3 PRE_W3 VDD VDDA VSS isalow_write_column
+XWCOL3 WBL3 WBLB3 D_QW3 WR_EN4 PRE_W4 VDD VDDA VSS isalow_write_column
+XWCOL4 WBL4 WBLB4 D_QW4 WR_EN5 PRE_W5 VDD VDDA VSS isalow_write_column
+XWCOL5 WBL5 WBLB5 D_QW5 WR_EN6 PRE_W6 VDD VDDA VSS isalow_write_column
+XWCOL6 WBL6 WBLB6 D_QW6 WR_EN7 PRE_W7 VDD VDDA VSS isalow_write_column
+XWCOL7 WBL7 WBLB7 D_QW7 WR_EN8 PRE_W8 VDD VDDA VSS isalow_write_column
+XWCOL8 WBL8 WBLB8 D_QW8 WR_EN9 PRE_W9 VDD VDDA VSS isalow_write_column
+XWCOL9 WBL9 WBLB9 D_QW9 WR_EN10 PRE_W10 VDD VDDA VSS isalow_write_column
+XWCOL10 WBL10 WBLB10 D_QW10 WR_EN11 PRE_W11 VDD VDDA VSS isalow_write_column
+XWCOL11 WBL11 WBLB11 D_QW11 WR_EN12 PRE_W12 VDD VDDA VSS isalow_write_column
+XWCOL12 WBL12 WBLB12 D_QW12 WR_EN13 PRE_W13 VDD VDDA VSS isalow_write_column
+XWCOL13 WBL13 WBLB13 D_QW13 WR_EN14 PRE_W14 VDD VDDA VSS isalow_write_column
+XWCOL14 WBL14 WBLB14 D_QW14 WR_EN15 PRE_W15 VDD VDDA VSS isalow_write_column
+XWCOL15 WBL15 WBLB15 D_QW15 WR_EN16 PRE_W16 VDD VDDA VSS isalow_write_column
 XWDQ0 D_Q0 D_QW0 VSS isalow_wire length=56.33 width=0.3 cap_per_um={m3_cap}
 XWDQ1 D_Q1 D_QW1 VSS isalow_wire length=49.61 width=0.3 cap_per_um={m3_cap}
 XWDQ2 D_Q2 D_QW2 VSS isalow_wire length=42.91 width=0.3 cap_per_um={m3_cap}
@@ -183,23 +174,23 @@ XWDQ14 D_Q14 D_QW14 VSS isalow_wire length=49.61 width=0.3 cap_per_um={m3_cap}
 XWDQ15 D_Q15 D_QW15 VSS isalow_wire length=56.33 width=0.3 cap_per_um={m3_cap}
 
 * read columns and the replica column beside column 15
-XRCOL0 RBL0 PRE_R1 LAT_EN1 Q0 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL1 RBL1 PRE_R2 LAT_EN2 Q1 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL2 RBL2 PRE_R3 LAT_EN3 Q2 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL3 RBL3 PRE_R4 LAT_EN4 Q3 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL4 RBL4 PRE_R5 LAT_EN5 Q4 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL5 RBL5 PRE_R6 LAT_EN6 Q5 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL6 RBL6 PRE_R7 LAT_EN7 Q6 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL7 RBL7 PRE_R8 LAT_EN8 Q7 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL8 RBL8 PRE_R9 LAT_EN9 Q8 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL9 RBL9 PRE_R10 LAT_EN10 Q9 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL10 RBL10 PRE_R11 LAT_EN11 Q10 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL11 RBL11 PRE_R12 LAT_EN12 Q11 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL12 RBL12 PRE_R13 LAT_EN13 Q12 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL13 RBL13 PRE_R14 LAT_EN14 Q13 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL14 RBL14 PRE_R15 LAT_EN15 Q14 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRCOL15 RBL15 PRE_R16 LAT_EN16 Q15 VDD_RCOL VDDA_RCOL VSS isalow_read_column
-XRREPCOL RWL_REPCOL PRE_R_REP REP_SNS VDD_RCOL VDDA_RCOL VSS isalow_replica_column
+XRCOL0 RBL0 PRE_R1 LAT_EN1 Q0 VDD VDDA VSS isalow_read_column
+XRCOL1 RBL1 PRE_R2 LAT_EN2 Q1 VDD VDDA VSS isalow_read_column
+XRCOL2 RBL2 PRE_R3 LAT_EN3 Q2 VDD VDDA VSS isalow_read_column
+XRCOL3 RBL3 PRE_R4 LAT_EN4 Q3 VDD VDDA VSS isalow_read_column
+XRCOL4 RBL4 PRE_R5 LAT_EN5 Q4 VDD VDDA VSS isalow_read_column
+XRCOL5 RBL5 PRE_R6 LAT_EN6 Q5 VDD VDDA VSS isalow_read_column
+XRCOL6 RBL6 PRE_R7 LAT_EN7 Q6 VDD VDDA VSS isalow_read_column
+XRCOL7 RBL7 PRE_R8 LAT_EN8 Q7 VDD VDDA VSS isalow_read_column
+XRCOL8 RBL8 PRE_R9 LAT_EN9 Q8 VDD VDDA VSS isalow_read_column
+XRCOL9 RBL9 PRE_R10 LAT_EN10 Q9 VDD VDDA VSS isalow_read_column
+XRCOL10 RBL10 PRE_R11 LAT_EN11 Q10 VDD VDDA VSS isalow_read_column
+XRCOL11 RBL11 PRE_R12 LAT_EN12 Q11 VDD VDDA VSS isalow_read_column
+XRCOL12 RBL12 PRE_R13 LAT_EN13 Q12 VDD VDDA VSS isalow_read_column
+XRCOL13 RBL13 PRE_R14 LAT_EN14 Q13 VDD VDDA VSS isalow_read_column
+XRCOL14 RBL14 PRE_R15 LAT_EN15 Q14 VDD VDDA VSS isalow_read_column
+XRCOL15 RBL15 PRE_R16 LAT_EN16 Q15 VDD VDDA VSS isalow_read_column
+XRREPCOL RWL_REPCOL PRE_R_REP REP_SNS VDD VDDA VSS isalow_replica_column
 XWREPSNS REP_SNS REP_SNS_C VSS isalow_wire length=58.0 width=0.3 cap_per_um={m3_cap}
 
 * read precharge along the read columns and the replica column, returned from the replica and up the channel

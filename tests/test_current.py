@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.current import average, split, worst
+from measure.current import average, worst
 from measure.timing import MeasureError
 
 
@@ -35,18 +35,3 @@ def test_worst_of_nothing_fails():
     with pytest.raises(MeasureError):
         worst({})
 
-
-def test_split_gives_each_group_its_mean():
-    time = np.linspace(0, 100e-9, 10001)
-    pulse = 4e-6 * ((time % 20e-9) < 5e-9)  # 1 uA on average
-    groups = {"columns": pulse, "array": 0.25e-6 * np.ones_like(time)}
-    means = split(time, groups, pulse + 0.25e-6, 20e-9, 100e-9)
-    assert means["columns"] == pytest.approx(1.0e-6, rel=5e-3)
-    assert means["array"] == pytest.approx(0.25e-6, rel=1e-6)
-
-
-def test_split_that_misses_a_path_fails():
-    time = np.linspace(0, 100e-9, 1001)
-    groups = {"columns": 1e-6 * np.ones_like(time)}
-    with pytest.raises(MeasureError, match="add up"):
-        split(time, groups, 1.1e-6 * np.ones_like(time), 0, 100e-9)

@@ -10,7 +10,7 @@ VDD = 1.2
 
 def supply_table(path, pattern_currents, columns=None):
     """A supply run whose cycles draw a constant current each, the first pattern's averaged cycles at one level and the
-    second's at another; every rail carries its share of the total."""
+    second's at another; every group's sources carry its share of the total."""
     cycles = len(sequence.supply())
     time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
     phase = (time % PERIOD) / PERIOD
@@ -19,11 +19,12 @@ def supply_table(path, pattern_currents, columns=None):
     for (name, first, count), current in zip(sequence.SUPPLY_PATTERNS, pattern_currents):
         inside = (time >= first * PERIOD) & (time <= (first + count) * PERIOD)
         total[inside] = current
-    shares = {"rsup_seq": 0.4, "rsup_row": 0.1, "rsup_wcol": 0.05, "rsupa_wcol": 0.15, "rsup_rcol": 0.05,
-              "rsupa_rcol": 0.2, "rsupa_array": 0.05}
-    data = {"time": time, "v(clk)": clock, "v(vdd)": np.full_like(time, VDD), "i(vdd)": -0.8 * total,
-            "i(vdda)": -0.2 * total}
-    data.update({f"@r.xdut.{rail}[i]": share * total for rail, share in shares.items()})
+    shares = {"i(vdd_sequencer)": 0.4, "i(vdda_sequencer)": 0.0, "i(vdd_row)": 0.1, "i(vdda_row)": 0.0,
+              "i(vdd_write_columns)": 0.05, "i(vdda_write_columns)": 0.15, "i(vdd_read_columns)": 0.05,
+              "i(vdda_read_columns)": 0.2, "i(vdd_array)": 0.0, "i(vdda_array)": 0.05}
+    data = {"time": time, "v(clk)": clock, "v(vdd_sequencer)": np.full_like(time, VDD)}
+    # a source's current flows into its positive node, so a supply that feeds the macro reads negative
+    data.update({name: -share * total for name, share in shares.items()})
     names = columns or list(data)
     lines = [" ".join(names)] + [" ".join(f"{data[name][k]:.9g}" for name in names) for k in range(len(time))]
     path.write_text("\n".join(lines) + "\n")
@@ -54,9 +55,9 @@ def test_energy_split_is_charge_a_cycle_times_the_supply(tmp_path, capsys):
     assert sum(value for name, value in found.items() if name.startswith("energy_zeros_")) == pytest.approx(2.4, rel=2e-3)
 
 
-def test_a_missing_rail_fails(tmp_path):
-    names = ["time", "v(clk)", "v(vdd)", "i(vdd)", "i(vdda)"] + [column for column in macro_post.RAIL_COLUMNS
-                                                                 if "rsupa_array" not in column]
+def test_a_missing_source_fails(tmp_path):
+    names = ["time", "v(clk)", "v(vdd_sequencer)"] + [column for column in macro_post.SOURCES
+                                                      if column != "i(vdda_array)"]
     supply_table(tmp_path / "supply.txt", (100e-6, 100e-6), names)
     with pytest.raises(WaveError, match="missing column"):
         macro_post.supply(tmp_path)

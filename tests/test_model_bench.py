@@ -23,7 +23,8 @@ def ramp(time, start, changes):
 
 
 TRIP = 0.72
-REPLICA_TRIP = 11.9e-9  # the replica bitline's fall through TRIP
+REPLICA_TRIP = 11.85e-9  # the replica bitline's fall through TRIP
+BITLINE_TRIP = 11.9e-9  # the slowest real bitline's, the others 20 ps earlier
 
 
 def front_columns(time, near=12.10e-9, far=12.15e-9, slow_column=14, early_column=None):
@@ -49,6 +50,8 @@ def front_columns(time, near=12.10e-9, far=12.15e-9, slow_column=14, early_colum
         if column == early_column:
             falls = [(opened - 0.2e-9, 0)]
         columns[f"v(q{column})"] = ramp(time, 1, falls)
+        crossing = BITLINE_TRIP if column == slow_column else BITLINE_TRIP - 20e-12
+        columns[f"v(xdut.rbl{column})"] = np.clip(TRIP - 1.2e9 * (time - crossing), 0, VDD)
     return columns
 
 
@@ -64,7 +67,7 @@ def test_front_segments(tmp_path, near, far, slow_column):
     assert figures["dec"] == pytest.approx(0.3e-9, abs=2e-12)
     # RD_PH at half swing (20.2 + 0.025 ns) to RWL15 below 10% (20.5 + 0.045 ns)
     assert figures["fall"] == pytest.approx(0.32e-9, abs=2e-12)
-    # the later end of the latch enable, at 12.15 ns, against the replica's trip and LAT_FB
+    # the later end of the latch enable, at 12.15 ns, against the slowest real bitline's trip and LAT_FB
     assert figures["lgate"] == pytest.approx(0.25e-9, abs=2e-12)
     assert figures["lat"] == pytest.approx(0.02e-9, abs=2e-12)
     assert figures["sense"] == pytest.approx(0.4e-9, abs=2e-12)
@@ -268,3 +271,12 @@ def test_macro_top_refuses_a_netlist_without_a_block(tmp_path, leave_out):
     with pytest.raises(BenchError, match=leave_out[-1]):
         model_bench.macro_top(tmp_path, block_netlist(leave_out))
     assert not (tmp_path / "macro_top.spice").exists()
+
+
+def test_front_refuses_a_latch_enable_before_a_real_bitline_trips(tmp_path):
+    time = np.arange(0, 25e-9, 5e-12)
+    columns = front_columns(time)
+    columns["v(xdut.rbl6)"] = np.clip(TRIP - 1.2e9 * (time - 12.5e-9), 0, VDD)
+    write_table(tmp_path / "front.txt", columns)
+    with pytest.raises(MeasureError, match="out of order"):
+        model_bench.front_figures(tmp_path, VDD, TRIP)

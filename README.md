@@ -14,28 +14,30 @@ from the kit's PCells by a KLayout script, and every macro run simulates its ext
 ## Block diagram
 
 ```
-     A[3:0] RE WE D[15:0]  CLK RST_N
-              |              |
-   +----------v--------------v----------+<-- LAT_FB, RWL_FB, WWL_FB (BUSY)
-   | sequencer: input latches, run      |
-   | latch, PRE_B, RD_PH, WR_PH, LAT_EN |<-- PRE_FB (far end of PRE_B)
-   +---+----------+----------+-------+--+
-       | A_Q      | RD_PH    | PRE_B | D_Q, WR_PH
-       v          | WR_PH    |       v
-  +-----------+   |          |  +--------------------------+
-  | predecode |<--+          +->| write columns x16        |
-  | 2x 2-to-4 |                 | precharge, NMOS pull-down|
-  +-----+-----+                 +------------+-------------+
-        |                                    | WBL, WBLB
-  +-----v---------+  WWL, RWL   +------------v-------------+
+     A[3:0] D[15:0]   RE WE CLK RST_N
+        |                |
+   +----v-----------+  +-v-----------------------------+<-- LAT_FB, RWL_FB, WWL_FB (BUSY)
+   | input latches  |<-| sequencer: request and run    |
+   | (address, data)|  | latches, PRE_R_B, PRE_W_B,    |<-- PRE_R_FB, PRE_W_FB (far ends)
+   +--+---------+---+  | RD_PH, WR_PH, LAT_EN, gates   |
+      | A_Q     | D_Q  +---+----------+---------+------+
+      v         |          | RD_PH    | PRE_W_B | WR_PH
+  +-----------+ |          | WR_PH    v         v
+  | predecode |<-----------+     +--------------------------+
+  | 2x 2-to-4 | +--------------->| write columns x16        |
+  +-----+-----+                  | precharge, NMOS pull-down|
+        |                        +------------+-------------+
+  +-----v---------+  WWL, RWL   +-------------v------------+
   | row drivers   |------------>| array 16 x 16, 2 x 8     |
   | x32 + replicas|  (centre)   | columns, centre feed     |
   +---------------+             +------------+-------------+
                                              | RBL
-                                +------------v-------------+
-                    LAT_EN ---->| read columns x16: keeper,|--> Q[15:0]
-                                | sense, latch, buffer     |
-                                +--------------------------+
+              PRE_R_B, LAT_EN   +------------v-------------+  +---------+
+                   ------------>| read columns x16: keeper,|  | replica |
+                                | sense, latch, buffer     |  | column  |
+                                +------------+-------------+  +----+----+
+                                             |                     |
+                                          Q[15:0]    LAT_EN gated by the replica
 ```
 
 ## Results
@@ -143,30 +145,39 @@ benches each ran about 5 to 10% longer than in the run of fd6955e.
 
 ## Operation
 
-The input latches are transparent only while CLK is low and the precharge is on (PRE_B low). They close at the rising
-edge of CLK through a single NOR of CLK and PRE_B, so a register clocked by the same edge can drive A, RE, WE and D
-with no hold buffer. The hold time is the delay from CLK to the latch gates less the delay from the pin to the latch
-data input, and the hold bench prints both sides of it. At the rising edge the sequencer also releases the precharge,
-and when the released PRE_B is seen at its far end one phase line rises, RD_PH for a read or WR_PH for a write. The
-phase line gates the predecoded address, so exactly one read or write wordline rises. In a read, LAT_EN opens the
-sense latches and the selected cells pull down the read bitlines of their zeros. In a write, WR_PH turns on one
-pull-down of each write bitline pair according to the data.
+The address and data pins go to a block of small input latches beside the sequencer, and RE and WE to the sequencer's
+own request latches. The address and request latches are transparent only while CLK is low and every line of the last
+access is down. They close at the rising edge of CLK through a single NOR of CLK and the sequencer's internal PRE_B
+(CLK and RST_N, or BUSY), so a register clocked by the same edge can drive A, RE, WE and D with no hold buffer. The
+data latches have two gates of their own that also stay shut unless WE is high, so D_Q moves only in a cycle that
+requests a write. The hold time is the delay from CLK to the latch gates less the delay from the pin to the latch data
+input, and the hold bench prints both sides of it.
 
-Every phase line and LAT_EN falls with CLK. The precharge returns, and the input latches open again, only when the
-far end of LAT_EN and both replica wordlines (a replica row driver for each port with a dummy wordline load) are low:
+Each port has its own bitline precharge line. At the rising edge of a read the sequencer releases the read precharge
+(PRE_R_B high), and when the released line is seen at its far end (PRE_R_FB) RD_PH rises. A write releases the write
+precharge (PRE_W_B) and raises WR_PH on PRE_W_FB. The other port's bitlines stay precharged, and an idle cycle moves
+neither line. The phase line gates the predecoded address, so exactly one read or write wordline rises. In a read, the
+selected cells pull down the read bitlines of their zeros, and a replica read column, whose two reading cells always
+read a zero on a bitline loaded like a real one, times the latch enable: LAT_EN is the sequencer's LAT_EN gated by the
+replica's sense output, so the sense latches open once the bitlines have resolved and Q moves only to its new value.
+In a write, WR_PH turns on one pull-down of each write bitline pair according to the data.
 
-    PRE_B = (RST_N and CLK) or BUSY_FB
+Every phase line and the sequencer's LAT_EN fall with CLK. Each precharge line returns only when its own port's lines
+are down: the read precharge when the far end of LAT_EN and the read replica wordline are low, the write precharge when
+the write replica wordline is low (a replica row driver for each port with a dummy wordline load):
 
-Reset ends an access the way the falling clock does. RST_N enters every phase line and LAT_EN beside CLK, so they fall
-at once, and the precharge and the input latches wait for BUSY_FB. Reset clears the request latches (RE_Q, WE_Q) but
-not the address and data latches, which the closing wordline still uses. The word under a write that reset interrupts
-is undefined, and every other word keeps its value.
+    PRE_R_B = (RST_N and CLK and RE_Q and not WE_Q) or RWL_FB or LAT_FB
+    PRE_W_B = (RST_N and CLK and WE_Q) or WWL_FB
+
+The input latches open again only when all three are low. Reset ends an access the way the falling clock does. RST_N
+enters every phase line and LAT_EN beside CLK, so they fall at once, and the precharge lines and the input latches wait
+for their replicas. A precharge line formed from the request alone would come on under an open wordline, because
+reset clears the requests at once. Reset clears the request latches (RE_Q, WE_Q) but not the address and data latches,
+which the closing wordline still uses. The word under a write that reset interrupts is undefined, and every other word
+keeps its value.
 
 A run latch, cleared by reset and set only while CLK is low, holds off every access after reset until CLK has been low,
 so reset released in a high phase never starts a partial write.
-
-Q is a transparent latch during the read phase. It shows the precharged bitline (a one) as LAT_EN opens, so a read of
-zero after a zero pulses Q high for a fraction of the access time before it settles.
 
 ## Drawn array
 
@@ -189,17 +200,20 @@ doc/wire_rc.rst compares the wire estimate that the schematic array carried with
 
 model/isalow.sv is a real-number SystemVerilog model of the whole macro, with the macro's ports and a real supply
 input. It runs the sequencer's own RTL, stores the words, and gives the access time, the write margin and the array's
-standby current at any supply and corner. Every line that the sequencer waits for (PRE_FB, the 32 wordlines, the two
-replicas and LAT_FB) follows its driving line after a delay of its own, so a word whose wordline opens under the
-precharge, or under a moving latched address or data, becomes unknown. Q is unknown from the latch enable's opening
-until the access time, and setup and hold of A, D, RE and WE are checked against the figures measured on transistors
-(doc/setup_hold.rst).
+standby current at any supply and corner. It holds the address and data latches itself, in place of the SPICE latch
+block. Every line that the sequencer waits for (PRE_R_FB, PRE_W_FB, the 32 wordlines, the two replicas, the replica
+column's sense and LAT_FB) follows its driving line after a delay of its own, so a word whose wordline opens under its
+port's precharge, or under a moving latched address or data, becomes unknown. Q is unknown from the gated latch
+enable's opening until the access time, and setup and hold of A, D, RE and WE are checked against the figures measured
+on transistors (doc/setup_hold.rst).
 
-The access time is the sum of the budget's segments: the sequencer (CLK to the phase line, through the PRE_B release
-and its return), the decoder and wordline driver, the wordline's RC, the read bitline's fall to the sense trip, and the
-sense, latch and output buffer. Each segment is a law t = k V / (V - Vt)^a, and the bitline segment is
+The access time is the sum of the budget's segments: the sequencer (CLK to RD_PH, through the read precharge's release
+and its return), the decoder and wordline driver, the wordline's RC, the read bitline's fall to the sense trip, the
+replica column's sense, gate and line to the latch enable at the far column, and the latch and output buffer. Each
+segment is a law t = k V / (V - Vt)^a, and the bitline segment is
 C_RBL (VDD - trip) / I_read. The model bench (`measure/model_bench.py`, decks in `benches/model/`) simulates the blocks
-through sign-off's netlist at the corner, at 0.9, 1.08 and 1.32 V, fits the laws, writes the parameter file, runs the
+through sign-off's netlist at the corner, at 0.9, 1.08 and 1.32 V (the sequencer, decoder, replica and latch segments
+from one read of word 15 through the macro top), fits the laws, writes the parameter file, runs the
 model in Icarus at the corner's supply, and reads the farthest word on the transistors with the extracted array. The
 row `model_access_agreement` holds the two within 10% at every corner. The datasheet (doc/datasheet.md) opens with the
 segments at every corner.
@@ -209,10 +223,12 @@ segments at every corner.
 `benches/sequencer_tb.sv` is a self-checking Icarus testbench around the model: a thousand random reads, writes, idle
 cycles and double requests with a scoreboard on Q, reset asserted and released in every phase, and the wordline,
 replica and LAT_FB delays drawn with a fixed seed over the range that the model's block runs show. On every cycle it
-checks the wordlines themselves: none open while PRE_B is low, A_Q and D_Q still while any is open, LAT_EN only in
-reads, WE winning over RE, and no access in the high phase in which reset is released. `benches/sequencer_reset_tb.sv`
+checks the wordlines themselves: no read wordline open while PRE_R_B is low and no write wordline while PRE_W_B is low,
+each precharge line off only in its own port's access, A_Q and D_Q still while any wordline is open, D_Q moving only in
+the low phase of a cycle whose WE is high, LAT_EN only in reads, WE winning over RE, and no access in the high phase in
+which reset is released. `benches/sequencer_reset_tb.sv`
 runs the mapped netlist with the kit's cell models from an unknown power-up through reset and counts every output bit
-that is still unknown. `scripts/flow_sequencer.sh` takes the mapped netlist, the one that the macro simulates, through
+that is still unknown, the three latch gates and small latches that they open in the testbench included. `scripts/flow_sequencer.sh` takes the mapped netlist, the one that the macro simulates, through
 the kit's stock OpenROAD flow with the slow and fast corners, a 50 MHz clock, the inputs' minimum delay at the kit
 flip-flop's clock-to-output, and a 5% derate. Every cell and net is held, so the routed netlist is the simulated one
 cell for cell, and the script prints the cells that repair inserted, resized or removed (none).
@@ -246,6 +262,10 @@ doc/design_review.rst with its failing case, its fix and what covers it. In shor
 | DR18 | Replica wordlines fell before the real ones | extracted dummy load, `precharge_clearance_*`, model bench |
 | DR19 | Reset before the replica rises drops PRE_B in the model | reset_pulse run in that window, outside CI |
 | DR20 | Latch gates over the kit's fanout limit | three gates, flow timing, `hold_*` |
+| DR21 | Supply over the limit on the worst data | supply bench on the zeros pattern, `supply_current`, `supply_current_aim` |
+| DR22 | Periphery wires estimated for a smaller array | wire sections at the drawn lengths in every macro bench |
+| DR24 | Precharge clearance taken at VDD/2 | clearance per port at VDD - abs(Vtp), `precharge_clearance_*`, `reset_pulse_clearance_*` |
+| DR26 | The plan's three levers left no supply margin | energy split, small input latches, datasheet energy table |
 
 ## Use
 
