@@ -232,7 +232,7 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
        around the drawn array, with the extracted capacitance per micrometre of the array's own lines, the larger
        figure of each layer (Metal3 0.274 fF/um, Metal2 0.324 fF/um).
      - In place: every macro bench. With the wires at the drawn lengths and the three levers of DR21 the zeros drew
-       100.56 uA; the read access at ss_cold and 1.08 V is 3.06 ns against 2.64 ns before, of which the replica-timed
+       100.56 uA; the read access at ss_cold and 1.08 V is 3.07 ns against 2.64 ns before, of which the replica-timed
        latch enable is most (doc/notes/replica-latch-enable.md).
    * - DR24
      - minor

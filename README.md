@@ -43,14 +43,15 @@ from the kit's PCells by a KLayout script, and every macro run simulates its ext
 ## Results
 
 Every macro figure below comes from the transistors with the C-only extraction of the drawn array in place of its
-schematic, and the rest of the macro (sequencer, decoder, row drivers, read and write columns) as schematic SPICE.
-The bit cell figures (SNM and write margin) come from the cell's schematic, the model's from the real-number model,
-and the logic's from Icarus and OpenROAD. All of them come from the `.ci/run` on a clean clone of commit f94e303,
-which ended SIGNOFF PASS for the drawn array and SIGNOFF PASS for the macro, with every row met, the three planted
-faults caught, and nothing in `signoff/pending`. `signoff run` writes the whole set over every corner to
-build/signoff/NAME/spec/table.md. The tool labels the macro's rows "met on the schematic" because the periphery is
-schematic; the run folders show the extracted array (`isalow_array, extracted by Magic`) in every macro run. The
-datasheet (doc/datasheet.md) gives the access budget at every corner and the figures a user of the macro needs.
+schematic, and the rest of the macro (sequencer, input latches, decoder, row drivers, read, replica and write columns)
+as schematic SPICE with wire sections at the drawn lengths. The bit cell figures (SNM and write margin) come from the
+cell's schematic, the model's from the real-number model, and the logic's from Icarus and OpenROAD. All of them come
+from `signoff run signoff/isalow.toml` on commit f40626e, which ended SIGNOFF PASS with every row met, the four planted
+faults caught and nothing in `signoff/pending`; the clean-clone `.ci/run` of the same design is recorded in the
+datasheet's run-time section. `signoff run` writes the whole set over every corner to build/signoff/NAME/spec/table.md.
+The tool labels the macro's rows "met on the schematic" because the periphery is schematic; the run folders show the
+extracted array (`isalow_array, extracted by Magic`) in every macro run. The datasheet (doc/datasheet.md) gives the
+access budget at every corner, the energy of each block group and the figures a user of the macro needs.
 
 | Row | Limit | Figure | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -58,76 +59,76 @@ datasheet (doc/datasheet.md) gives the access budget at every corner and the fig
 | Checkerboard and inverse, 16 words | 0 bit errors | 0 | tt 1.2 V 50 MHz; every corner at 1.08 V 50 MHz | extracted array | pattern |
 | The same at 0.9 V, 10 MHz | 0 bit errors | 0 | every corner | extracted array | pattern |
 | Stretch: 0.8 V, 5 MHz | 0 bit errors | 0 | tt | extracted array | pattern |
-| Read access, clock to Q | 5 ns at most | 2.64 ns | ss_cold 1.08 V, the worst of five corners (tt 1.98 ns, ff_hot 1.53 ns) | extracted array | read |
+| Read access, clock to Q | 5 ns at most | 3.07 ns | ss_cold 1.08 V, the worst of five corners (tt 2.28 ns, ff_hot 1.73 ns) | extracted array | read |
 | Write margin, mean minus 4 sigma | 100 mV at least | 188.9 mV | worst mean 235.7 mV (sf_cold), worst sigma 11.7 mV, 0.9 V, 30 samples a corner | cell schematic | write_margin |
 | Hold SNM, mean minus 4 sigma | 100 mV at least | 303.0 mV | worst mean 337.5 mV (ff_hot), worst sigma 8.6 mV, 0.9 V, 30 samples a corner | cell schematic | snm |
-| Held one above the sense trip | 150 mV at least | 569 mV (trip 750 mV) | ff_hot 1.32 V 50 MHz | extracted array | rbl_leak |
-| Array standby current | 1.5 uA at most | 1.04 uA | ff_hot 1.32 V, every word holding zeros | extracted array | standby |
-| Average supply current | 100 uA at most | 95.3 uA | tt 1.2 V 50 MHz | extracted array | supply |
-| Model access against the transistors | within 10% | 3.8% at most | ss_cold (tt 1.7%, ff_hot 0.5%, sf_cold 2.9%, fs_hot 2.1%), each corner's supply | model and extracted array | model |
-| Sequencer testbench around the model | 0 failed checks | 0 of 8,233 | random reads, writes, idles, double requests and resets, 1,034 cycles | RTL in the model | sequencer |
+| Held one above the sense trip | 150 mV at least | 569.6 mV (trip 750 mV) | ff_hot 1.32 V 50 MHz | extracted array | rbl_leak |
+| Array standby current | 1.5 uA at most | 1.05 uA | ff_hot 1.32 V, every word holding zeros | extracted array | standby |
+| Average supply current, worst data | 100 uA at most (our aim 90 uA) | 86.5 uA (checkerboard 81.7 uA) | tt 1.2 V 50 MHz | extracted array | supply |
+| Model access against the transistors | within 10% | 2.3% at most | ss_cold (tt 1.2%, ff_hot 1.3%, sf_cold 1.2%, fs_hot 1.3%), each corner's supply | model and extracted array | model |
+| Sequencer testbench around the model | 0 failed checks | 0 of 12,301 | random reads, writes, idles, double requests and resets | RTL in the model | sequencer |
 | Reset test of the mapped netlist | 0 unknown outputs | 0 | every output bit after reset, kit cell models | mapped netlist | sequencer |
 | Stock OpenROAD flow: routing | 0 violations | 0 | | routed sequencer | flow |
-| Setup and hold slack, 5% derate | 0 ns at least | setup 0.466 ns, hold 0.038 ns (slow); setup 0.777 ns, hold 0.026 ns (fast) | 50 MHz | routed sequencer | flow |
-| Interlock: wordline down to inputs moving | 0 ns at least | 0.37 ns (0.56 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
-| Interlock: open wordline to precharge | 0 ns at least | 0.23 ns (0.35 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
+| Setup and hold slack, 5% derate | 0 ns at least | setup 0.048 ns, hold 0.086 ns (slow); setup 0.135 ns, hold 0.046 ns (fast) | 50 MHz | routed sequencer | flow |
+| Interlock: wordline down to inputs moving | 0 ns at least | 0.27 ns (0.42 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
+| Interlock: open wordline to its port's precharge | 0 ns at least | 0.09 ns (0.16 ns at 0.9 V) | ff_hot 1.08 V, write port, at VDD - abs(Vtp) | extracted array | pattern |
 | Reset released in a high phase | 0 bits changed | 0 | tt 1.2 V 50 MHz, four release points | extracted array | reset |
 | Inputs from kit flip-flops on CLK, no hold buffer | 0 bit errors | 0 | every corner at 1.08 V, ff_hot at 1.32 V | extracted array | hold |
 | RST_N pulses in a write and in a low phase: other words changed, extra wordlines | 0 | 0 and 0 | every corner at 1.08 V 50 MHz and 0.9 V 10 MHz | extracted array | reset_pulse |
-| The same: open wordline to precharge | 0 ns at least | 0.22 ns (0.33 ns at 0.9 V) | ff_hot 1.08 V | extracted array | reset_pulse |
+| The same: open wordline to its port's precharge | 0 ns at least | 0.11 ns (0.16 ns at 0.9 V) | ff_hot 1.08 V | extracted array | reset_pulse |
 | Read bitline fall to the sense trip, far cells | 1.0 ns at most | 0.47 ns | ss_cold 1.08 V (tt 0.25 ns) | extracted array | array_rbl |
 | DRC and LVS of the drawn array | 0 errors, match | 0 errors, match (2,048 devices) | | layout | isalow_array.toml |
 
 The planted faults and what catches them: `pullup_gate_on_output` (a storage pull-up's gate on its own output) takes
-the mean hold SNM under 100 mV; `write_precharge_oversized` (both write bitline precharge devices at 5.0 um for 0.50 um)
-slows the model's sequencer segment and takes the supply current to 111 uA; `busy_dropped` (PRE_B without BUSY) fails
-2,197 checks of the sequencer testbench; and in the drawn array `wwl_via2_missing` fails LVS.
+the mean hold SNM under 100 mV; `write_precharge_oversized` (both write bitline precharge devices 5.0 by 0.50 um in
+place of 0.50 by 0.13 um) takes the supply current to 111.7 uA; `read_precharge_oversized` (the read bitline precharge
+6.0 by 1.30 um in place of 0.60 by 0.13 um) slows the model's sequencer segment and takes the supply current to
+124.7 uA; `busy_dropped` (the precharge lines without their replicas) fails 1,644 of 12,301 checks of the sequencer
+testbench; and in the drawn array `wwl_via2_missing` fails LVS.
 
 The hold bench also prints the hold margin, the flip-flop's clock-to-output at the macro pins less the delay from CLK
-to the input latch gates closing. It is least at ff_hot and 1.32 V, 0.086 ns (0.154 ns against 0.069 ns), and 0.229 ns
-at ss_cold 1.08 V. It leaves out the latch's own hold, about an inverter delay (doc/notes/input-hold.md). The setup and
-hold measured at the pins, with the flip-flop's clock-to-output beside them, are in doc/setup_hold.rst.
+to the input latch gates closing. In the run above it is least at ff_hot and 1.32 V, 0.083 ns (0.139 ns against
+0.057 ns), and 0.231 ns at ss_cold 1.08 V. It leaves out the latch's own hold, about an inverter delay
+(doc/notes/input-hold.md). The setup and hold measured at the pins, with the flip-flop's clock-to-output beside them,
+are in doc/setup_hold.rst; they were measured on 018697f, with the kit's latches, and have not been run again for the
+input latch block.
 
-The extraction made the access at ss_cold 0.3 to 0.4 ns slower (2.27 ns on the estimated RC array with the first
-sequencer, 2.21 ns on the plain array with no wire load and the repaired sequencer), and the average supply current
-grew from 84.1 uA (estimated RC array) to 93.8 uA. Both follow from the extracted line capacitance, two to three and a
-half times the estimate (doc/wire_rc.rst). The dummy wordlines of the replica rows now carry the extracted load too
-(DR18), which added 1.5 uA, and the third latch gate (DR20) about 30 ps of access, so the supply current is 4.7% under
-its limit. The crossings of process, temperature, supply and passives that the locked corners leave out are in
-doc/crossings.rst; they were run before the last two changes.
+The worst-data repair (doc/notes/supply-worst-data.md) took the supply on the zeros from 108.0 uA to 86.5 uA, and the
+wires at their drawn lengths with the replica-timed latch enable took the access at ss_cold and 1.08 V from 2.64 ns
+to 3.07 ns. The crossings of process, temperature, supply and passives that the locked corners leave out are in
+doc/crossings.rst; they were run on an earlier design and have not been run again for the replica column, the input
+latch block and the wire sections.
 
 ### Run time
 
-The last `.ci/run` on a clean clone, of commit 5e8082f (the design of f94e303 with the documents and two generator
-clean-ups, every row's figure equal to f94e303's), took 2,817 s on 8 cores, eight one-thread runs at a time: 77 s for
-the drawn array's sign-off (DRC, LVS, extraction, its five bench runs), and 2,722 s for the macro's, of which the three
-planted faults took the last 227 s. The run before the model, the sequencer's views and the faults (fd6955e) took
-2,343 s. Each time below is the span of one run folder of that run, from its deck to its last output, which for a
-one-thread run is about its CPU time. Every ngspice run uses KLU and starts every cell from a stored word. The macro
-benches run at reltol 1e-3, except read and the model bench's own read, which keep 5e-4 (doc/notes/reltol.md).
+`signoff run signoff/isalow.toml` on f40626e took 2,652 s for the rows and 397 s for the four planted faults, eight
+one-thread runs at a time on 8 cores, with other runs on the machine during its first 20 minutes. Each time below is
+the span of one run folder, from its deck to its last output, which for a one-thread run is about its CPU time. The
+spans add up to 20,738 s, 346 CPU minutes before the faults. Every ngspice run uses KLU and starts every cell from a
+stored word. The macro benches run at reltol 1e-3, except read and the model bench's own read, which keep 5e-4
+(doc/notes/reltol.md).
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| pattern, 0.9 V, 100 ns | 5 | 1,131 to 1,365 (ss_cold the longest) |
-| pattern, 0.8 V, 200 ns | 1 | 1,574 |
-| pattern, 1.08 V and 1.2 V, 20 ns | 6 | 969 to 1,076 (tt 1.2 V 1,070) |
-| model: block runs at three supplies, fit, Icarus, transistor read | 5 | 249 to 267 |
-| read, 1.08 V | 5 | 150 to 195 |
-| hold, 1.08 V and 1.32 V | 6 | 175 to 244 |
-| reset_pulse, 1.08 V and 0.9 V | 10 | 106 to 147 |
-| reset, 1.2 V | 1 | 445 |
-| supply, 1.2 V | 1 | 249 |
-| rbl_leak, ff_hot | 1 | 117 |
-| standby, ff_hot | 1 | 58 |
-| snm and write_margin, every corner and sample | 315 | under 1 (217 s in all) |
-| flow, the stock OpenROAD flow and OpenSTA at two corners | 1 | 45 |
+| pattern, 0.9 V, 100 ns | 5 | 1,237 to 1,494 (ss_cold the longest) |
+| pattern, 0.8 V, 200 ns | 1 | 1,642 |
+| pattern, 1.08 V and 1.2 V, 20 ns | 6 | 916 to 1,215 (tt 1.2 V 1,015) |
+| model: block runs at three supplies, fit, Icarus, transistor read | 5 | 365 to 402 |
+| read, 1.08 V | 5 | 137 to 161 |
+| hold, 1.08 V and 1.32 V | 6 | 166 to 205 |
+| reset_pulse, 1.08 V and 0.9 V | 10 | 80 to 112 |
+| reset, 1.2 V | 1 | 404 |
+| supply, 1.2 V, checkerboard and zeros | 1 | 366 |
+| rbl_leak, ff_hot | 1 | 114 |
+| standby, ff_hot | 1 | 78 |
+| snm and write_margin, every corner and sample | 315 | under 2 (233 s in all) |
+| flow, the stock OpenROAD flow and OpenSTA at two corners | 1 | 46 |
 | sequencer, Icarus testbench and reset test | 1 | 1 |
-| planted faults: supply row, hold SNM row (150 runs), sequencer bench | 3 | 226, 71 and 2, in parallel |
+| planted faults: supply row twice, hold SNM row (150 runs), sequencer bench | 4 | 397 s of wall time in parallel |
 
-The twelve pattern runs start first, because the locked rows list them first, and the model, hold and reset runs fill
-the cores as the second wave of pattern runs ends. The spans of the macro's run folders add up to about 20,000
-seconds, about the 42 minutes that the runs took on 8 cores before the faults, so the cores stayed busy. The same
-benches each ran about 5 to 10% longer than in the run of fd6955e.
+The pattern, read and reset_pulse runs each sweep a spare PMOS of each precharge size for abs(Vtp), 141 points of
+the whole macro, about 5 s a run (doc/notes/vtp-sweep-cost.md). The supply bench runs 22 cycles for its two patterns,
+and the model bench's front block is a read through the macro top, each about half again their earlier cost.
 
 ## Ports
 

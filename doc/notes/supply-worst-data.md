@@ -47,3 +47,23 @@ lengths (wire sections with the extracted capacitance per micrometre).
    13 fF, gave 161.7 fC and 35.6 fC over eight gate pulses and four data edges. The four address latches and sixteen
    data latches therefore moved out of the synthesised sequencer into a hand-written latch block beside it, opened
    by the sequencer's three latch gates as before.
+   Zeros 86.47 uA, checkerboard 81.68 uA, the same through the rails as from a source for each group.
+
+## After the repair
+
+`signoff run signoff/isalow.toml` on f40626e, supply bench at tt, 1.2 V and 50 MHz, extracted array, each group from
+sources of its own. The read access at ss_cold and 1.08 V went from 2.64 ns to 3.07 ns, most of it the
+replica-timed latch enable (doc/notes/replica-latch-enable.md).
+
+| Block group | Checkerboard (uA) | Zeros (uA) |
+|---|---|---|
+| Sequencer, input latches and line drivers | 37.7 | 38.1 |
+| Predecode and row drivers | 13.4 | 15.0 |
+| Write columns | 15.7 | 15.8 |
+| Read columns and replica column | 12.3 | 15.0 |
+| Array | 2.5 | 2.5 |
+| Total | 81.7 | 86.5 |
+
+The worst data now keeps 13.5% of margin on the specification's 100 uA, inside the project's own row at 90 uA. The
+next levers are the sequencer's request latches and output buffers (about 9 uA together) and the replica rows, which
+double the wordline energy of every access.
