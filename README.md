@@ -47,8 +47,7 @@ schematic, and the rest of the macro (sequencer, input latches, decoder, row dri
 as schematic SPICE with wire sections at the drawn lengths. The bit cell figures (SNM and write margin) come from the
 cell's schematic, the model's from the real-number model, and the logic's from Icarus and OpenROAD. All of them come
 from `signoff run signoff/isalow.toml` on commit f40626e, which ended SIGNOFF PASS with every row met, the four planted
-faults caught and nothing in `signoff/pending`; the clean-clone `.ci/run` of the same design is recorded in the
-datasheet's run-time section. `signoff run` writes the whole set over every corner to build/signoff/NAME/spec/table.md.
+faults caught and nothing in `signoff/pending`. `signoff run` writes the whole set over every corner to build/signoff/NAME/spec/table.md.
 The tool labels the macro's rows "met on the schematic" because the periphery is schematic; the run folders show the
 extracted array (`isalow_array, extracted by Magic`) in every macro run. The datasheet (doc/datasheet.md) gives the
 access budget at every corner, the energy of each block group and the figures a user of the macro needs.
