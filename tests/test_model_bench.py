@@ -75,30 +75,20 @@ def test_front_segments(tmp_path, near, far, slow_column):
     assert figures["replica_lag"] == pytest.approx(-0.1e-9, abs=2e-12)
 
 
-def test_front_refuses_a_wordline_before_its_phase_line(tmp_path):
+# Each case moves one edge out of order: the phase line after its wordline, the replica bitline after the latch
+# enable, LAT_FB before it.
+@pytest.mark.parametrize("column, moved", [
+    ("v(xdut.rd_ph)", lambda time: ramp(time, 0, [(11.5e-9, 1), (20.2e-9, 0)])),
+    ("v(xdut.xrrepcol.rbl)", lambda time: np.clip(TRIP - 1.2e9 * (time - 12.3e-9), 0, VDD)),
+    ("v(xdut.lat_fb)", lambda time: ramp(time, 0, [(12.0e-9, 1), (20.35e-9, 0)])),
+    ("v(xdut.rbl6)", lambda time: np.clip(TRIP - 1.2e9 * (time - 12.5e-9), 0, VDD)),
+])
+def test_front_refuses_edges_out_of_order(tmp_path, column, moved):
     time = np.arange(0, 25e-9, 5e-12)
     columns = front_columns(time)
-    columns["v(xdut.rd_ph)"] = ramp(time, 0, [(11.5e-9, 1), (20.2e-9, 0)])
+    columns[column] = moved(time)
     write_table(tmp_path / "front.txt", columns)
-    with pytest.raises(MeasureError):
-        model_bench.front_figures(tmp_path, VDD, TRIP)
-
-
-def test_front_refuses_a_latch_enable_before_the_replica_trips(tmp_path):
-    time = np.arange(0, 25e-9, 5e-12)
-    columns = front_columns(time)
-    columns["v(xdut.xrrepcol.rbl)"] = np.clip(TRIP - 1.2e9 * (time - 12.3e-9), 0, VDD)
-    write_table(tmp_path / "front.txt", columns)
-    with pytest.raises(MeasureError):
-        model_bench.front_figures(tmp_path, VDD, TRIP)
-
-
-def test_front_refuses_a_return_before_the_latch_enable(tmp_path):
-    time = np.arange(0, 25e-9, 5e-12)
-    columns = front_columns(time)
-    columns["v(xdut.lat_fb)"] = ramp(time, 0, [(12.0e-9, 1), (20.35e-9, 0)])
-    write_table(tmp_path / "front.txt", columns)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="out of order"):
         model_bench.front_figures(tmp_path, VDD, TRIP)
 
 
@@ -272,11 +262,3 @@ def test_macro_top_refuses_a_netlist_without_a_block(tmp_path, leave_out):
         model_bench.macro_top(tmp_path, block_netlist(leave_out))
     assert not (tmp_path / "macro_top.spice").exists()
 
-
-def test_front_refuses_a_latch_enable_before_a_real_bitline_trips(tmp_path):
-    time = np.arange(0, 25e-9, 5e-12)
-    columns = front_columns(time)
-    columns["v(xdut.rbl6)"] = np.clip(TRIP - 1.2e9 * (time - 12.5e-9), 0, VDD)
-    write_table(tmp_path / "front.txt", columns)
-    with pytest.raises(MeasureError, match="out of order"):
-        model_bench.front_figures(tmp_path, VDD, TRIP)
