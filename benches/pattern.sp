@@ -20,8 +20,9 @@ VSPARE_WRITE SPARE_WRITE_DRAIN 0 0
 * the range where |Vtp| lies at every corner, in 5 mV steps.
 .dc VSPARE_GATE 0.1 0.8 5m
 
-* the maximum step stays at 1 ns whatever the period
-.tran 0.1n {stop_periods*period_ns*1e-9} 0 1n
+* maximum step a tenth of the period, at least 1 ns
+* Between the edges nothing moves, so a long period costs no more time points than a short one.
+.tran 0.1n {stop_periods*period_ns*1e-9} 0 {max(1, period_ns/10)*1e-9}
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 + v(q15) v(xdut.a_q0) v(xdut.a_q1) v(xdut.a_q2) v(xdut.a_q3) v(xdut.d_q0) v(xdut.d_q1) v(xdut.d_q2) v(xdut.d_q3)
 + v(xdut.d_q4) v(xdut.d_q5) v(xdut.d_q6) v(xdut.d_q7) v(xdut.d_q8) v(xdut.d_q9) v(xdut.d_q10) v(xdut.d_q11)

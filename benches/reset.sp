@@ -3,8 +3,9 @@ isalow reset bench: reset released in high phases with a write requested
 .include ../build/stim/reset.inc
 .param vdd=1.2 period_ns=20
 
-* the maximum step stays at 1 ns whatever the period
-.tran 0.1n {stop_periods*period_ns*1e-9} 0 1n
+* maximum step a tenth of the period, at least 1 ns
+* Between the edges nothing moves, so a long period costs no more time points than a short one.
+.tran 0.1n {stop_periods*period_ns*1e-9} 0 {max(1, period_ns/10)*1e-9}
 .save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)
 + v(q14) v(q15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6)
 + v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14)

@@ -3,13 +3,13 @@ isalow standby bench: clock stopped low, array current from VDDA
 .include ../build/stim/standby.inc
 .param vdd=1.2 period_ns=20
 
-* the maximum step stays at 1 ns whatever the period
-.tran 0.1n {300e-9} 0 1n
-.save v(clk) v(vdd) i(vdda)
+* 10 ns maximum step, because the clock stops after two cycles and the current is then steady
+.tran 0.1n {300e-9} 0 10n
+.save v(clk) v(vdd) i(vdda) i(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata standby.txt v(clk) v(vdd) i(vdda)
+wrdata standby.txt v(clk) v(vdd) i(vdda) i(vdd)
 .endc

@@ -21,8 +21,9 @@ XDUT CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D
 + VDD_READ_COLUMNS VDDA_READ_COLUMNS VDD_ARRAY VDDA_ARRAY 0 isalow_split
 .include outputs.inc
 
-* the maximum step stays at 1 ns whatever the period
-.tran 0.1n {stop_periods*period_ns*1e-9} 0 1n
+* maximum step a tenth of the period, at least 1 ns
+* Between the edges nothing moves, so a long period costs no more time points than a short one.
+.tran 0.1n {stop_periods*period_ns*1e-9} 0 {max(1, period_ns/10)*1e-9}
 .save v(clk) v(vdd_sequencer) i(vdd_sequencer) i(vdda_sequencer) i(vdd_row) i(vdda_row) i(vdd_write_columns)
 + i(vdda_write_columns) i(vdd_read_columns) i(vdda_read_columns) i(vdd_array) i(vdda_array)
 

@@ -53,7 +53,7 @@ STANDBY_SETTLE = 150e-9  # after the clock stops, before averaging
 
 
 def standby(folder):
-    table = table_of(folder, "standby")
+    table = table_of(folder, "standby", ["time", "v(clk)", "v(vdd)", "i(vdda)", "i(vdd)"])
     vdd = supply_of(table)
     stopped = crossings(table["time"], table["v(clk)"], vdd / 2, -1)
     if not len(stopped):
@@ -61,7 +61,11 @@ def standby(folder):
     start, end = stopped[-1] + STANDBY_SETTLE, table["time"][-1]
     if end - start < 50e-9:
         raise MeasureError("the run is too short to average the standby current")
-    print(f"array_standby_ua = {-average(table['time'], table['i(vdda)'], start, end) * 1e6:.4f}")
+    array = -average(table["time"], table["i(vdda)"], start, end)
+    periphery = -average(table["time"], table["i(vdd)"], start, end)
+    print(f"array_standby_ua = {array * 1e6:.4f}")
+    print(f"periphery_standby_ua = {periphery * 1e6:.4f}")
+    print(f"total_standby_ua = {(array + periphery) * 1e6:.4f}")
 
 
 # Each block group runs from a VDD and a VDDA source of its own in the supply bench (scripts/split_supplies.py)

@@ -69,3 +69,33 @@ def test_a_run_cut_short_fails(tmp_path):
     (tmp_path / "supply.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(Exception, match="ends before|not inside"):
         macro_post.supply(tmp_path)
+
+
+def standby_table(path, array_ua, periphery_ua, columns=None):
+    """Two clock cycles, then the clock stopped low; each supply draws a switching spike while the clock runs and a
+    steady current after it, so only the steady part may reach the figures."""
+    time = np.linspace(0, 300e-9, 3001)
+    clock = np.where((time < 2 * PERIOD) & ((time % PERIOD) >= PERIOD / 2), VDD, 0.0)
+    running = time < 2 * PERIOD + 1e-9
+    data = {"time": time, "v(clk)": clock, "v(vdd)": np.full_like(time, VDD),
+            "i(vdda)": np.where(running, -1e-3, -array_ua * 1e-6),
+            "i(vdd)": np.where(running, -2e-3, -periphery_ua * 1e-6)}
+    names = columns or list(data)
+    lines = [" ".join(names)] + [" ".join(f"{data[name][k]:.9g}" for name in names) for k in range(len(time))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("array_ua, periphery_ua", [(1.05, 0.30), (0.30, 1.05)])
+def test_standby_splits_array_and_periphery(tmp_path, capsys, array_ua, periphery_ua):
+    standby_table(tmp_path / "standby.txt", array_ua, periphery_ua)
+    macro_post.standby(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["array_standby_ua"] == pytest.approx(array_ua, abs=1e-4)
+    assert found["periphery_standby_ua"] == pytest.approx(periphery_ua, abs=1e-4)
+    assert found["total_standby_ua"] == pytest.approx(array_ua + periphery_ua, abs=2e-4)
+
+
+def test_standby_without_the_periphery_current_fails(tmp_path):
+    standby_table(tmp_path / "standby.txt", 1.0, 0.3, columns=["time", "v(clk)", "v(vdd)", "i(vdda)"])
+    with pytest.raises(WaveError, match="i\\(vdd\\)"):
+        macro_post.standby(tmp_path)
