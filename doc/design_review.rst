@@ -6,10 +6,10 @@ two cases (R1 and R2). A second round at the first circuit's review ran sequence
 did not contain, measured its run times and read the plan's new sections, and added DR10 to DR17. A third round came
 with the model, the sequencer's views and the flow, and added DR18 to DR20. A fourth round, at the review of the built
 specification, ran worst-case data and sequences on the landed macro; its findings on the supply current, the
-periphery's wires and the precharge clearance are DR21, DR22, DR24 and DR26. Each finding below is kept with its
-failing case, its severity, the fix, and the test or run that covers it. "In place" means the covering test or run
-exists and runs in CI now; "pending" means it waits for a part that is not built yet and stands in
-``signoff/pending``.
+periphery's wires and the precharge clearance are DR21, DR22, DR24 and DR26, and the read path under mismatch is DR25.
+Each finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. "In
+place" means the covering test or run exists and runs in CI now; "pending" means it waits for a part that is not built
+yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,19 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
      - In place: ``precharge_clearance_*`` and ``reset_pulse_clearance_*``, which print the threshold of each port
        (``vtp_read_mv``, ``vtp_write_mv``, 262 mV at ff_hot to 520 mV at ss_cold, 1.08 V) and the clearance of each
        port.
+   * - DR25
+     - risks a check
+     - No bench sampled mismatch on the read path (read stack, keeper, sense inverter, latch, row driver), while the
+       sense NMOS alone has about 28 mV of sigma in Vt. Eight whole-macro samples had read with no error and held a
+       one 548.9 to 595.2 mV over the trip, but no row showed the margin.
+     - A short read-path bench with 30 samples a case: one read column with its sixteen cells, the read word's row
+       driver and the extracted bitline and wordline loads, each margin taken against the trip of the column's own
+       sense inverter in the same sample.
+     - In place: the read_path bench and the project's rows ``read_zero_margin_*`` and ``read_zero_bit_errors``
+       (ss_cold and sf_cold, 0.9 V, 10 MHz), ``held_one_margin_*`` and ``held_one_bit_errors`` (ff_hot, 1.32 V,
+       50 MHz), with the goals ``read_zero_m4s_mv`` and ``held_one_m4s_mv`` above 0 mV. On e3a4214 mean minus four
+       sigma was 421.2 mV for the read of zero (ss_cold) and 519.6 mV for the held one, with no bit error in 90
+       samples (schematic periphery, extracted loads).
    * - DR26
      - risks a row
      - The three levers of DR21 save about 21 uA on the zeros, and the replica column and the heavier wires add 3 to

@@ -174,6 +174,28 @@ equals the hold SNM within 0.09 mV at every corner and at 0.9, 1.08 and 1.32 V, 
 the storage nodes. A read bitline holding a one stays 569 mV above the sense trip when the latch closes, with the
 column's other fifteen cells leaking, at ff_hot, 1.32 V and 50 MHz (limit 150 mV, extracted array).
 
+The read path has its own mismatch figures. The read_path bench holds one read column with its sixteen cells, each
+cell its own instance with its own draw, and the read word's row driver. Everything is schematic except the wire
+loads, which are the drawn array's extracted capacitance: 13.59 fF on an inner read bitline for the read of zero,
+8.43 fF on the lightest one (RBL7) for the held one, and 20.94 fF on the read wordline. The latch enable and the
+precharge come from kit buffers timed as the macro's sequencer times them, so the latch closes when CLK falls. Each
+margin is taken when the latch closes, against the trip of that column's own sense inverter in the same sample
+(a DC sweep of its input). In a read of zero the read word's cell pulls the bitline down against the keeper while the
+other fifteen cells hold ones. In the held one the read word's cell holds a one and the other fifteen leak.
+
+| Case | Corner | Supply | Mean (mV) | Sigma (mV) | Least (mV) | Mean minus 4 sigma (mV) | Source |
+|---|---|---|---|---|---|---|---|
+| Read of zero, bitline below the trip | ss_cold | 0.9 V, 10 MHz | 483.4 | 15.5 | 454.3 | 421.2 | read_path bench on e3a4214, schematic periphery, extracted bitline load |
+| Read of zero, bitline below the trip | sf_cold | 0.9 V, 10 MHz | 517.8 | 14.8 | 489.1 | 458.8 | the same |
+| Held one, bitline above the trip | ff_hot | 1.32 V, 50 MHz, 85 C | 567.9 | 12.1 | 540.6 | 519.6 | the same |
+
+Every one of the 90 samples read the right value on Q. Each row is 30 fixed-seed samples from `signoff sim
+signoff/isalow.toml read_path --samples 30` at the case's corner and supply. The project's goals take mean minus four
+sigma from the worse corner's mean and sigma, 421.2 mV for the read of zero and 519.6 mV for the held one, and hold
+each above 0 mV. At 10 MHz the read bitline is fully discharged when the latch closes, so the read of zero's margin is
+the trip itself, and its spread is the trip's spread. The held one agrees with the whole-macro figure above (569 mV).
+A sample takes about 3.7 CPU seconds.
+
 ![Hold butterfly at 0.9 V](plot_butterfly.png)
 
 The hold butterfly of the cell's schematic at 0.9 V, tt and ff_hot nominal (`make cell-plots` on 497a6d6).
