@@ -9,6 +9,7 @@ that the input hold rests on, and the hold cells then repair misses that the tre
 a netlist that the macro never simulates.
 
 Fix: `flow/isalow_sequencer/freeze.tcl` sets every cell and net of the mapped netlist dont_touch before the
-floorplan, DONT_BUFFER_PORTS is 1, and the clock tree is left out (flow-clock-tree.md). Repair can then only report.
-The routed netlist has the same 38 instances with the same masters, and the timing script lists any cell that a
-step adds, resizes or drops.
+floorplan, DONT_BUFFER_PORTS is 1, and the clock tree is left out (see "Clock tree builder on a frozen netlist").
+Repair can then only report. The routed netlist has the same instances with the same masters as the mapped one, and
+the timing script lists any cell that a step adds, resizes or drops. The mapped netlist has 25 cells since the
+address and data latches moved into the latch block.

@@ -6,7 +6,8 @@ netlist. The pattern pair used the first circuit's sequencer, the rbl_leak, stan
 sequencer of commit 0070cd6, all of them with the plain array (cells and nets, no wire load), which stood between the
 estimated array and the extracted one. The read pair (and a third read run at 2e-4) used the sequencer of commit
 2d43efc and the extracted array. Each run was one thread, with two to eight other ngspice runs on the
-machine.
+machine. The decks of that time had a maximum step of 1 ns. The macro benches now take a tenth of the period, at least
+1 ns (the standby bench 10 ns), and the comparison was made before that change.
 
 We stated these tolerances before the runs: 3% for times, 3 mV for margins, 2% for currents and no change in any bit.
 
@@ -40,9 +41,10 @@ The cost of each run, with the time points counted as the rows of its transient 
 One figure moved more than we allowed: the read bench's precharge clearance, by 14 ps. A third run at reltol 2e-4
 gave 2.5449 ns, 0.7118 ns and 0.3664 ns (access, order margin, clearance) in 249 s, so against that reference the
 clearance is 1 ps low at 5e-4 and 16 ps low at 1e-3, while the access time is 1.8% high at both settings. So the read
-bench keeps 5e-4 with an `.options` line of its own, which costs about 23 s a run, and every other macro bench runs at
-1e-3 from the configuration. Run at ss_cold on the extracted array, with and without that line, the read bench gave
-the two read rows of the table above to the last digit, so the deck's own line takes effect. A clearance that comes
+bench keeps 5e-4 with an `.options` line of its own, which costs about 23 s a run, and so does the model bench's
+transistor read. Every other macro bench runs at 1e-3 from the configuration. Run at ss_cold on the extracted array,
+with and without that line, the read bench gave the two read rows of the table above to the last digit, so the deck's
+own line takes effect. A clearance that comes
 within about 50 ps of zero in a 1e-3 run should be run again at 2e-4 before it is trusted.
 
 The spice options reach every run, so the DC benches (snm and write_margin) run at 1e-3 too. At 0.9 V at the five

@@ -10,7 +10,10 @@ delay of the PRE_B path.
 Fix: each dummy section now carries a sixteenth of the drawn strap's resistance and of the extracted capacitance. In
 the model bench's block runs of the CI run of f94e303 the replica falls 4 to 35 ps before the wordline and rises 10 to
 57 ps before it, over the five corners and 0.9, 1.08 and 1.32 V. The precharge clearance at ff_hot and 1.08 V rose from
-0.163 to 0.227 ns, and the average supply current from 93.8 to 95.3 uA (with the third latch gate of the same run). What is left
-comes from the predecode: the replica's predecode line drives one row driver, a real one four. The model's testbench
-still keeps each replica no earlier than its wordlines on the fall, because the model switches PRE_B at once, and the
-precharge clearance rows measure the real outcome on transistors.
+0.163 to 0.227 ns, and the average supply current from 93.8 to 95.3 uA (with the third latch gate of the same run).
+The lead that was left in that run came from the predecode, because the replica's predecode line drives one row
+driver and a real one drives four. The read replica row has since moved above row 15, and at tt its far end now falls
+31 to 39 ps after the far read wordline (see "Latch enable from the replica column came late").
+
+The model's testbench still keeps each replica no earlier than its wordlines on the fall, because the model switches
+the precharge lines at once, and the precharge clearance rows measure the real outcome on transistors.

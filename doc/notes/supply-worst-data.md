@@ -12,7 +12,7 @@ in every read of a zero after a zero each Q went to one and back. And the periph
 
 Supply bench, tt, 1.2 V, 50 MHz, extracted array, charge a cycle through each block group's rail (1 uA is 20 fC a
 cycle). The periphery still carried the old wire estimates here. Attempts 1 to 3 below were also measured through
-such rails; the rails then went (doc/notes/supply-rails-timestep.md), and the final figures come from a source for
+such rails. The rails then went (see "Supply rails stopped ngspice"), and the final figures come from a source for
 each group.
 
 | Block group | Checkerboard (uA) | Zeros (uA) |
@@ -53,7 +53,7 @@ lengths (wire sections with the extracted capacitance per micrometre).
 
 `signoff run signoff/isalow.toml` on f40626e, supply bench at tt, 1.2 V and 50 MHz, extracted array, each group from
 sources of its own. The read access at ss_cold and 1.08 V went from 2.64 ns to 3.07 ns, most of it the
-replica-timed latch enable (doc/notes/replica-latch-enable.md).
+replica-timed latch enable (see "Latch enable from the replica column came late").
 
 | Block group | Checkerboard (uA) | Zeros (uA) |
 |---|---|---|
