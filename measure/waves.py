@@ -1,13 +1,25 @@
-"""Reader for the tables that ngspice's wrdata writes."""
+"""Readers for the tables that ngspice's wrdata writes and for the figures that posts and sign-off leave."""
 
+import csv
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
 
 class WaveError(ValueError):
     """A wrdata table that is missing, empty or garbled."""
+
+
+class FigureError(WaveError):
+    """Figures that a log lacks, or gives as something other than one finite number."""
+
+    def __init__(self, path, missing, detail=None):
+        self.missing = list(missing)
+        super().__init__(f"{path}: {detail or 'no ' + ', '.join(self.missing)}")
 
 
 def read_wrdata(path, columns=None):
@@ -55,6 +67,61 @@ def read_wrdata(path, columns=None):
     if missing:
         raise WaveError(f"{path}: missing column {', '.join(missing)}; has {', '.join(names)}")
     return {name: data[name] for name in columns}
+
+
+def read_figures(path, names):
+    """Return the figures that a log prints as `name = number`, keyed by name.
+
+    Every one of names must be there with one finite value. A line whose value is not a number counts as
+    missing, and so does a name printed twice with two values.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(path, names, "no such file")
+
+    given = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            given.setdefault(match.group(1), set()).add(value)
+
+    found = {name: values.pop() for name, values in given.items() if len(values) == 1 and math.isfinite(min(values))}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FigureError(path, missing)
+    return {name: found[name] for name in names}
+
+
+def read_values(path, row):
+    """Return sign-off's values of one row from its spec/values.csv, keyed by where each was taken."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(path, [row], "no such file")
+
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not {"row", "where", "value"} <= set(reader.fieldnames or []):
+            raise FigureError(path, [row], "no row, where and value columns")
+        for number, entry in enumerate(reader, start=2):
+            if entry["row"] != row:
+                continue
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                raise FigureError(path, [row], f"line {number}: {entry['value']!r} is not a finite number")
+            if entry["where"] in found:
+                raise FigureError(path, [row], f"line {number}: {row} at {entry['where']} given twice")
+            found[entry["where"]] = value
+    if not found:
+        raise FigureError(path, [row])
+    return found
 
 
 def _is_number(text):

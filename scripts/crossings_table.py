@@ -5,12 +5,15 @@
     crossings_table.py table OUT RST [REVISION]   the figures of every run, failed runs included
 """
 
-import math
 import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import corners  # noqa: E402
+from measure.waves import FigureError, read_figures  # noqa: E402
 
 CONFIG = "crossings/isalow_crossings.toml"
 
@@ -23,13 +26,7 @@ CROSSINGS = [
     ("ff_wcs", 1.32),
 ]
 
-CORNERS = {
-    "ss_hot": "ss, 85 C, resistors and capacitors wcs",
-    "ff_cold": "ff, -40 C, resistors and capacitors bcs",
-    "ff_hot": "ff, 85 C, resistors and capacitors bcs",
-    "ss_bcs": "ss, -40 C, resistors and capacitors bcs",
-    "ff_wcs": "ff, 85 C, resistors and capacitors wcs",
-}
+CORNERS = corners(CONFIG)
 
 SAMPLES = 30
 BENCHES = ["snm", "write_margin", "rbl_leak", "read", "standby"]
@@ -44,7 +41,6 @@ SAMPLED = {"snm", "write_margin"}
 CLOCKED = {"rbl_leak", "read"}
 MACRO = {"rbl_leak", "read", "standby"}
 
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"error|fail|timestep too small|time-out|timed out|traceback|no such", re.IGNORECASE)
 
 
@@ -73,20 +69,6 @@ def command(out, bench, corner, vdd, samples=0):
         words += ["--at", f"period_ns={period_ns(vdd)}"]
     words += ["--samples", str(samples)]
     return " ".join(words) + f" > {out}/{name}.log 2>&1"
-
-
-def figures_of(path):
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            try:
-                number = float(match.group(2))
-            except ValueError:
-                continue
-            if math.isfinite(number):
-                figures[match.group(1)] = number
-    return figures
 
 
 def first_error(*paths):
@@ -123,12 +105,11 @@ class Run:
             raise LookupError(first_error(log) or f"{name}: {len(folders)} runs, expected {expected}")
         found = []
         for path in folders:
-            figures = figures_of(path / "post.log") if (path / "post.log").is_file() else {}
-            missing = [figure for figure in FIGURES[self.bench] if figure not in figures]
-            if missing:
+            try:
+                found.append(read_figures(path / "post.log", FIGURES[self.bench]))
+            except FigureError as error:
                 reason = first_error(path / "post.log", path / "run.log", log)
-                raise LookupError(f"{path.name}: no {', '.join(missing)}" + (f" ({reason})" if reason else ""))
-            found.append(figures)
+                raise LookupError(f"{path.name}: no {', '.join(error.missing)}" + (f" ({reason})" if reason else ""))
         return found
 
     def statistic(self, name, kind):
@@ -213,6 +194,12 @@ def grid(header, rows):
     return out
 
 
+def description(corner):
+    passives = (f"resistors and capacitors {corner.res}" if corner.res == corner.cap
+                else f"resistors {corner.res}, capacitors {corner.cap}")
+    return f"{corner.process}, {corner.temp:g} C, {passives}"
+
+
 def bench_table(out, bench):
     header = ["Corner", "VDD (V)"] + (["Period (ns)"] if bench in CLOCKED else [])
     header += [title for title, *_ in COLUMNS[bench]] + ["Status"]
@@ -269,7 +256,7 @@ def table(out, source):
         "     - Devices, temperature and passives",
     ]
     for corner in dict.fromkeys(corner for corner, _ in CROSSINGS):
-        lines += [f"   * - {corner}", f"     - {CORNERS[corner]}"]
+        lines += [f"   * - {corner}", f"     - {description(CORNERS[corner])}"]
     lines += ["", "The runs of one crossing, for example ss_hot at 1.08 V:", "", "::", "", commands, ""]
     for bench in BENCHES:
         title = TITLES[bench]

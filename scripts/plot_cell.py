@@ -5,7 +5,6 @@
     plot_cell.py plots OUT DOC    DOC/plot_butterfly.png and DOC/plot_write_margin.png from the runs
 """
 
-import re
 import statistics
 import sys
 from pathlib import Path
@@ -16,15 +15,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import corners  # noqa: E402
 from measure.snm import static_noise_margin  # noqa: E402
-from measure.waves import read_wrdata  # noqa: E402
+from measure.waves import FigureError, read_figures, read_wrdata  # noqa: E402
 
 CONFIG = "signoff/isalow.toml"
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+CORNERS = list(corners())
 VDD = 0.9
 SAMPLES = 30
 LIMIT_MV = 100
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SCALE = "v-sweep"
 
 
@@ -57,14 +56,10 @@ def folders(out, bench, corner, samples):
 
 
 def figure(folder, name):
-    post = folder / "post.log"
-    if not post.is_file():
-        sys.exit(f"{folder}: no post.log")
-    for line in post.read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) == name:
-            return float(match.group(2))
-    sys.exit(f"{post}: no {name}")
+    try:
+        return read_figures(folder / "post.log", [name])[name]
+    except FigureError as error:
+        sys.exit(str(error))
 
 
 def sampled(out, bench, name):

@@ -9,19 +9,20 @@ REVISION defaults to the one that the commands step found.
 
 import csv
 import io
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossings_table import figures_of, first_error  # noqa: E402
+from crossings_table import first_error, grid, revision  # noqa: E402
+from measure import corners  # noqa: E402
+from measure.waves import FigureError, read_figures  # noqa: E402
 
 CONFIG = "records/isalow_records.toml"
 BENCH = "setup_hold"
 PERIOD_NS = 20
 
 # The locked corners, each at its own supply
-CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32, "sf_cold": 1.08, "fs_hot": 1.08}
+CORNERS = {name: corner.vdd for name, corner in corners().items()}
 
 # (setup_ns, hold_ns) of each run, both shrinking, so one run gives one candidate of each
 CANDIDATES = [(0.3, 0.3), (0.15, 0.25), (0.1, 0.2), (0.05, 0.15), (0.0, 0.1), (-0.05, 0.05), (-0.1, 0.0)]
@@ -63,14 +64,12 @@ class Run:
 
     def read(self, folder, log):
         post = folder / "post.log"
-        if post.is_file():
-            self.figures.update(figures_of(post))
-        missing = [name for name in FIGURES if name not in self.figures]
-        if missing:
+        try:
+            self.figures = read_figures(post, FIGURES)
+        except FigureError as error:
             reason = first_error(post, folder / "run.log", log)
-            listed = "figures" if len(missing) == len(FIGURES) else ", ".join(missing)
+            listed = "figures" if len(error.missing) == len(FIGURES) else ", ".join(error.missing)
             self.failure = f"no {listed}" + (f" ({reason})" if reason else "")
-            self.figures = {}
         deck = folder / "run.sp"
         if deck.is_file():
             last = max(path.stat().st_mtime for path in folder.iterdir())
@@ -131,16 +130,6 @@ def csv_text(rows, source):
                          number(output, 4), below,
                          "" if setup is None else setup.name, "" if hold is None else hold.name])
     return buffer.getvalue()
-
-
-def grid(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
-    line = lambda cells: "| " + " | ".join(cell.ljust(width) for cell, width in zip(cells, widths)) + " |"
-    out = [rule, line(header), rule.replace("-", "=")]
-    for row in rows:
-        out += [line(row), rule]
-    return out
 
 
 def summary_table(rows):
@@ -252,16 +241,6 @@ def rst_text(rows, source):
     lines += ["::", "", "    " + example, ""]
     lines += ["Misses", "------", ""] + misses_text(rows) + [""]
     return "\n".join(lines)
-
-
-def revision():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                                 text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        sys.exit("not a git work tree: give the revision of the runs")
-    return commit.stdout.strip() + (" with local changes" if changes.stdout.strip() else "")
 
 
 def main(argv):

@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import datasheet_tables  # noqa: E402
 from measure import model_fit  # noqa: E402
+from measure.waves import FigureError  # noqa: E402
 
 SEGMENTS = {"sequencer": 1.0, "decoder": 0.3, "wordline_rc": 0.0001, "bitline": 0.5, "lgate": 0.2, "sense": 0.4}
 
@@ -53,7 +54,7 @@ def test_a_log_without_the_latch_gate_segment_fails(tmp_path):
     folder, params = results(tmp_path)
     log = folder / "spec/model/sf_cold/command.log"
     log.write_text(log.read_text().replace("segment_lgate_ns", "segment_latch_ns"))
-    with pytest.raises(datasheet_tables.TableError):
+    with pytest.raises(FigureError, match="no segment_lgate_ns"):
         datasheet_tables.tables(folder, params)
 
 

@@ -1,0 +1,4 @@
+[[corner]]
+process = "tt"
+vdd = 1.2
+temp = 27
