@@ -4,7 +4,8 @@ PDK_ROOT ?= $(error PDK_ROOT is not set)
 YOSYS ?= yosys
 PYTHON ?= python3
 KLAYOUT ?= klayout
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+# a Python that imports the klayout module, for the layout pictures
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(error KLAYOUT_PYTHON is not set: give a Python with the klayout module))
 BUILD ?= build
 
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -2,6 +2,8 @@
 # Icarus reset test of the synthesised sequencer (run from the project root)
 set -eu
 
+: "${PDK_ROOT:?set PDK_ROOT to the folder that holds ihp-sg13g2}"
+
 netlist=build/rtl/isalow_sequencer.v
 models=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 

@@ -2,6 +2,9 @@
 # The sequencer through the stock OpenROAD flow, timed at the slow and fast corners (run from the project root)
 set -euo pipefail
 
+: "${FLOW_HOME:?set FLOW_HOME to the flow folder of OpenROAD-flow-scripts}"
+: "${PDK_ROOT:?set PDK_ROOT to the folder that holds ihp-sg13g2}"
+
 root=$(pwd)
 netlist=$root/build/rtl/isalow_sequencer.v
 config=$root/flow/isalow_sequencer/config.mk
