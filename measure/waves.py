@@ -70,17 +70,21 @@ def read_wrdata(path, columns=None):
 
 
 def read_figures(path, names):
-    """Return the figures that a log prints as `name = number`, keyed by name.
+    """Return the figures that a log prints as `name = number`, keyed by name, as figures() takes them."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(path, names, "no such file")
+    return figures(path.read_text(errors="replace"), names, path)
+
+
+def figures(text, names, source="output"):
+    """Return the `name = number` figures of a command's output, keyed by name.
 
     Every one of names must be there with one finite value. A line whose value is not a number counts as
     missing, and so does a name printed twice with two values.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(path, names, "no such file")
-
     given = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) in names:
             try:
@@ -92,7 +96,7 @@ def read_figures(path, names):
     found = {name: values.pop() for name, values in given.items() if len(values) == 1 and math.isfinite(min(values))}
     missing = [name for name in names if name not in found]
     if missing:
-        raise FigureError(path, missing)
+        raise FigureError(source, missing)
     return {name: found[name] for name in names}
 
 

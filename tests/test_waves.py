@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.waves import FigureError, WaveError, read_figures, read_values, read_wrdata
+from measure.waves import FigureError, WaveError, figures, read_figures, read_values, read_wrdata
 
 CASES = Path(__file__).parent / "cases" / "waves"
 
@@ -59,6 +59,12 @@ def test_garbled_figures_count_as_missing():
 def test_a_figure_printed_twice_with_two_values_fails():
     with pytest.raises(FigureError, match="no access_ns"):
         read_figures(RESULTS / "twice.log", ["access_ns"])
+
+
+def test_figures_of_a_command_output():
+    assert figures("model_access_ns = 2.2001\nmodel_supply_v = 1.080\n", ["model_supply_v"]) == {"model_supply_v": 1.08}
+    with pytest.raises(FigureError, match="output: no model_access_ns"):
+        figures("model_access_ns = 2.2x\n", ["model_access_ns"])
 
 
 def test_figures_of_a_missing_log_fail():
