@@ -11,19 +11,17 @@ XFLOP_LOAD FLOP_LOAD FLOP_Q 0 VDD 0 sg13g2_dlhq_1
 
 * the maximum step stays at 1 ns whatever the period
 .tran 0.1n {stop_periods*period_ns*1e-9} 0 1n
-.save v(clk) v(vdd) v(flop_q) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
-+ v(q13) v(q14) v(q15) v(re) v(we) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
-+ v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(xdut.address_gate) v(xdut.data_gate_low)
-+ v(xdut.data_gate_high)
 
 * the stimulus names every cell's storage nodes in $storage
 .control
 set wr_singlescale
 set wr_vecnames
+set probes = ( v(clk) v(vdd) v(flop_q) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
++ v(q12) v(q13) v(q14) v(q15) v(re) v(we) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
++ v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(xdut.address_gate) v(xdut.data_gate_low)
++ v(xdut.data_gate_high) )
+save $probes
 run
-wrdata setup_hold.txt v(clk) v(vdd) v(flop_q) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
-+ v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(re) v(we) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4)
-+ v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(xdut.address_gate)
-+ v(xdut.data_gate_low) v(xdut.data_gate_high)
+wrdata setup_hold.txt $probes
 wrdata setup_hold_cells.txt $storage
 .endc

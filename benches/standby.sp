@@ -5,11 +5,12 @@ isalow standby bench: clock stopped low, array current from VDDA
 
 * the maximum step stays at 1 ns whatever the period
 .tran 0.1n {300e-9} 0 1n
-.save v(clk) v(vdd) i(vdda)
 
 .control
 set wr_singlescale
 set wr_vecnames
+set probes = ( v(clk) v(vdd) i(vdda) )
+save $probes
 run
-wrdata standby.txt v(clk) v(vdd) i(vdda)
+wrdata standby.txt $probes
 .endc

@@ -23,13 +23,13 @@ XDUT CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D
 
 * the maximum step stays at 1 ns whatever the period
 .tran 0.1n {stop_periods*period_ns*1e-9} 0 1n
-.save v(clk) v(vdd_sequencer) i(vdd_sequencer) i(vdda_sequencer) i(vdd_row) i(vdda_row) i(vdd_write_columns)
-+ i(vdda_write_columns) i(vdd_read_columns) i(vdda_read_columns) i(vdd_array) i(vdda_array)
 
 .control
 set wr_singlescale
 set wr_vecnames
+set probes = ( v(clk) v(vdd_sequencer) i(vdd_sequencer) i(vdda_sequencer) i(vdd_row) i(vdda_row)
++ i(vdd_write_columns) i(vdda_write_columns) i(vdd_read_columns) i(vdda_read_columns) i(vdd_array) i(vdda_array) )
+save $probes
 run
-wrdata supply.txt v(clk) v(vdd_sequencer) i(vdd_sequencer) i(vdda_sequencer) i(vdd_row) i(vdda_row)
-+ i(vdd_write_columns) i(vdda_write_columns) i(vdd_read_columns) i(vdda_read_columns) i(vdd_array) i(vdda_array)
+wrdata supply.txt $probes
 .endc
