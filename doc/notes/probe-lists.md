@@ -11,5 +11,5 @@ Fix: the deck names its probes once in a control variable, saves them with `save
 them with `wrdata FILE $probes`. The probes of a `.dc` sweep go in `$sweep` the same way. Saves in the control block
 and `.save` lines in the netlist add up, so the stimulus keeps its own `.save` of the storage nodes. The standby,
 read-bitline, hold, read, reset, reset pulse, setup and hold and supply benches were each run once at one corner
-before and after the change, with the schematic periphery, and every wrdata file and post log came out byte for byte
+before and after the change, with the extracted array, and every wrdata file and post log came out byte for byte
 the same. The pattern bench at tt 1.2 V 50 MHz wrote the same 74 columns and 0 bit errors.
