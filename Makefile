@@ -71,13 +71,15 @@ $(ARRAY_GDS): scripts/array_layout.py
 layout-png: $(ARRAY_GDS) scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(ARRAY_GDS) doc
 
-# Model records: fitted parameters at every corner, access against supply from 0.8 to 1.32 V, and its plot with the
-# transistor points of the sign-off run in SIGNOFF_RESULTS. Run by hand after `signoff run signoff/isalow.toml`.
+# Model records: fitted parameters at every corner, access against supply from 0.8 to 1.4 V, and its plot with the
+# transistor figures of the model bench runs in SIGNOFF_RESULTS (one folder of a sign-off run, or one model bench run
+# a corner). MODEL_RUNS, if given, names model bench runs whose fits are taken in place of new block runs.
 SIGNOFF_RESULTS ?= $(BUILD)/signoff/isalow
+MODEL_RUNS ?=
 model-records: all
-	$(PYTHON) scripts/model_records.py params $(BUILD)/records
+	$(PYTHON) scripts/model_records.py params $(BUILD)/records $(MODEL_RUNS)
 	$(PYTHON) scripts/model_records.py sweep $(BUILD)/records
-	$(PYTHON) scripts/plot_model.py doc/model_sweep.csv $(SIGNOFF_RESULTS) doc/plot_access.png
+	$(PYTHON) scripts/plot_model.py doc/model_sweep.csv doc/plot_access.png $(SIGNOFF_RESULTS)
 
 test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout matplotlib

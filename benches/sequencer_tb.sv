@@ -382,8 +382,7 @@ module sequencer_tb;
   end
 
   // Run
-  string params;
-  real   vdd_volts;
+  real vdd_volts;
 
   initial begin
     if (!$value$plusargs("vdd=%f", vdd_volts))

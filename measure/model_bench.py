@@ -1,4 +1,4 @@
-"""Model bench: block runs at three supplies, the fitted laws, the model in Icarus and a transistor read.
+"""Model bench: block runs at the fit supplies, the fitted laws, the model in Icarus and a transistor read.
 
 Run by sign-off as a command bench, once a corner, from the project's root:
 python3 -m measure.model_bench [--blocks-only] [--setup-hold model/setup_hold.csv]
@@ -8,6 +8,7 @@ import argparse
 import csv
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -27,8 +28,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import gen_stimulus  # noqa: E402
 import wire_ratio  # noqa: E402
 
-SUPPLIES = (0.9, 1.08, 1.32)
-BLOCKS = ("front", "bitline", "write", "cell", "leak")
+# The fit supplies stay off every compared supply (1.08, 1.2 and 1.32 V) and off 0.9 V, and span them, so the
+# comparison tests the laws between their points. The front block, the costly read through the macro top, runs at
+# four of them, one more than its laws' parameters.
+SUPPLIES = (0.8, 0.98, 1.14, 1.26, 1.4)
+FRONT_SUPPLIES = (0.8, 0.98, 1.14, 1.4)
+BLOCKS = ("bitline", "write", "cell", "leak")
+# The slow corners read in about 10 ns at 0.8 V, more than the high phase of a 20 ns clock.
+SLOW_SUPPLY, SLOW_PERIOD_NS, PERIOD_NS = 0.85, 40, 20
 FAR_WORD = 0xAAAA  # word 15, read in the front and bitline blocks
 DISCHARGING = [bit for bit in range(16) if not FAR_WORD >> bit & 1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -48,9 +55,16 @@ def environment(name):
     return value
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, deck):
     log = folder / (Path(deck).stem + ".log")
+    started = child_cpu_seconds()
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log.open("w"), stderr=subprocess.STDOUT)
+    print(f"cpu: {folder.name}/{deck} {child_cpu_seconds() - started:.1f} s", file=sys.stderr, flush=True)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice stopped on {folder / deck} (exit {result.returncode}), see {log}")
@@ -242,45 +256,89 @@ def blocks(folder, header, netlist, netlist_text):
     for volts in SUPPLIES:
         run = folder / f"blocks_{volts:.2f}"
         prepare(run, header, netlist, volts)
-        macro_top(run, netlist_text)
-        for block in BLOCKS:
+        names = BLOCKS + (("front",) if volts in FRONT_SUPPLIES else ())
+        for block in names:
             shutil.copy(ROOT / f"benches/model/{block}.sp", run / f"{block}.sp")
         logs = {block: run_ngspice(run, f"{block}.sp") for block in BLOCKS}
         cell = cell_figures(run, volts)
-        figures[volts] = {**front_figures(run, volts, cell["trip"]), **cell,
-                          **bitline_figures(run, volts, cell["trip"]), "standby_ua": leak_figure(logs["leak"])}
+        figures[volts] = {**cell, **bitline_figures(run, volts, cell["trip"]), "standby_ua": leak_figure(logs["leak"])}
+        if volts in FRONT_SUPPLIES:
+            macro_top(run, netlist_text)
+            period = SLOW_PERIOD_NS if volts < SLOW_SUPPLY else PERIOD_NS
+            (run / "model_front.inc").write_text(f".param period_ns={period}\n")
+            run_ngspice(run, "front.sp")
+            figures[volts].update(front_figures(run, volts, cell["trip"]))
     return figures
 
 
+FRONT_LAWS = ("seq", "dec", "fall", "sense", "lgate")
+
+
 def fit(figures, wl_ns, setup_ns, hold_ns):
-    volts = list(figures)
-    series = {name: [figures[v][name] * 1e9 for v in volts]
-              for name in ("seq", "dec", "fall", "lat", "sense", "lgate")}
+    """The parameters, the effective bitline capacitance at each supply, and the worst residual of each law in %."""
+    volts = sorted(figures)
+    front = [v for v in volts if "seq" in figures[v]]
     parameters = {"wl_ns": wl_ns, "setup_ns": setup_ns, "hold_ns": hold_ns}
-    for name, values in series.items():
-        parameters[f"{name}_k"], parameters[f"{name}_vt"], parameters[f"{name}_a"] = model_fit.delay_law(volts, values)
-    trips = [figures[v]["trip"] for v in volts]
+    residuals = {}
+
+    def series(name, supplies, scale=1.0):
+        return [figures[v][name] * scale for v in supplies]
+
+    for name in FRONT_LAWS:
+        values = series(name, front, 1e9)
+        law = model_fit.delay_law(front, values)
+        parameters[f"{name}_k"], parameters[f"{name}_vt"], parameters[f"{name}_a"] = law
+        residuals[name] = model_fit.worst_residual(front, values, lambda v: model_fit.delay(*law, v))
+
+    # The return from the far column is a wire of under a picosecond with no threshold in the block runs, so it is
+    # a straight line in the supply; a threshold law fitted one just below the lowest supply.
+    values = series("lat", front, 1e9)
+    parameters["lat_0"], parameters["lat_1"] = model_fit.linear(front, values)
+    residuals["lat"] = model_fit.worst_residual(front, values, lambda v: parameters["lat_0"] + parameters["lat_1"] * v)
+
+    trips = series("trip", volts)
     parameters["trip_0"], parameters["trip_1"] = model_fit.linear(volts, trips)
-    reads = [figures[v]["read_ua"] for v in volts]
-    parameters["iread_k"], parameters["iread_vt"], parameters["iread_a"] = model_fit.current_law(volts, reads)
+    residuals["trip"] = model_fit.worst_residual(volts, trips, lambda v: parameters["trip_0"] + parameters["trip_1"] * v)
+
+    reads = series("read_ua", volts)
+    current = model_fit.current_law(volts, reads)
+    parameters["iread_k"], parameters["iread_vt"], parameters["iread_a"] = current
+    residuals["iread"] = model_fit.worst_residual(volts, reads, lambda v: model_fit.current(*current, v))
+
     # One effective bitline capacitance for every supply, from the block's measured fall to the trip
     capacitances = [figures[v]["bitline"] * figures[v]["read_ua"] * 1e-6 / (v - figures[v]["trip"]) * 1e15
                     for v in volts]
     parameters["rbl_c_ff"] = float(np.mean(capacitances))
-    parameters["wm_0"], parameters["wm_1"], parameters["wm_2"] = model_fit.quadratic(
-        volts, [figures[v]["write_margin_mv"] for v in volts])
-    parameters["leak_0"], parameters["leak_1"], parameters["leak_2"] = model_fit.quadratic(
-        volts, [np.log(figures[v]["standby_ua"]) for v in volts])
-    return parameters, capacitances
+    residuals["bitline"] = model_fit.worst_residual(volts, series("bitline", volts, 1e9), lambda v: model_fit.bitline_time(
+        parameters["rbl_c_ff"], parameters["trip_0"] + parameters["trip_1"] * v, model_fit.current(*current, v), v))
+
+    margins = series("write_margin_mv", volts)
+    margin = model_fit.quadratic(volts, margins)
+    parameters["wm_0"], parameters["wm_1"], parameters["wm_2"] = margin
+    residuals["write_margin"] = model_fit.worst_residual(
+        volts, margins, lambda v: margin[0] + margin[1] * v + margin[2] * v * v)
+
+    standby = series("standby_ua", volts)
+    leak = model_fit.quadratic(volts, np.log(standby))
+    parameters["leak_0"], parameters["leak_1"], parameters["leak_2"] = leak
+    residuals["standby"] = model_fit.worst_residual(
+        volts, standby, lambda v: np.exp(leak[0] + leak[1] * v + leak[2] * v * v))
+    return parameters, capacitances, residuals
+
+
+def compile_model(binary, parameters_file):
+    """The model and its read harness, built with the fitted parameters' include."""
+    compiled = subprocess.run(["iverilog", "-g2012", f'-DISALOW_PARAMS="{Path(parameters_file).resolve()}"',
+                               "-o", str(binary), *[str(ROOT / name) for name in MODEL_SOURCES]],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"the model does not compile:\n{compiled.stdout}{compiled.stderr}")
 
 
 def run_model(folder, parameters_file, volts):
     binary = folder / "model.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / name) for name in MODEL_SOURCES]],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"the model does not compile:\n{compiled.stdout}{compiled.stderr}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+params={parameters_file}", f"+vdd={volts}"],
+    compile_model(binary, parameters_file)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+vdd={volts}"],
                             cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -328,19 +386,24 @@ def main(argv=None):
 
     setup_ns, hold_ns = setup_hold(args.setup_hold, corner)
     figures = blocks(folder, header, netlist, netlist_text)
-    parameters, capacitances = fit(figures, wordline_rc_ns(netlist_text), setup_ns, hold_ns)
-    parameters_file = folder / "model_params.txt"
+    parameters, capacitances, residuals = fit(figures, wordline_rc_ns(netlist_text), setup_ns, hold_ns)
+    parameters_file = folder / "isalow_params.svh"
     model_fit.write(parameters_file, parameters, [
         f"isalow model parameters at {corner}, fitted by measure/model_bench.py from block runs at "
-        + ", ".join(f"{v} V" for v in SUPPLIES)])
+        + ", ".join(f"{v} V" for v in SUPPLIES) + " (the read through the macro top at "
+        + ", ".join(f"{v} V" for v in FRONT_SUPPLIES) + ")"])
 
     for v in SUPPLIES:
+        print(f"rbl_c_{v:.2f}_ff = {capacitances[SUPPLIES.index(v)]:.3f}")
+    for v in FRONT_SUPPLIES:
         block_access = sum(figures[v][name] for name in ("seq", "dec", "bitline", "lgate", "sense"))
         print(f"block_access_{v:.2f}_ns = {block_access * 1e9:.4f}")
-        print(f"rbl_c_{v:.2f}_ff = {capacitances[SUPPLIES.index(v)]:.3f}")
         # The sequencer's testbench assumes that the replica rises before the wordline and falls after it.
         print(f"replica_lead_{v:.2f}_ns = {figures[v]['replica_lead'] * 1e9:.4f}")
         print(f"replica_lag_{v:.2f}_ns = {figures[v]['replica_lag'] * 1e9:.4f}")
+    for name, value in residuals.items():
+        print(f"fit_residual_{name}_pct = {value:.3f}")
+    print(f"fit_residual_worst_pct = {max(residuals.values()):.3f}")
     p = parameters
     trip = p["trip_0"] + p["trip_1"] * volts
     segments = {

@@ -1,6 +1,7 @@
-"""Supply laws of the access segments, fitted from block runs, and the model's parameter file."""
+"""Supply laws of the access segments, fitted from block runs, and the model's parameter include."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,13 +11,13 @@ class FitError(ValueError):
     """Block-run figures that no law of the expected form can describe."""
 
 
-# The model's parameter names, in the order the file lists them
+# The model's parameter names, in the order the include lists them
 PARAMETERS = [
     "seq_k", "seq_vt", "seq_a",
     "dec_k", "dec_vt", "dec_a",
     "wl_ns",
     "fall_k", "fall_vt", "fall_a",
-    "lat_k", "lat_vt", "lat_a",
+    "lat_0", "lat_1",
     "rbl_c_ff",
     "trip_0", "trip_1",
     "iread_k", "iread_vt", "iread_a",
@@ -28,40 +29,57 @@ PARAMETERS = [
 ]
 
 THRESHOLD_STEP = 1e-3  # volts, the grid on which the threshold of a law is searched
+THRESHOLD_LOW = -1.0
+THRESHOLD_CLEARANCE = 0.02  # volts that the threshold must stay below the lowest supply
 
 
-def _points(volts, values):
+def _points(volts, values, parameters):
     volts = np.asarray(volts, dtype=float)
     values = np.asarray(values, dtype=float)
     if volts.shape != values.shape or volts.ndim != 1:
         raise FitError("supplies and figures must be two lists of the same length")
-    if len(volts) < 3:
-        raise FitError(f"a law of three parameters needs three supplies, got {len(volts)}")
+    if len(volts) <= parameters:
+        raise FitError(f"a law of {parameters} parameters needs more supplies than that, got {len(volts)}")
     if len(set(volts.tolist())) != len(volts):
         raise FitError("the supplies must differ")
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+    if not np.all(np.isfinite(volts)) or not np.all(np.isfinite(values)):
+        raise FitError(f"not every figure is a number: {values.tolist()}")
+    return volts, values
+
+
+def _positive(volts, values, parameters):
+    volts, values = _points(volts, values, parameters)
+    if np.any(values <= 0):
         raise FitError(f"every figure must be positive: {values.tolist()}")
     return volts, values
 
 
 def _power_fit(volts, values):
-    """c, vt, s of ln(values) = c + s ln(V - vt), least squares over a grid of vt."""
+    """c, vt, s of ln(values) = c + s ln(V - vt), least squares in the logarithm over a grid of vt.
+
+    A best threshold at either end of the grid means that the points show no threshold of this form, and fails.
+    """
     logs = np.log(values)
+    grid = np.arange(THRESHOLD_LOW, volts.min() - THRESHOLD_CLEARANCE, THRESHOLD_STEP)
+    if len(grid) < 3:
+        raise FitError("no room for a threshold below the lowest supply")
     best = None
-    for vt in np.arange(-1.0, volts.min() - 0.02, THRESHOLD_STEP):
+    for index, vt in enumerate(grid):
         x = np.log(volts - vt)
         slope, intercept = np.polyfit(x, logs, 1)
         residual = float(np.sum((intercept + slope * x - logs) ** 2))
         if best is None or residual < best[0]:
-            best = (residual, intercept, vt, slope)
-    if best is None:
-        raise FitError("no threshold below the lowest supply")
+            best = (residual, intercept, vt, slope, index)
+    if best[4] == len(grid) - 1:
+        raise FitError(f"the threshold runs into the lowest supply of {volts.min()} V")
+    if best[4] == 0:
+        raise FitError(f"the threshold runs to the grid's end at {THRESHOLD_LOW} V")
     return best[1], best[2], best[3]
 
 
 def delay_law(volts, delays):
-    """k, vt, a of t = k V / (V - vt)^a through the points; exact through three that such a law can pass."""
-    volts, delays = _points(volts, delays)
+    """k, vt, a of t = k V / (V - vt)^a, least squares in the logarithm through four or more points."""
+    volts, delays = _positive(volts, delays, 3)
     c, vt, s = _power_fit(volts, delays / volts)
     return math.exp(c), vt, -s
 
@@ -73,8 +91,8 @@ def delay(k, vt, a, volts):
 
 
 def current_law(volts, currents):
-    """k, vt, a of I = k (V - vt)^a through the points."""
-    volts, currents = _points(volts, currents)
+    """k, vt, a of I = k (V - vt)^a, least squares in the logarithm through four or more points."""
+    volts, currents = _positive(volts, currents, 3)
     c, vt, s = _power_fit(volts, currents)
     return math.exp(c), vt, s
 
@@ -86,25 +104,31 @@ def current(k, vt, a, volts):
 
 
 def quadratic(volts, values):
-    """c0, c1, c2 of c0 + c1 V + c2 V^2 through three points (least squares through more)."""
-    volts = np.asarray(volts, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(volts) < 3 or volts.shape != values.shape or len(set(volts.tolist())) != len(volts):
-        raise FitError("a quadratic needs three distinct supplies")
-    if not np.all(np.isfinite(values)):
-        raise FitError(f"not every figure is a number: {values.tolist()}")
+    """c0, c1, c2 of c0 + c1 V + c2 V^2, least squares through four or more points."""
+    volts, values = _points(volts, values, 3)
     c2, c1, c0 = np.polyfit(volts, values, 2)
     return float(c0), float(c1), float(c2)
 
 
 def linear(volts, values):
-    """c0, c1 of c0 + c1 V, least squares."""
-    volts = np.asarray(volts, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(volts) < 2 or volts.shape != values.shape or len(set(volts.tolist())) != len(volts):
-        raise FitError("a line needs two distinct supplies")
+    """c0, c1 of c0 + c1 V, least squares through three or more points."""
+    volts, values = _points(volts, values, 2)
     c1, c0 = np.polyfit(volts, values, 1)
     return float(c0), float(c1)
+
+
+def worst_residual(volts, values, law):
+    """The largest of abs(law(V) - figure) / figure over the points, in %."""
+    volts = np.asarray(volts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if volts.shape != values.shape or volts.ndim != 1 or not len(volts):
+        raise FitError("supplies and figures must be two lists of the same length")
+    if not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise FitError(f"a residual needs nonzero figures: {values.tolist()}")
+    fitted = np.array([law(v) for v in volts], dtype=float)
+    if not np.all(np.isfinite(fitted)):
+        raise FitError("the law gives no number at a fit supply")
+    return float(np.max(np.abs(fitted - values) / np.abs(values)) * 100)
 
 
 def effective_current(bitline, discharge, low, high):
@@ -135,33 +159,42 @@ def bitline_time(c_ff, trip, read_ua, volts):
     return c_ff * 1e-15 * (volts - trip) / (read_ua * 1e-6) * 1e9
 
 
+INCLUDE_LINE = re.compile(r"localparam real (\w+) = (\S+);")
+
+
 def write(path, parameters, comments=()):
+    """The parameters as a SystemVerilog include of localparam lines, which the model takes at compile time."""
     missing = [name for name in PARAMETERS if name not in parameters]
     extra = [name for name in parameters if name not in PARAMETERS]
     if missing or extra:
         raise FitError(f"parameters missing {missing}, unknown {extra}")
-    lines = [f"# {comment}" for comment in comments]
+    lines = [f"// {comment}" for comment in comments]
     for name in PARAMETERS:
         value = float(parameters[name])
         if not math.isfinite(value):
             raise FitError(f"{name} is not a number")
-        lines.append(f"{name} {value:.9g}")
+        lines.append(f"localparam real {name} = {value:.9g};")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read(path):
     parameters = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
+        line = line.split("//", 1)[0].strip()
         if not line:
             continue
-        fields = line.split()
-        if len(fields) != 2 or fields[0] not in PARAMETERS:
+        match = INCLUDE_LINE.fullmatch(line)
+        if not match or match.group(1) not in PARAMETERS:
             raise FitError(f"{path}:{number}: not a parameter line: {line!r}")
+        if match.group(1) in parameters:
+            raise FitError(f"{path}:{number}: {match.group(1)} given a second time")
         try:
-            parameters[fields[0]] = float(fields[1])
+            value = float(match.group(2))
         except ValueError:
-            raise FitError(f"{path}:{number}: not a number: {fields[1]!r}") from None
+            raise FitError(f"{path}:{number}: not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise FitError(f"{path}:{number}: not a finite number: {match.group(2)!r}")
+        parameters[match.group(1)] = value
     missing = [name for name in PARAMETERS if name not in parameters]
     if missing:
         raise FitError(f"{path}: missing {', '.join(missing)}")

@@ -29,27 +29,14 @@ module isalow (
   localparam int REPLICA_SENSE = 37;
   localparam int LATCH_GATE = 38;
   localparam int LINES = 39;
-  localparam int NAMES = 33;
 
-  // Parameter file
-  string param_names [0:NAMES-1];
-  real   param_values [0:NAMES-1];
-  bit    param_given [0:NAMES-1];
-  bit    params_loaded;
-
-  real seq_k, seq_vt, seq_a;
-  real dec_k, dec_vt, dec_a;
-  real wl_ns;
-  real fall_k, fall_vt, fall_a;
-  real lat_k, lat_vt, lat_a;
-  real rbl_c_ff;
-  real trip_0, trip_1;
-  real iread_k, iread_vt, iread_a;
-  real sense_k, sense_vt, sense_a;
-  real lgate_k, lgate_vt, lgate_a;
-  real wm_0, wm_1, wm_2;
-  real leak_0, leak_1, leak_2;
-  real setup_ns, hold_ns;
+  // Fitted parameters
+  // The corner is chosen at compile time: -DISALOW_PARAMS='"model/params/tt.svh"' names one corner's include.
+`ifdef ISALOW_PARAMS
+`include `ISALOW_PARAMS
+`else
+  $fatal(1, "isalow model: no parameter include (-DISALOW_PARAMS)");
+`endif
 
   // Figures at VDD
   real t_seq_ns, t_dec_ns, t_fall_ns, t_lat_ns, t_bl_ns, t_sense_ns, t_lgate_ns;
@@ -215,7 +202,9 @@ module isalow (
     t_seq_ns = alpha_law(seq_k, seq_vt, seq_a, volts);
     t_dec_ns = alpha_law(dec_k, dec_vt, dec_a, volts);
     t_fall_ns = alpha_law(fall_k, fall_vt, fall_a, volts);
-    t_lat_ns = alpha_law(lat_k, lat_vt, lat_a, volts);
+    t_lat_ns = lat_0 + lat_1 * volts;
+    if (!(t_lat_ns >= 0.0))
+      $fatal(1, "isalow model: the latch enable's return is %g ns at VDD %g V", t_lat_ns, volts);
     t_sense_ns = alpha_law(sense_k, sense_vt, sense_a, volts);
     t_lgate_ns = alpha_law(lgate_k, lgate_vt, lgate_a, volts);
     trip_v = trip_0 + trip_1 * volts;
@@ -266,105 +255,19 @@ module isalow (
     laws_ready = 1;
   endtask
 
-  // Parameter file
-  function automatic int param_index(input string name);
-    for (int index = 0; index < NAMES; index++)
-      if (param_names[index] == name)
-        return index;
-    return -1;
-  endfunction
-
-  function automatic bit is_blank(input string text);
-    for (int position = 0; position < text.len(); position++)
-      if (text[position] != " " && text[position] != "\t" && text[position] != "\n" && text[position] != "\r")
-        return 0;
-    return 1;
-  endfunction
-
-  function automatic real param(input string name);
-    return param_values[param_index(name)];
-  endfunction
-
-  task automatic load_params();
-    string path, text, body, name, extra;
-    real   value;
-    int    file, count, index, line_number, cut;
-
-    param_names = '{"seq_k", "seq_vt", "seq_a", "dec_k", "dec_vt", "dec_a", "wl_ns", "fall_k", "fall_vt", "fall_a",
-                    "lat_k", "lat_vt", "lat_a", "rbl_c_ff", "trip_0", "trip_1", "iread_k", "iread_vt", "iread_a",
-                    "sense_k", "sense_vt", "sense_a", "lgate_k", "lgate_vt", "lgate_a", "wm_0", "wm_1", "wm_2",
-                    "leak_0", "leak_1", "leak_2", "setup_ns", "hold_ns"};
-    for (index = 0; index < NAMES; index++)
-      param_given[index] = 0;
-
-    if (!$value$plusargs("params=%s", path))
-      $fatal(1, "isalow model: no parameter file (+params=FILE)");
-    file = $fopen(path, "r");
-    if (file == 0)
-      $fatal(1, "isalow model: cannot open parameter file %s", path);
-
-    line_number = 0;
-    while ($fgets(text, file) > 0) begin
-      line_number += 1;
-      cut = text.len();
-      for (int position = 0; position < text.len(); position++)
-        if (text[position] == "#" && cut == text.len())
-          cut = position;
-      body = "";
-      if (cut > 0)
-        body = text.substr(0, cut - 1);
-      if (is_blank(body))
-        continue;
-      count = $sscanf(body, "%s %f %s", name, value, extra);
-      if (count != 2)
-        $fatal(1, "isalow model: %s line %0d is not 'name value': %s", path, line_number, body);
-      if (value != value || value > 1.0e30 || value < -1.0e30)
-        $fatal(1, "isalow model: %s line %0d has no finite value", path, line_number);
-      index = param_index(name);
-      if (index < 0)
-        $fatal(1, "isalow model: %s line %0d names an unknown parameter %s", path, line_number, name);
-      if (param_given[index])
-        $fatal(1, "isalow model: %s line %0d gives %s a second time", path, line_number, name);
-      param_values[index] = value;
-      param_given[index] = 1;
-    end
-    $fclose(file);
-
-    for (index = 0; index < NAMES; index++)
-      if (!param_given[index])
-        $fatal(1, "isalow model: %s lacks %s", path, param_names[index]);
-
-    seq_k = param("seq_k"); seq_vt = param("seq_vt"); seq_a = param("seq_a");
-    dec_k = param("dec_k"); dec_vt = param("dec_vt"); dec_a = param("dec_a");
-    wl_ns = param("wl_ns");
-    fall_k = param("fall_k"); fall_vt = param("fall_vt"); fall_a = param("fall_a");
-    lat_k = param("lat_k"); lat_vt = param("lat_vt"); lat_a = param("lat_a");
-    rbl_c_ff = param("rbl_c_ff");
-    trip_0 = param("trip_0"); trip_1 = param("trip_1");
-    iread_k = param("iread_k"); iread_vt = param("iread_vt"); iread_a = param("iread_a");
-    sense_k = param("sense_k"); sense_vt = param("sense_vt"); sense_a = param("sense_a");
-    lgate_k = param("lgate_k"); lgate_vt = param("lgate_vt"); lgate_a = param("lgate_a");
-    wm_0 = param("wm_0"); wm_1 = param("wm_1"); wm_2 = param("wm_2");
-    leak_0 = param("leak_0"); leak_1 = param("leak_1"); leak_2 = param("leak_2");
-    setup_ns = param("setup_ns"); hold_ns = param("hold_ns");
-    params_loaded = 1;
-  endtask
-
   initial begin
     laws_ready = 0;
-    params_loaded = 0;
-    load_params();
     wait (VDD > 0.0);
     update_laws();
   end
 
   always @(VDD)
-    if (params_loaded && VDD > 0.0)
+    if (VDD > 0.0)
       update_laws();
 
   always @(posedge CLK)
     if (!laws_ready)
-      $fatal(1, "isalow model: clock before the laws are set (parameter file and VDD)");
+      $fatal(1, "isalow model: clock before the laws are set (VDD)");
 
   // Storage
   logic [15:0] memory [0:WORDS-1];

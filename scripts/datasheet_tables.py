@@ -74,7 +74,7 @@ def tables(results, params):
     lines += ["", "| Corner | Model at 1.08 V (ns) | Read bench at 1.08 V (ns) | Error |", "|---|---|---|---|"]
     transistors = read_bench(results)
     for corner in CORNERS:
-        model = model_fit.access(model_fit.read(params / f"{corner}.txt"), 1.08)
+        model = model_fit.access(model_fit.read(params / f"{corner}.svh"), 1.08)
         error = abs(model - transistors[corner]) / transistors[corner] * 100
         lines.append(f"| {corner} | {model:.3f} | {transistors[corner]:.3f} | {error:.1f}% |")
     return "\n".join(lines)

@@ -27,10 +27,10 @@ def results(tmp_path, skip=None):
     params = tmp_path / "params"
     params.mkdir()
     values = {name: 1.0 for name in model_fit.PARAMETERS}
-    values.update(seq_vt=0.4, dec_vt=0.4, fall_vt=0.4, lat_vt=0.4, sense_vt=0.4, lgate_vt=0.4, iread_vt=0.4,
+    values.update(seq_vt=0.4, dec_vt=0.4, fall_vt=0.4, sense_vt=0.4, lgate_vt=0.4, iread_vt=0.4,
                   trip_0=0.0, trip_1=0.6, rbl_c_ff=20.0, iread_k=10.0, iread_a=1.0, wl_ns=0.0)
     for corner in datasheet_tables.CORNERS:
-        model_fit.write(params / f"{corner}.txt", values)
+        model_fit.write(params / f"{corner}.svh", values)
     return folder, params
 
 

@@ -7,26 +7,31 @@ from pathlib import Path
 
 import pytest
 
+from measure import model_fit
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-PARAMS = CASES / "model_params.txt"
+PARAMS = CASES / "model_params.svh"
 HARNESS = ROOT / "benches" / "model_read_tb.sv"
 MODEL = [ROOT / "model" / "isalow.sv", ROOT / "rtl" / "isalow_sequencer.sv"]
 STUB = [CASES / "model_stub.sv"]
 
 
-def compile_harness(folder, sources):
+def compile_harness(folder, sources, params=None, check=True):
     # A missing simulator fails the test, never skips it.
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are needed"
     program = folder / "read.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(HARNESS), *map(str, sources)],
-                   check=True, capture_output=True, text=True)
-    return program
+    define = [f'-DISALOW_PARAMS="{params}"'] if params else []
+    result = subprocess.run(["iverilog", "-g2012", *define, "-o", str(program), str(HARNESS), *map(str, sources)],
+                            capture_output=True, text=True)
+    if check:
+        assert result.returncode == 0, result.stdout + result.stderr
+    return program if result.returncode == 0 else None
 
 
 @pytest.fixture(scope="module")
 def model_program(tmp_path_factory):
-    return compile_harness(tmp_path_factory.mktemp("model"), MODEL)
+    return compile_harness(tmp_path_factory.mktemp("model"), MODEL, PARAMS)
 
 
 @pytest.fixture(scope="module")
@@ -41,12 +46,7 @@ def run(program, *plusargs):
 
 
 def read_params(path):
-    params = {}
-    for line in path.read_text().splitlines():
-        fields = line.split("#")[0].split()
-        if fields:
-            params[fields[0]] = float(fields[1])
-    return params
+    return model_fit.read(path)
 
 
 def alpha(params, name, volts):
@@ -73,7 +73,7 @@ def test_hand_set_params_give_round_figures_at_1v08():
 
 @pytest.mark.parametrize("volts", [1.08, 1.32])
 def test_model_access_follows_the_laws(model_program, volts):
-    status, figures = run(model_program, f"+params={PARAMS}", f"+vdd={volts}")
+    status, figures = run(model_program, f"+vdd={volts}")
     assert status == 0
     access, margin, standby = expected(read_params(PARAMS), volts)
     assert float(figures["model_access_ns"]) == pytest.approx(access, rel=0.01)
@@ -83,58 +83,62 @@ def test_model_access_follows_the_laws(model_program, volts):
 
 
 def test_access_is_slower_at_the_lower_supply(model_program):
-    low = run(model_program, f"+params={PARAMS}", "+vdd=1.08")[1]
-    high = run(model_program, f"+params={PARAMS}", "+vdd=1.32")[1]
+    low = run(model_program, "+vdd=1.08")[1]
+    high = run(model_program, "+vdd=1.32")[1]
     assert float(low["model_access_ns"]) > float(high["model_access_ns"]) * 1.1
 
 
 def test_latch_gate_segment_adds_to_the_access(model_program, tmp_path):
     # A slower latch gate law (0.675 ns in place of 0.45 ns at 1.08 V) moves the access by the difference alone.
     text = PARAMS.read_text()
-    assert "lgate_vt 0.36" in text
-    slower = tmp_path / "params.txt"
-    slower.write_text(text.replace("lgate_vt 0.36", "lgate_vt 0.6", 1))
-    base = float(run(model_program, f"+params={PARAMS}", "+vdd=1.08")[1]["model_access_ns"])
-    status, figures = run(model_program, f"+params={slower}", "+vdd=1.08")
+    assert "lgate_vt = 0.36;" in text
+    slower = tmp_path / "params.svh"
+    slower.write_text(text.replace("lgate_vt = 0.36;", "lgate_vt = 0.6;", 1))
+    base = float(run(model_program, "+vdd=1.08")[1]["model_access_ns"])
+    status, figures = run(compile_harness(tmp_path, MODEL, slower), "+vdd=1.08")
     assert status == 0
     assert expected(read_params(slower), 1.08)[0] - expected(read_params(PARAMS), 1.08)[0] == pytest.approx(0.225)
     assert float(figures["model_access_ns"]) - base == pytest.approx(0.225, rel=0.01)
 
 
+# An include that the model cannot take stops its compilation. A name that the model does not know compiles, so the
+# include's reader refuses it (test_model_fit).
 GARBLED = {
-    "not_a_number": ("seq_k 0.4", "seq_k fast"),
-    "trailing_text": ("dec_k 0.3", "dec_k 0.3x"),
-    "unknown_name": ("wl_ns 0.0001", "wl_ns 0.0001\nwl_ps 0.1"),
-    "missing_name": ("hold_ns 0.1", ""),
-    "missing_latch_gate": ("lgate_vt 0.36", ""),
-    "given_twice": ("seq_a 1", "seq_a 1\nseq_a 2"),
-    "no_value": ("trip_0 0.11", "trip_0"),
+    "not_a_number": ("seq_k = 0.4;", "seq_k = fast;"),
+    "trailing_text": ("dec_k = 0.3;", "dec_k = 0.3x;"),
+    "missing_name": ("localparam real hold_ns = 0.1;", ""),
+    "missing_latch_return": ("localparam real lat_1 = 0;", ""),
+    "given_twice": ("localparam real seq_a = 1;", "localparam real seq_a = 1;\nlocalparam real seq_a = 2;"),
+    "no_value": ("trip_0 = 0.11;", "trip_0;"),
 }
 
 
 @pytest.mark.parametrize("case", sorted(GARBLED))
-def test_garbled_params_stop_the_model(model_program, tmp_path, case):
+def test_garbled_params_stop_the_model(tmp_path, case):
     old, new = GARBLED[case]
     text = PARAMS.read_text()
     assert old in text
-    garbled = tmp_path / "params.txt"
+    garbled = tmp_path / "params.svh"
     garbled.write_text(text.replace(old, new, 1))
-    status, figures = run(model_program, f"+params={garbled}", "+vdd=1.08")
-    assert status != 0
-    assert "model_access_ns" not in figures
+    assert compile_harness(tmp_path, MODEL, garbled, check=False) is None
 
 
-def test_missing_params_stop_the_model(model_program, tmp_path):
-    status, figures = run(model_program, f"+params={tmp_path / 'none.txt'}", "+vdd=1.08")
-    assert status != 0
-    assert "model_access_ns" not in figures
-    status, figures = run(model_program, "+vdd=1.08")
+def test_missing_params_stop_the_model(tmp_path):
+    assert compile_harness(tmp_path, MODEL, tmp_path / "none.svh", check=False) is None
+    assert compile_harness(tmp_path, MODEL, check=False) is None
+
+
+def test_negative_latch_return_stops_the_model(tmp_path):
+    # lat_0 + lat_1 V is -0.024 ns at 1.08 V
+    slope = tmp_path / "params.svh"
+    slope.write_text(PARAMS.read_text().replace("lat_1 = 0;", "lat_1 = -0.3;", 1))
+    status, figures = run(compile_harness(tmp_path, MODEL, slope), "+vdd=1.08")
     assert status != 0
     assert "model_access_ns" not in figures
 
 
 def test_missing_supply_stops_the_harness(model_program):
-    status, figures = run(model_program, f"+params={PARAMS}")
+    status, figures = run(model_program)
     assert status != 0
     assert "model_access_ns" not in figures
 

@@ -212,32 +212,61 @@ def test_setup_hold_of_one_corner(tmp_path):
         model_bench.setup_hold(tmp_path / "none.csv", "tt")
 
 
-def law_figures():
-    """Block figures at the three supplies from known laws: each delay k V / (V - 0.4)^1.3 s with its own k."""
-    ks = {"seq": 1.0, "dec": 0.4, "fall": 0.5, "lat": 0.01, "sense": 0.3, "lgate": 0.6}
+def law_figures(scatter=None):
+    """Block figures from known laws: each delay k V / (V - 0.4)^1.3 ns with its own k, the front's at its own
+    supplies, and the latch enable's return 0.5 ps + 0.1 ps/V. scatter scales one figure at one supply."""
+    ks = {"seq": 1.0, "dec": 0.4, "fall": 0.5, "sense": 0.3, "lgate": 0.6}
     figures = {}
     for volts in model_bench.SUPPLIES:
-        row = {name: k * volts / (volts - 0.4) ** 1.3 * 1e-9 for name, k in ks.items()}
-        row.update(trip=0.6 * volts, read_ua=20.0 * (volts - 0.4) ** 1.5, write_margin_mv=300 * volts,
-                   standby_ua=0.1 * volts)
+        row = dict(trip=0.6 * volts, read_ua=20.0 * (volts - 0.4) ** 1.5, write_margin_mv=300 * volts,
+                   standby_ua=0.1 * np.exp(2.0 * volts))
         # 20 fF from the precharged level to the trip
         row["bitline"] = 20e-15 * 0.4 * volts / (row["read_ua"] * 1e-6)
+        if volts in model_bench.FRONT_SUPPLIES:
+            row.update({name: k * volts / (volts - 0.4) ** 1.3 * 1e-9 for name, k in ks.items()})
+            row["lat"] = (0.5 + 0.1 * volts) * 1e-12
         figures[volts] = row
+    if scatter:
+        name, volts, factor = scatter
+        figures[volts][name] *= factor
     return ks, figures
 
 
-def test_fit_takes_the_latch_gate_law(tmp_path):
+def test_fit_takes_every_law(tmp_path):
     ks, figures = law_figures()
-    parameters, capacitances = model_bench.fit(figures, 0.001, 0.05, 0.06)
+    parameters, capacitances, residuals = model_bench.fit(figures, 0.001, 0.05, 0.06)
     for name, k in ks.items():
         law = [parameters[f"{name}_{part}"] for part in ("k", "vt", "a")]
         assert model_fit.delay(*law, 1.2) == pytest.approx(k * 1.2 / 0.8 ** 1.3, rel=2e-3), name
-    assert capacitances == pytest.approx([20.0] * 3)
-    model_fit.write(tmp_path / "params.txt", parameters)
+    assert parameters["lat_0"] + parameters["lat_1"] * 1.2 == pytest.approx(0.62e-3, rel=1e-6)
+    assert capacitances == pytest.approx([20.0] * len(model_bench.SUPPLIES))
+    assert max(residuals.values()) < 0.05
+    assert sorted(residuals) == sorted([*model_bench.FRONT_LAWS, "lat", "trip", "iread", "bitline", "write_margin",
+                                        "standby"])
+    model_fit.write(tmp_path / "params.svh", parameters)
     # the access is the six segments, the latch gate's among them
-    delays = sum(ks.values()) - ks["fall"] - ks["lat"]
+    delays = sum(ks.values()) - ks["fall"]
     expected = delays * 1.2 / 0.8 ** 1.3 + 0.001 + 20e-15 * 0.48 / (20e-6 * 0.8 ** 1.5) * 1e9
     assert model_fit.access(parameters, 1.2) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("name, volts, law", [("sense", 1.14, "sense"), ("bitline", 1.26, "bitline"),
+                                              ("trip", 0.98, "trip"), ("lat", 1.4, "lat")])
+def test_fit_residual_names_the_law_that_misses(name, volts, law):
+    # one figure 6% high: its law misses somewhere by a few %, and every other law stays exact
+    _, figures = law_figures(scatter=(name, volts, 1.06))
+    _, _, residuals = model_bench.fit(figures, 0.001, 0.05, 0.06)
+    assert 1.0 < residuals[law] < 6.0
+    others = {key: value for key, value in residuals.items() if key != law and key not in ("bitline",)}
+    assert max(others.values()) < 0.05
+
+
+def test_fit_refuses_a_front_law_at_three_supplies():
+    _, figures = law_figures()
+    for name in model_bench.FRONT_LAWS + ("lat", "replica_lead", "replica_lag"):
+        figures[1.14].pop(name, None)
+    with pytest.raises(model_fit.FitError):
+        model_bench.fit(figures, 0.001, 0.05, 0.06)
 
 
 def block_netlist(leave_out=()):

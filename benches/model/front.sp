@@ -2,7 +2,8 @@ isalow model block: one read of word 15 through the macro top, the extracted arr
 .include model_run.inc
 .include macro.inc
 .include model_ic.inc
-.param period_ns=20
+* the clock period, which the bench sets for the supply
+.include model_front.inc
 
 * reset released in the low phase, one read of word 15 at the rising edge
 VCLK CLK_SRC 0 PWL(0 0 {0.5*period_ns*1e-9} 0 {0.5*period_ns*1e-9+1e-10} {vdd} {period_ns*1e-9} {vdd}
