@@ -6,7 +6,7 @@ two cases (R1 and R2). A second round at the first circuit's review ran sequence
 did not contain, measured its run times and read the plan's new sections, and added DR10 to DR17. A third round came
 with the model, the sequencer's views and the flow, and added DR18 to DR20. A fourth round, at the review of the built
 specification, ran worst-case data and sequences on the landed macro; its findings on the supply current, the
-periphery's wires and the precharge clearance are DR21, DR22, DR24 and DR26. Each finding below is kept with its
+periphery's wires, the model's fit and the precharge clearance are DR21 to DR24 and DR26. Each finding below is kept with its
 failing case, its severity, the fix, and the test or run that covers it. "In place" means the covering test or run
 exists and runs in CI now; "pending" means it waits for a part that is not built yet and stands in
 ``signoff/pending``.
@@ -234,6 +234,20 @@ exists and runs in CI now; "pending" means it waits for a part that is not built
      - In place: every macro bench. With the wires at the drawn lengths and the three levers of DR21 the zeros drew
        100.56 uA; the read access at ss_cold and 1.08 V is 3.07 ns against 2.64 ns before, of which the replica-timed
        latch enable is most (doc/notes/replica-latch-enable.md).
+   * - DR23
+     - risks a check
+     - Each access law had three parameters fitted at 0.9, 1.08 and 1.32 V, so it passed exactly through its block
+       runs, and ss_cold, sf_cold and fs_hot (1.08 V) and ff_hot (1.32 V) were compared at those supplies. The 0.5 to
+       3.8% errors measured the segmentation, not the laws. The latch enable's return, a wire of under a picosecond,
+       fitted a threshold of 0.81 to 0.88 V and stopped ``make model-records`` at 0.8 V.
+     - Every law is fitted by least squares at supplies that no comparison uses, with more supplies than parameters:
+       the read through the macro top at 0.8, 0.98, 1.14 and 1.4 V, the other blocks at those and 1.26 V. The bench
+       prints each law's worst residual, the threshold search fails at the end of its grid, the latch enable's
+       return is a straight line in the supply, and the model is compiled with the fitted parameters as an include
+       (doc/notes/model-fit-points.md).
+     - In place: ``model_access_agreement`` at every corner. The model bench on 92dd989 gave 1.6% at tt, 2.1% at
+       ss_cold, 1.3% at ff_hot, 1.8% at sf_cold and 1.0% at fs_hot. The worst residual of an access law was 4.4%
+       (the bitline segment at sf_cold), and 6.9% of the latch enable's return (fs_hot), which is not in the access.
    * - DR24
      - minor
      - The precharge clearance counted a precharge gate as off until VDD/2, but the PMOS conducts from VDD - abs(Vtp).

@@ -64,7 +64,7 @@ access budget at every corner, the energy of each block group and the figures a 
 | Held one above the sense trip | 150 mV at least | 569.6 mV (trip 750 mV) | ff_hot 1.32 V 50 MHz | extracted array | rbl_leak |
 | Array standby current | 1.5 uA at most | 1.05 uA | ff_hot 1.32 V, every word holding zeros | extracted array | standby |
 | Average supply current, worst data | 100 uA at most (our aim 90 uA) | 86.5 uA (checkerboard 81.7 uA) | tt 1.2 V 50 MHz | extracted array | supply |
-| Model access against the transistors | within 10% | 2.3% at most | ss_cold (tt 1.2%, ff_hot 1.3%, sf_cold 1.2%, fs_hot 1.3%), each corner's supply | model and extracted array | model |
+| Model access against the transistors | within 10% | 2.1% at most | ss_cold (tt 1.6%, ff_hot 1.3%, sf_cold 1.8%, fs_hot 1.0%), each corner's supply, laws fitted off it; model bench runs on 92dd989 | model and extracted array | model |
 | Sequencer testbench around the model | 0 failed checks | 0 of 12,301 | random reads, writes, idles, double requests and resets | RTL in the model | sequencer |
 | Reset test of the mapped netlist | 0 unknown outputs | 0 | every output bit after reset, kit cell models | mapped netlist | sequencer |
 | Stock OpenROAD flow: routing | 0 violations | 0 | | routed sequencer | flow |
@@ -113,6 +113,7 @@ stored word. The macro benches run at reltol 1e-3, except read and the model ben
 | pattern, 0.8 V, 200 ns | 1 | 1,642 |
 | pattern, 1.08 V and 1.2 V, 20 ns | 6 | 916 to 1,215 (tt 1.2 V 1,015) |
 | model: block runs at three supplies, fit, Icarus, transistor read | 5 | 365 to 402 |
+| model on 92dd989: blocks at five fit supplies, the front at four, by `signoff sim`, CPU seconds | 5 | 1,052 to 1,196 |
 | read, 1.08 V | 5 | 137 to 161 |
 | hold, 1.08 V and 1.32 V | 6 | 166 to 205 |
 | reset_pulse, 1.08 V and 0.9 V | 10 | 80 to 112 |
@@ -128,6 +129,10 @@ stored word. The macro benches run at reltol 1e-3, except read and the model ben
 The pattern, read and reset_pulse runs each sweep a spare PMOS of each precharge size for abs(Vtp), 141 points of
 the whole macro, about 5 s a run (doc/notes/vtp-sweep-cost.md). The supply bench runs 22 cycles for its two patterns,
 and the model bench's front block is a read through the macro top, each about half again their earlier cost.
+The model bench at the fit supplies of DR23 was timed by itself with other runs on the machine: at tt it took 1,052 CPU
+seconds against 779 s for the three-supply bench in the same conditions. Of the 1,052 s the read through the macro
+top took 500 s at four supplies, the bitline block 219 s and the standby block 95 s at five, and the transistor read
+207 s.
 
 ## Ports
 
@@ -210,12 +215,18 @@ on transistors (doc/setup_hold.rst).
 The access time is the sum of the budget's segments: the sequencer (CLK to RD_PH, through the read precharge's release
 and its return), the decoder and wordline driver, the wordline's RC, the read bitline's fall to the sense trip, the
 replica column's sense, gate and line to the latch enable at the far column, and the latch and output buffer. Each
-segment is a law t = k V / (V - Vt)^a, and the bitline segment is
-C_RBL (VDD - trip) / I_read. The model bench (`measure/model_bench.py`, decks in `benches/model/`) simulates the blocks
-through sign-off's netlist at the corner, at 0.9, 1.08 and 1.32 V (the sequencer, decoder, replica and latch segments
-from one read of word 15 through the macro top), fits the laws, writes the parameter file, runs the
-model in Icarus at the corner's supply, and reads the farthest word on the transistors with the extracted array. The
-row `model_access_agreement` holds the two within 10% at every corner. The datasheet (doc/datasheet.md) opens with the
+segment is a law t = k V / (V - Vt)^a, and the bitline segment is C_RBL (VDD - trip) / I_read. The model bench
+(`measure/model_bench.py`, decks in `benches/model/`) simulates the blocks through sign-off's netlist at the corner,
+fits the laws by least squares, and writes them as a SystemVerilog include (`localparam real` lines) with which the
+model is compiled (`-DISALOW_PARAMS='"model/params/tt.svh"'`). It then runs the model in Icarus at the corner's
+supply and reads the farthest word on the transistors with the extracted array. The row `model_access_agreement`
+holds the two within 10% at every corner.
+
+The fit supplies stay off the compared ones (1.08, 1.2 and 1.32 V) and span them, so the row tests the laws between
+their points. The read through the macro top, which gives the sequencer, decoder, replica and latch segments, runs at
+0.8, 0.98, 1.14 and 1.4 V, and the bitline, cell and standby blocks at those and 1.26 V, one supply more than each
+law's parameters at least. The bench prints each law's worst relative residual (`fit_residual_*_pct`) and the worst
+of them all (`fit_residual_worst_pct`). The datasheet (doc/datasheet.md) opens with the
 segments at every corner.
 
 ## Sequencer views
@@ -264,6 +275,7 @@ doc/design_review.rst with its failing case, its fix and what covers it. In shor
 | DR20 | Latch gates over the kit's fanout limit | three gates, flow timing, `hold_*` |
 | DR21 | Supply over the limit on the worst data | supply bench on the zeros pattern, `supply_current`, `supply_current_aim` |
 | DR22 | Periphery wires estimated for a smaller array | wire sections at the drawn lengths in every macro bench |
+| DR23 | Model compared at its own fit points | fits at 0.8 to 1.4 V off the compared supplies, residuals printed, `model_access_agreement` |
 | DR24 | Precharge clearance taken at VDD/2 | clearance per port at VDD - abs(Vtp), `precharge_clearance_*`, `reset_pulse_clearance_*` |
 | DR26 | The plan's three levers left no supply margin | energy split, small input latches, datasheet energy table |
 
@@ -291,8 +303,9 @@ writes the table of estimate against extraction after `signoff extract signoff/i
 `make setup-hold` runs the setup and hold bench (records/isalow_records.toml, outside sign-off) at every corner for
 a fixed list of windows and writes model/setup_hold.csv and doc/setup_hold.rst. `make cell-plots` draws the bit
 cell's hold butterfly and write margin spread at 0.9 V (doc/plot_butterfly.png, doc/plot_write_margin.png) from
-fresh runs. After a sign-off run of the macro, `make model-records` fits the model at every corner into model/params,
-runs it from 0.8 to 1.32 V into doc/model_sweep.csv and draws doc/plot_access.png with that run's transistor reads,
+fresh runs. After a sign-off run of the macro, `make model-records` fits the model at every corner into model/params
+(or takes the fits of the model bench runs named in MODEL_RUNS), runs it from 0.8 to 1.4 V into doc/model_sweep.csv
+and draws doc/plot_access.png with the model bench's block runs and transistor reads in SIGNOFF_RESULTS,
 and `python3 scripts/datasheet_tables.py build/signoff/isalow` writes the datasheet's access tables from the run.
 
 ## Files
