@@ -34,7 +34,7 @@ import wire_ratio  # noqa: E402
 SUPPLIES = (0.8, 0.98, 1.14, 1.26, 1.4)
 FRONT_SUPPLIES = (0.8, 0.98, 1.14, 1.4)
 BLOCKS = ("bitline", "write", "cell", "leak")
-# The slow corners read in about 10 ns at 0.8 V, more than the high phase of a 20 ns clock.
+# ss_cold reads in about 11 ns at 0.8 V, more than the high phase of a 20 ns clock.
 SLOW_SUPPLY, SLOW_PERIOD_NS, PERIOD_NS = 0.85, 40, 20
 FAR_WORD = 0xAAAA  # word 15, read in the front and bitline blocks
 DISCHARGING = [bit for bit in range(16) if not FAR_WORD >> bit & 1]
