@@ -16,9 +16,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import model_fit  # noqa: E402
+from measure import corners, model_fit  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+CORNERS = list(corners())
 SUPPLIES = [round(0.80 + 0.02 * step, 2) for step in range(31)]
 PERIOD_NS = 200  # 5 MHz, the stretch point's clock, so that every supply of the sweep can read
 PARAMS = ROOT / "model/params"
