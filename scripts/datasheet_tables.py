@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The datasheet's access tables, written into doc/datasheet.md from a sign-off run of signoff/isalow.toml.
+"""The datasheet's generated tables (access, setup and hold, energy, run time), written into doc/datasheet.md from a
+sign-off run of signoff/isalow.toml.
 
 python3 scripts/datasheet_tables.py SIGNOFF_RESULTS [--check] [doc/datasheet.md]
 SIGNOFF_RESULTS is the folder that the run leaves (build/signoff/isalow).
@@ -93,6 +94,37 @@ def energy(results):
     return "\n".join(lines)
 
 
+def spans(folder):
+    """Seconds from the first file to the last of each run folder below folder, keyed by the folder's parts."""
+    found = {}
+    for log in sorted(folder.rglob("*.log.cmd")):
+        run = log.parent
+        times = [entry.stat().st_mtime for entry in run.iterdir() if entry.is_file()]
+        found[run.relative_to(folder).parts] = max(times) - min(times)
+    return found
+
+
+def run_time(results):
+    """Runs, seconds a run and CPU minutes of each bench and planted fault of a sign-off run."""
+    if not (results / "faults").is_dir():
+        raise TableError(f"no planted faults in {results}, so not a whole sign-off run")
+    groups = {}
+    for parts, seconds in spans(results / "spec").items():
+        groups.setdefault(parts[0], []).append(seconds)
+    for parts, seconds in spans(results / "faults").items():
+        groups.setdefault(f"fault {parts[0]}", []).append(seconds)
+    if not any(name for name in groups if not name.startswith("fault ")):
+        raise TableError(f"no run folders under {results / 'spec'}")
+    lines = ["| Bench | Runs | Seconds a run | CPU minutes |", "|---|---|---|---|"]
+    for name, seconds in sorted(groups.items(), key=lambda item: -sum(item[1])):
+        low, high = min(seconds), max(seconds)
+        each = f"{low:,.0f}" if round(low) == round(high) else f"{low:,.0f} to {high:,.0f}"
+        lines.append(f"| {name} | {len(seconds)} | {each} | {sum(seconds) / 60:,.1f} |")
+    total = sum(sum(seconds) for seconds in groups.values())
+    lines.append(f"| Total | {sum(len(seconds) for seconds in groups.values())} | | {total / 60:,.1f} |")
+    return "\n".join(lines)
+
+
 def setup_hold(path):
     rows = list(csv.DictReader(line for line in Path(path).open() if not line.startswith("#")))
     if sorted(row["corner"] for row in rows) != sorted(CORNERS):
@@ -130,6 +162,7 @@ def main():
         updated = replace(document, "access", tables(args.results, args.params))
         updated = replace(updated, "setup and hold", setup_hold(SETUP_HOLD))
         updated = replace(updated, "energy", energy(args.results))
+        updated = replace(updated, "run time", run_time(args.results))
     except (TableError, FigureError, OSError, model_fit.FitError) as error:
         sys.exit(f"datasheet_tables: {error}")
     if args.check:

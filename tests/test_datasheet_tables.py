@@ -109,3 +109,51 @@ def test_energy_groups_that_miss_the_total_fail(tmp_path):
 def test_energy_without_a_supply_log_fails(tmp_path):
     with pytest.raises(datasheet_tables.TableError, match="supply bench"):
         datasheet_tables.energy(tmp_path)
+
+
+def run_folder(root, parts, start, seconds, log="run.log"):
+    """A run folder whose deck is written at start and whose last output comes seconds later."""
+    import os
+    folder = root.joinpath(*parts)
+    folder.mkdir(parents=True)
+    for name, when in (("run.sp", start), (f"{log}.cmd", start), (log, start + seconds)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (when, when))
+
+
+def test_run_time_sums_each_bench_and_fault(tmp_path):
+    results = tmp_path / "results"
+    run_folder(results / "spec", ["pattern", "tt_vdd_1.2"], 1000, 900)
+    run_folder(results / "spec", ["pattern", "ss_cold_vdd_0.9"], 5000, 1500)
+    run_folder(results / "spec", ["read", "tt"], 2000, 120)
+    run_folder(results / "spec", ["model", "tt"], 3000, 600, log="command.log")
+    run_folder(results / "faults", ["busy_dropped", "spec", "sequencer", "tt"], 9000, 30)
+    table = datasheet_tables.run_time(results).splitlines()
+    assert table[2] == "| pattern | 2 | 900 to 1,500 | 40.0 |"
+    assert table[3] == "| model | 1 | 600 | 10.0 |"
+    assert table[4] == "| read | 1 | 120 | 2.0 |"
+    assert table[5] == "| fault busy_dropped | 1 | 30 | 0.5 |"
+    assert table[6] == "| Total | 5 | | 52.5 |"
+
+
+def test_run_time_orders_benches_by_cpu_in_either_order(tmp_path):
+    for first, second in ((100, 700), (700, 100)):
+        results = tmp_path / f"results_{first}"
+        run_folder(results / "spec", ["alpha", "tt"], 0, first)
+        run_folder(results / "spec", ["beta", "tt"], 0, second)
+        (results / "faults").mkdir()
+        rows = datasheet_tables.run_time(results).splitlines()[2:4]
+        assert rows[0].startswith("| alpha" if first > second else "| beta")
+
+
+def test_run_time_without_runs_fails(tmp_path):
+    (tmp_path / "results/spec").mkdir(parents=True)
+    (tmp_path / "results/faults").mkdir(parents=True)
+    with pytest.raises(datasheet_tables.TableError, match="no run folders"):
+        datasheet_tables.run_time(tmp_path / "results")
+
+
+def test_run_time_of_a_run_without_faults_fails(tmp_path):
+    run_folder(tmp_path / "results/spec", ["read", "tt"], 0, 100)
+    with pytest.raises(datasheet_tables.TableError, match="no planted faults"):
+        datasheet_tables.run_time(tmp_path / "results")

@@ -1,0 +1,69 @@
+# CI's CPU time and the maximum step
+
+The whole sign-off run of f40626e spent about 346 CPU minutes in its run folders before the planted faults, and the
+pattern runs alone took 71% of it. A pattern run at 0.9 V and 100 ns took a quarter longer than one at 1.08 V and
+20 ns, although both run the same 66 accesses, because the decks held the maximum step at 1 ns whatever the period.
+Between the edges of a 100 ns cycle nothing moves, yet the solver had to take a point at least every nanosecond.
+
+Fix: the macro benches take a maximum step of a tenth of the period, at least 1 ns (2 ns at 20 ns, 10 ns at 100 ns,
+20 ns at 200 ns), and the standby bench, whose clock stops after two cycles, takes 10 ns. We looked at four other
+levers and kept none of them, because each either moved a figure past its tolerance or stopped a run.
+
+## Trials on a short sequence
+
+Each trial ran the first 16 of the pattern's 66 cycles at ss_cold, one thread, with the netlist of 5d67da0 and the
+extracted array. The tolerances are those of the reltol comparison: 3% for times, 3 mV for margins, 2% for currents
+and no change in any bit. Eight to eleven runs shared the machine's eight cores, so the CPU seconds are rough, while
+the time points are exact.
+
+| Condition | Change | Time points | CPU s | Order margin (ns) | Clearance (ns) |
+|---|---|---|---|---|---|
+| 0.9 V, 100 ns | none (1 ns step) | 2,920 | 567 | 1.1418 | 0.6612 |
+| | 5 ns step | 1,892 | 476 | 1.1417 | 0.6612 |
+| | 10 ns step | 1,802 | 474 | 1.1417 | 0.6612 |
+| | vntol 1e-5, abstol 1e-10 | 2,919 | 551 | 1.1418 | 0.6611 |
+| | trapezoidal, 10 ns step | stopped | | | |
+| 1.08 V, 20 ns | none (1 ns step) | 1,785 | 466 | 0.5729 | 0.3069 |
+| | 2 ns step | 1,685 | 467 | 0.5729 | 0.3056 |
+| | trtol 14 | 1,369 | 400 | 0.5460 | 0.2597 |
+| | reltol 2e-3 | 1,369 | 410 | 0.5459 | 0.2596 |
+| | trtol 30 | stopped | | | |
+| | trapezoidal | 1,288 | 399 | 0.6743 | 0.3657 |
+| | wire sections merged | 1,918 | 491 | 0.5483 | 0.2981 |
+
+- Looser truncation (trtol 14, or reltol 2e-3, which gave the same points) took 23% of the points off but moved the
+  write port's clearance by 15%, far past 3%.
+- Trapezoidal integration took 28% of the points off and moved both interlock figures by about 18% the other way.
+  At 0.9 V it stopped with "Timestep too small" at 1,550.75 ns, and trtol 30 stopped at 31.19 ns, both on
+  xdut.xseq.xn0.net4, the inner node of the sg13g2_and2_1 of CLK and RST_N. A 160-access march at ss_cold and
+  1.08 V stops at the same node with the options that sign-off uses, so these options wait for that cause.
+- vntol and abstol ten times looser changed neither the points nor a figure, so with nothing to gain we did not run
+  the standby and held-one benches with them.
+- A netlist with each line's wire sections merged into one net carrying their capacitance (written for this trial
+  only) took more points, not fewer, and moved the margins by 3 to 4% because each far-end return becomes the driven
+  net itself. So the wire loads' nodes cost nothing that shows.
+
+The per-point cost is set by device evaluation, about 28 ms a Newton iteration (measured on a one-cycle copy of the
+0.9 V deck), with 2,048 of the devices in the array. The time therefore goes into the edges, about 110 points a cycle
+at either period once the step is free, and the step between edges was the only lever that kept every figure.
+
+## Comparison of whole runs
+
+Each macro bench ran once at its worst corner before (5d67da0, in an unchanged tree) and after (6c9129d), one thread
+each, with 8 to 11 runs on the machine. Every figure is the same to its printed digit except those shown.
+
+| Bench | Condition | Figure | Before | After | Time points | CPU s |
+|---|---|---|---|---|---|---|
+| read | ss_cold, 1.08 V, 20 ns | access_ns | 3.0676 | 3.0677 | 1,181 to 1,145 | 323 to 312 |
+| rbl_leak | ff_hot, 1.32 V, 20 ns | rbl_margin_mv | 569.61 | 569.61 | 403 to 382 | 255 to 224 |
+| standby | ff_hot, 1.32 V | array_standby_ua | 1.0503 | 1.0503 | 408 to 160 | 253 to 173 |
+| hold | ff_hot, 1.32 V, 20 ns | hold_margin_ns | 0.0825 | 0.0825 | 1,018 to 967 | 526 to 485 |
+| reset_pulse | ff_hot, 0.9 V, 100 ns | order_margin_ns | 0.4249 | 0.4247 | 1,027 to 579 | 172 to 149 |
+| | | second_wordline_peak | 0.0304 | 0.0303 | | |
+| supply | tt, 1.2 V, 20 ns | supply_avg_ua | 86.466 | 86.471 | 2,655 to 2,542 | 665 to 655 |
+
+The pattern runs at ss_cold, 0.9 V and 100 ns and at tt, 0.8 V and 200 ns did not finish within the bench's
+45 minutes before the change with 10 to 11 runs on the machine (2,170 and 2,154 CPU s when they were stopped). After
+it they finished in 1,972 and 1,742 CPU s with 8,362 and 7,909 points, no bit error, an order margin of 1.1417 and
+0.9837 ns and a write port clearance of 0.6547 and 0.5326 ns. The 16-cycle trials above are their comparison. The
+figures of every corner in the sign-off run come out in the datasheet's run-time section and the README's results.
