@@ -42,24 +42,25 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
      - blocks
      - PRE_B = CLK or IDLE_FB turned the precharge off when idle, so a read of 1 after a read of 0 returned 0, and
        reset could not start the precharge in a high phase.
-     - PRE_B = RST_N and (CLK or BUSY_FB). Every phase line and LAT_EN includes CLK and PRE_FB.
-     - In place: pattern and read (reads of 1 after 0 in every column) and standby (clock stopped low, precharge on).
-       Pending: the sequencer's own bench, which checks PRE_B in every state.
+     - PRE_B = RST_N and (CLK or BUSY_FB). Every phase line and LAT_EN includes CLK and PRE_FB. Since DR21 each port
+       has its own line, PRE_R_B and PRE_W_B, each held by its own port's replica.
+     - In place: pattern and read (reads of 1 after 0 in every column), standby (clock stopped low, precharge on) and
+       the sequencer bench, which checks each precharge line in every state.
    * - DR4
      - loses data
      - RST_N released in a high phase while the request latches held WE = 1 gave a 0.2 ns wordline pulse and a half
        written word.
      - RST_N clears RE_Q and WE_Q, and the run latch (R1) holds off any access until CLK has been low.
      - In place: the reset bench, a transistor run that releases RST_N at four points of a high phase with a write of
-       inverted data requested and reads every word back (row ``reset_release``). Pending: the sequencer bench.
+       inverted data requested and reads every word back (row ``reset_release``), and the sequencer bench, which
+       releases reset in every phase.
    * - DR5
      - blocks CI
      - A pattern run of 64 cycles was under-budgeted, and a ``.tran`` step tied to the period made a 0.9 V run 80
        minutes long.
-     - Every macro deck gives ``.tran`` a maximum step of 1 ns. Every run uses the KLU solver and starts every cell
-       from a stored word (DR12).
-     - In place: the run time of each bench and of the whole CI run, in the README's table of run times. The longest
-       pattern run (0.8 V, 200 ns) took 1,574 s and the whole ``.ci/run`` 2,817 s (5e8082f), inside the 60-minute bound.
+     - Every macro deck gives ``.tran`` a maximum step that never shrinks with the period, now a tenth of the period
+       and at least 1 ns (DR31). Every run uses the KLU solver and starts every cell from a stored word (DR12).
+     - In place: the run time of each bench and of the whole CI run, in the datasheet's run-time table.
    * - DR6
      - risks CI
      - Planted faults rerun their row at every corner, which the CI budget left out.
@@ -107,8 +108,8 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
        ss_cold 1.08 V and ff_hot 1.32 V took the request presented after the edge: a read of word 14 became a read of
        15, a read of 15 a write of 15, and an idle cycle a read. The input latches closed on the buffered PRE_B, 0.49
        to 0.51 ns after CLK at ss_cold.
-     - The input latches open only while CLK is low and PRE_B is low, and close at the rising CLK edge through two
-       sg13g2_nor2_2 gates of CLK and PRE_B, each driving 11 latch gates.
+     - The input latches open only while CLK is low and PRE_B is low, and close at the rising CLK edge through NOR
+       gates of CLK and PRE_B, now three gates of 8, 8 and 6 latches of the hand-written latch block (DR20, DR26).
      - In place: the hold bench, whose inputs come from sg13g2_dfrbp_1 flip-flops on the macro's CLK with no hold
        buffer, in rows ``hold_1v08`` (every corner) and ``hold_1v32`` (ff_hot). It also prints the flip-flop's
        clock-to-output, the latch gates' closing delay and their difference.
@@ -117,8 +118,9 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
      - A 2 ns RST_N pulse in the high phase of a write cleared the address and data latches under the open write
        wordline, and the precharge came on 241 ps (ff_hot, 1.32 V) and 565 ps (fs_hot, 0.9 V) before that wordline
        was down.
-     - RST_N enters every phase line and LAT_EN beside CLK, PRE_B = (RST_N and CLK) or BUSY_FB, and reset clears
-       only RE_Q and WE_Q. The word under an interrupted write is undefined.
+     - RST_N enters every phase line and LAT_EN beside CLK, each precharge line is (RST_N and CLK and its request) or
+       its own port's replica, and reset clears only RE_Q and WE_Q. The word under an interrupted write is
+       undefined.
      - In place: the reset pulse bench (a pulse in the high phase of a write and one in a low phase, every cell's
        storage nodes checked at the end) in rows ``reset_pulse_words_*``, ``reset_pulse_wordlines_*`` and
        ``reset_pulse_clearance_*`` at every corner, at 1.08 V and 50 MHz and at 0.9 V and 10 MHz.
@@ -132,7 +134,7 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
        locked rows list the longest runs first. The macro benches run at reltol 1e-3, after the comparison with
        5e-4 in ``doc/notes/reltol.md``. The read bench keeps 5e-4, because its precharge clearance moved by 3.9%
        there, past the 3% stated before the runs.
-     - In place: the README's table of run times, from the clean-clone CI run.
+     - In place: the datasheet's run-time table, from the clean-clone CI run.
    * - DR13
      - minor
      - The write pull-downs were to leave at most 10 mV on the write bitline at 0.9 V, ss_cold. At sf_cold and 0.9 V
@@ -149,7 +151,7 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
        sixteen words would be 20 to 34 cycles long.
      - ``.ic`` and KLU below 1 V, reltol 1e-3, and short new benches: the reset benches load the words with ``.ic``
        and read the storage nodes.
-     - In place: the README's table of run times and the CI wall time.
+     - In place: the datasheet's run-time table and the CI wall time.
    * - DR15
      - risks a check
      - The C-only extraction has no RC ladder, so a probe of the estimate's far-end nodes (``rwl3_far_l``) finds no
@@ -167,9 +169,8 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
        while on transistors the precharge overlaps the write wordline by about 0.6 ns.
      - The model runs the sequencer's RTL with each wordline and replica line delayed after its phase line, and a word
        whose wordline is open under the precharge, or under a moving latched address or data, becomes unknown.
-     - In place: the sequencer bench (``sequencer.failures``, 0 of 8,233 checks on the RTL), with the replica and
-       wordline delays drawn over the range of the model's block runs, and the planted fault
-       ``busy_dropped``, which gives 2,197 failed checks.
+     - In place: the sequencer bench (``sequencer.failures``, 0 of 12,301 checks on the RTL), with the replica and
+       wordline delays drawn over the range of the model's block runs, and the planted fault ``busy_dropped``.
    * - DR17
      - risks a check
      - The stock flow synthesises the RTL again with its own mapping (stacks of three that our synthesis bars) and
@@ -281,6 +282,18 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
      - In place: the supply bench's energy split (``energy_*_pj``), the datasheet's energy table, and
        doc/notes/supply-worst-data.md with each attempt. The hold rows and the sequencer's flow cover the new latch
        gates.
+   * - DR31
+     - risks CI
+     - The built macro's CI spent about 340 CPU minutes in its run folders, 2,817 to 3,679 s of wall time on 8
+       cores, and the 64-word bank adds about 80 more. A 0.9 V pattern run at 100 ns took a quarter longer than a
+       20 ns one, because the 1 ns maximum step set at least 100 time points a cycle between the edges.
+     - The maximum step is a tenth of the period, at least 1 ns. Looser truncation, trapezoidal integration, looser
+       vntol and abstol and merged wire sections were tried and left out (doc/notes/run-time-cut.md).
+     - Not met. The clean-clone CI run of f097a22 spent 644 CPU minutes in its run folders and took 5,396 s on a
+       machine on which unchanged benches ran 1.6 to 1.9 times slower than in the run of f40626e. Scaled by that
+       factor the pattern runs cost about 15% less and the model bench, fitted at five supplies for DR23, about 50%
+       more, so the total is about where it was. The datasheet's run-time table gives every bench, and the note gives
+       the trials and the before and after comparison of every macro bench.
 
 6T read SNM and the interlock
 -----------------------------

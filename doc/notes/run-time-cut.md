@@ -66,4 +66,14 @@ The pattern runs at ss_cold, 0.9 V and 100 ns and at tt, 0.8 V and 200 ns did no
 45 minutes before the change with 10 to 11 runs on the machine (2,170 and 2,154 CPU s when they were stopped). After
 it they finished in 1,972 and 1,742 CPU s with 8,362 and 7,909 points, no bit error, an order margin of 1.1417 and
 0.9837 ns and a write port clearance of 0.6547 and 0.5326 ns. The 16-cycle trials above are their comparison. The
-figures of every corner in the sign-off run come out in the datasheet's run-time section and the README's results.
+figures of every corner in the sign-off run are in the datasheet and the README's results.
+
+## The whole sign-off run
+
+The clean-clone CI run of f097a22 spent 644 CPU minutes in its run folders, 375 of them in the twelve pattern runs
+and 86 in the model bench, and took 5,396 s. Benches whose work did not change ran 1.6 to 1.9 times as long as in the
+run of f40626e, so the machine, not the design, sets most of that. Scaled by about 1.8, the pattern runs cost about
+15% less than before, while the model bench's fit at five supplies costs about 50% more and the read path bench adds
+5 CPU minutes, so the total is about where it was. The cut of a quarter is not reached. What is left to try is the
+cause of the stop on the inner node of the and2 gate, which would let trapezoidal integration and a looser truncation
+be judged on their accuracy alone, and fewer block runs in the model bench.

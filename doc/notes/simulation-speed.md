@@ -12,7 +12,7 @@ runs at every supply only because every cell starts from a stored word (see "Tim
 Every macro bench has a limit of 45 minutes. With KLU a whole pattern run at ss_cold, 0.9 V and 100 ns took 1,430 s of
 CPU at reltol 5e-4 and 1,210 s at 1e-3 (the pattern pair of the reltol comparison). While the runs below 1 V still
 took the sparse solver, they needed 47 to 80 minutes with eight runs at a time (ff_hot at 0.9 V the longest, 4,431 and
-4,782 s in two whole runs), and the pattern bench's limit was raised to 110 minutes until KLU came back. The README's
+4,782 s in two whole runs), and the pattern bench's limit was raised to 110 minutes until KLU came back. The datasheet's
 table of run times gives each bench's time in a whole sign-off run.
 
 The macro benches give `.tran` a maximum step of a tenth of the period, at least 1 ns, because nothing moves between
