@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's generated tables (access, setup and hold, energy, run time), written into doc/datasheet.md from a
+"""The datasheet's generated tables (access, residual, setup and hold, energy, run time), written into doc/datasheet.md from a
 sign-off run of signoff/isalow.toml.
 
 python3 scripts/datasheet_tables.py SIGNOFF_RESULTS [--check] [doc/datasheet.md]
@@ -30,13 +30,34 @@ class TableError(ValueError):
 def budget(results):
     rows = []
     for corner in CORNERS:
-        logs = list((results / "spec/model").glob(f"{corner}*/command.log"))
-        if len(logs) != 1:
-            raise TableError(f"{len(logs)} model bench logs at {corner}, not one")
-        rows.append((corner, read_figures(logs[0], [
+        rows.append((corner, read_figures(model_log(results, corner), [
             "model_supply_v", *[f"segment_{name}_ns" for name in SEGMENTS],
             "model_access_ns", "transistor_access_ns", "access_error_pct"])))
     return rows
+
+
+LAWS = [("seq", "Sequencer"), ("dec", "Decoder and driver"), ("fall", "Wordline fall"), ("bitline", "Bitline to trip"),
+        ("trip", "Sense trip"), ("iread", "Read current"), ("lgate", "Replica to latch enable"),
+        ("sense", "Latch and output"), ("lat", "Latch enable return (LAT_FB)"), ("write_margin", "Write margin"),
+        ("standby", "Standby current")]
+
+
+def model_log(results, corner):
+    logs = list((results / "spec/model").glob(f"{corner}*/command.log"))
+    if len(logs) != 1:
+        raise TableError(f"{len(logs)} model bench logs at {corner}, not one")
+    return logs[0]
+
+
+def residuals(results):
+    """Worst relative residual of each law at its fit points, in %, at every corner."""
+    found = {corner: read_figures(model_log(results, corner), [f"fit_residual_{law}_pct" for law, _ in LAWS])
+             for corner in CORNERS}
+    lines = ["| Law | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for law, title in LAWS:
+        lines.append(f"| {title} | " + " | ".join(f"{found[corner][f'fit_residual_{law}_pct']:.2f}"
+                                                  for corner in CORNERS) + " |")
+    return "\n".join(lines)
 
 
 def read_bench(results):
@@ -160,6 +181,7 @@ def main():
     try:
         document = args.datasheet.read_text()
         updated = replace(document, "access", tables(args.results, args.params))
+        updated = replace(updated, "residual", residuals(args.results))
         updated = replace(updated, "setup and hold", setup_hold(SETUP_HOLD))
         updated = replace(updated, "energy", energy(args.results))
         updated = replace(updated, "run time", run_time(args.results))

@@ -157,3 +157,21 @@ def test_run_time_of_a_run_without_faults_fails(tmp_path):
     run_folder(tmp_path / "results/spec", ["read", "tt"], 0, 100)
     with pytest.raises(datasheet_tables.TableError, match="no planted faults"):
         datasheet_tables.run_time(tmp_path / "results")
+
+
+def test_residual_table_gives_each_law_at_each_corner(tmp_path):
+    folder, _ = results(tmp_path)
+    for number, corner in enumerate(datasheet_tables.CORNERS):
+        log = next((folder / "spec/model").glob(f"{corner}*/command.log"))
+        lines = [f"fit_residual_{law}_pct = {index + number / 10:.3f}" for index, (law, _) in enumerate(datasheet_tables.LAWS)]
+        log.write_text(log.read_text() + "\n".join(lines) + "\n")
+    table = datasheet_tables.residuals(folder).splitlines()
+    assert table[0] == "| Law | " + " | ".join(datasheet_tables.CORNERS) + " |"
+    assert table[2] == "| Sequencer | 0.00 | 0.10 | 0.20 | 0.30 | 0.40 |"
+    assert table[-1] == "| Standby current | 10.00 | 10.10 | 10.20 | 10.30 | 10.40 |"
+
+
+def test_residual_table_without_a_law_fails(tmp_path):
+    folder, _ = results(tmp_path)
+    with pytest.raises(FigureError, match="fit_residual_seq_pct"):
+        datasheet_tables.residuals(folder)
