@@ -61,6 +61,7 @@ each, with 8 to 11 runs on the machine. Every figure is the same to its printed 
 | reset_pulse | ff_hot, 0.9 V, 100 ns | order_margin_ns | 0.4249 | 0.4247 | 1,027 to 579 | 172 to 149 |
 | | | second_wordline_peak | 0.0304 | 0.0303 | | |
 | supply | tt, 1.2 V, 20 ns | supply_avg_ua | 86.466 | 86.471 | 2,655 to 2,542 | 665 to 655 |
+| reset | tt, 1.2 V, 20 ns | reset_bit_errors | 0 | 0 | 3,140 after, not counted before | 747 to 809 |
 
 The pattern runs at ss_cold, 0.9 V and 100 ns and at tt, 0.8 V and 200 ns did not finish within the bench's
 45 minutes before the change with 10 to 11 runs on the machine (2,170 and 2,154 CPU s when they were stopped). After
