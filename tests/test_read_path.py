@@ -29,23 +29,21 @@ def run(tmp_path, **parameters):
     return figures, result.stdout + result.stderr
 
 
-def test_read_zero_margin_is_trip_less_bitline_at_close(tmp_path):
-    figures, _ = run(tmp_path, stored=0, trip=0.55, open_rbl=0.9, close_rbl=0.1, q_end=0)
-    assert figures["read_zero_margin_mv"] == pytest.approx(450, abs=2)
-    assert figures["read_zero_bit_errors"] == 0
-    assert "held_one_margin_mv" not in figures
+@pytest.mark.parametrize("stored, close_rbl, q_end, name, other, margin", [
+    (0, 0.1, 0, "read_zero", "held_one", 450),
+    (1, 0.8, 1.0, "held_one", "read_zero", 250),
+])
+def test_margin_is_taken_against_the_trip_at_close(tmp_path, stored, close_rbl, q_end, name, other, margin):
+    figures, _ = run(tmp_path, stored=stored, trip=0.55, open_rbl=0.9 if not stored else 1.0, close_rbl=close_rbl,
+                     q_end=q_end)
+    assert figures[f"{name}_margin_mv"] == pytest.approx(margin, abs=2)
+    assert figures[f"{name}_bit_errors"] == 0
+    assert f"{other}_margin_mv" not in figures
 
 
 def test_read_zero_below_trip_at_open_only_is_negative(tmp_path):
     figures, _ = run(tmp_path, stored=0, trip=0.55, open_rbl=0.1, close_rbl=0.8, q_end=0)
     assert figures["read_zero_margin_mv"] == pytest.approx(-250, abs=2)
-
-
-def test_held_one_margin_is_bitline_at_close_less_trip(tmp_path):
-    figures, _ = run(tmp_path, stored=1, trip=0.55, open_rbl=1.0, close_rbl=0.8, q_end=1.0)
-    assert figures["held_one_margin_mv"] == pytest.approx(250, abs=2)
-    assert figures["held_one_bit_errors"] == 0
-    assert "read_zero_margin_mv" not in figures
 
 
 def test_trip_follows_the_sense_output(tmp_path):
