@@ -14,7 +14,7 @@ STDCELL_LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQUENCER_RTL = rtl/isalow_sequencer.sv
 SEQUENCER = $(BUILD)/rtl/isalow_sequencer
 
-STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse setup_hold
+STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse setup_hold march
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
 .PHONY: all clean test crossings layout-png setup-hold cell-plots model-records

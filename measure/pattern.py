@@ -75,6 +75,36 @@ def access_time(time, clock, outputs, reads, vdd, previous, address=None):
     return worst
 
 
+
+def cycle_windows(time, clock, vdd, count):
+    """(start, end) of each of count cycles, from its rising edge to the next one or to the end of the run."""
+    edges = clock_edges(time, clock, vdd)
+    if len(edges) != count:
+        raise MeasureError(f"{len(edges)} rising clock edges for {count} cycles")
+    return list(zip(edges, list(edges[1:]) + [float(np.asarray(time, float)[-1])]))
+
+
+def output_move(time, clock, outputs, cycles, vdd):
+    """Largest move of any Q in a cycle that reads nothing, from its level at that cycle's rising edge, in volts.
+
+    Q holds its last read through writes and idle cycles, so any move there is a fault of the output latch.
+    """
+    if len(outputs) != 16:
+        raise MeasureError(f"{len(outputs)} outputs, expected 16")
+    time = np.asarray(time, float)
+    held = [index for index, cycle in enumerate(cycles) if cycle.op not in ("read", "both")]
+    if not held:
+        raise MeasureError("no cycle without a read, so Q has nothing to hold")
+    windows = cycle_windows(time, clock, vdd, len(cycles))
+    worst = 0.0
+    for index in held:
+        start, end = windows[index]
+        inside = (time >= start) & (time <= end)
+        for output in outputs:
+            output = np.asarray(output, float)
+            worst = max(worst, float(np.max(np.abs(output[inside] - at(time, output, start)))))
+    return worst
+
 def _above_any(time, lines, level):
     if not lines:
         raise MeasureError("no wordline given")

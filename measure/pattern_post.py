@@ -1,10 +1,12 @@
 """Figures of the pattern bench, from the table that its deck writes."""
 
 import os
+import sys
 from pathlib import Path
 
 from . import sequence
-from .pattern import bit_errors, order_margin, precharge_clearance, threshold_voltage
+from .pattern import bit_errors, cycle_windows, order_margin, output_move, precharge_clearance, threshold_voltage
+from .storage import second_wordline_peak
 from .waves import read_wrdata
 
 
@@ -65,11 +67,29 @@ def print_interlock(margin, vtp, clearance):
 def main(folder, cycles, name):
     table = read_wrdata(Path(folder) / f"{name}.txt", MACRO)
     vdd = float(table["v(vdd)"].mean())
-    errors = bit_errors(table["time"], table["v(clk)"], columns(table, "q", 16), sequence.reads(cycles), vdd)
+    outputs = columns(table, "q", 16)
+    errors = bit_errors(table["time"], table["v(clk)"], outputs, sequence.reads(cycles), vdd)
     interlock = ordering(folder, table, vdd)
     print(f"bit_errors = {errors}")
     print_interlock(*interlock)
+    return table, vdd, outputs
+
+
+def march(folder):
+    """The pattern's figures for the march, with the largest Q move outside a read and the second wordline."""
+    cycles = sequence.march()
+    table, vdd, outputs = main(folder, cycles, "march")
+    time, clock = table["time"], table["v(clk)"]
+    windows = cycle_windows(time, clock, vdd, len(cycles))
+    wordlines = [table[name] for name in WORDLINES]
+    print(f"output_move_mv = {output_move(time, clock, outputs, cycles, vdd) * 1e3:.2f}")
+    print(f"second_wordline_peak = {second_wordline_peak(time, wordlines, windows, vdd):.4f}")
 
 
 if __name__ == "__main__":
-    main(os.environ["SIGNOFF_DIR"], sequence.pattern(), "pattern")
+    if sys.argv[1:] == ["march"]:
+        march(os.environ["SIGNOFF_DIR"])
+    elif sys.argv[1:]:
+        sys.exit("usage: python3 -m measure.pattern_post [march]")
+    else:
+        main(os.environ["SIGNOFF_DIR"], sequence.pattern(), "pattern")

@@ -96,6 +96,27 @@ def standby_contents():
     return [0x0000] * WORDS
 
 
+
+def march():
+    """March C- word-wide on solid words: any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0).
+
+    160 accesses between two idle cycles. Every read follows a write of the inverse into another word or an access
+    of the same word, so a read that takes a neighbour's word or a stale Q shows as bit errors.
+    """
+    up, down = range(WORDS), range(WORDS - 1, -1, -1)
+    cycles = [Cycle("idle")] + [Cycle("write", word, 0x0000) for word in up]
+    for order, before, after in ((up, 0x0000, MASK), (up, MASK, 0x0000), (down, 0x0000, MASK), (down, MASK, 0x0000)):
+        for word in order:
+            cycles += [Cycle("read", word, before), Cycle("write", word, after)]
+    cycles += [Cycle("read", word, 0x0000) for word in up]
+    cycles.append(Cycle("idle"))
+    return cycles
+
+
+def march_contents():
+    """All ones, so the first element's writes flip every cell."""
+    return [MASK] * WORDS
+
 # Supply patterns: a name, the first averaged cycle and how many are averaged. Each pattern opens with two warm-up
 # accesses of its own, so every averaged cycle follows a cycle of the same pattern.
 SUPPLY_AVERAGED = 8

@@ -1,0 +1,30 @@
+isalow march bench: March C- word-wide on solid words through the whole macro, 160 accesses
+.include macro.inc
+.include ../build/stim/march.inc
+.param vdd=1.2 period_ns=20
+
+.include spares.inc
+
+* maximum step a tenth of the period, at least 1 ns
+* Between the edges nothing moves, so a long period costs no more time points than a short one.
+.tran 0.1n {stop_periods*period_ns*1e-9} 0 {max(1, period_ns/10)*1e-9}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set probes = ( v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
++ v(q13) v(q14) v(q15) v(xdut.a_q0) v(xdut.a_q1) v(xdut.a_q2) v(xdut.a_q3) v(xdut.d_q0) v(xdut.d_q1) v(xdut.d_q2)
++ v(xdut.d_q3) v(xdut.d_q4) v(xdut.d_q5) v(xdut.d_q6) v(xdut.d_q7) v(xdut.d_q8) v(xdut.d_q9) v(xdut.d_q10)
++ v(xdut.d_q11) v(xdut.d_q12) v(xdut.d_q13) v(xdut.d_q14) v(xdut.d_q15) v(xdut.pre_r0) v(xdut.pre_r_fb)
++ v(xdut.pre_w0) v(xdut.pre_w_fb) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5)
++ v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13)
++ v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5)
++ v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13)
++ v(xdut.wwl14) v(xdut.wwl15) )
+set sweep = ( i(vspare_read) i(vspare_write) )
+save $probes $sweep
+run
+wrdata march.txt $probes
+setplot dc1
+wrdata precharge_vtp.txt $sweep
+.endc
