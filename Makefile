@@ -17,7 +17,7 @@ SEQUENCER = $(BUILD)/rtl/isalow_sequencer
 STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse setup_hold march
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
-.PHONY: all clean test crossings layout-png setup-hold cell-plots model-records
+.PHONY: all clean test crossings layout-png setup-hold cell-plots model-records march pattern-0v8 read-mismatch
 
 ARRAY_GDS = $(BUILD)/gds/isalow_array.gds
 
@@ -53,6 +53,15 @@ setup-hold: all
 	$(PYTHON) scripts/setup_hold_table.py commands $(BUILD)/setup_hold | xargs -P 3 -I{} sh -c '{}'; \
 	status=$$?; $(PYTHON) scripts/setup_hold_table.py table $(BUILD)/setup_hold model/setup_hold.csv doc/setup_hold.rst \
 	&& exit $$status
+
+# Long macro runs outside sign-off: the march at every corner, the 0.8 V pattern beside tt and the read bench under
+# mismatch. Each target runs its group, LONG_JOBS at a time, and rewrites the one table from every run found.
+LONG_JOBS ?= 4
+LONG_RUNS = $(BUILD)/long_runs
+march pattern-0v8 read-mismatch: all
+	mkdir -p $(LONG_RUNS)
+	$(PYTHON) scripts/long_runs.py commands $(subst -,_,$@) $(LONG_RUNS) | xargs -P $(LONG_JOBS) -I{} sh -c '{}'; \
+	status=$$?; $(PYTHON) scripts/long_runs.py table $(LONG_RUNS) doc/long_runs.rst && exit $$status
 
 # Bit cell plots for the datasheet, from fresh runs at 0.9 V, three at a time
 cell-plots:

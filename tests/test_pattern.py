@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from measure.pattern import (access_time, bit_errors, order_margin, precharge_clearance, precharge_overlap,
-                             threshold_voltage)
+from measure.pattern import (access_time, bit_errors, cycle_windows, order_margin, output_move, precharge_clearance,
+                             precharge_overlap, threshold_voltage)
+from measure.sequence import Cycle
 from measure.timing import MeasureError
 from waveforms import PERIOD, VDD, clock, grid, rise, steps
 
@@ -291,3 +292,47 @@ def test_threshold_needs_one_rising_crossing():
         threshold_voltage(SWEEP, READ_CURRENT, 0.0, 0.13e-6)
     with pytest.raises(MeasureError):
         threshold_voltage(SWEEP[:1], READ_CURRENT[:1], 0.60e-6, 0.13e-6)
+
+
+def held_cycles(count, reads):
+    return [Cycle("read" if index in reads else "write", 0, 0) for index in range(count)]
+
+
+def test_cycle_windows_run_edge_to_edge_and_the_last_to_the_end():
+    time = grid(3)
+    windows = cycle_windows(time, clock(time), VDD, 3)
+    assert [start for start, _ in windows] == pytest.approx([rise(0), rise(1), rise(2)], abs=30e-12)
+    assert windows[0][1] == pytest.approx(rise(1), abs=30e-12)
+    assert windows[2][1] == pytest.approx(time[-1])
+    with pytest.raises(MeasureError, match="3 rising clock edges for 4 cycles"):
+        cycle_windows(time, clock(time), VDD, 4)
+
+
+def test_output_move_counts_only_cycles_that_read_nothing():
+    time = grid(4)
+    quiet = [steps(time, 0, []) for _ in range(16)]
+    # a 0.3 V bump in the write of cycle 1 and a full swing in the read of cycle 2
+    bumped = list(quiet)
+    bumped[3] = steps(time, 0, [(rise(1) + 2e-9, 0.25), (rise(1) + 4e-9, 0.0), (rise(2) + 2e-9, 1)])
+    cycles = held_cycles(4, reads={0, 2})
+    assert output_move(time, clock(time), bumped, cycles, VDD) == pytest.approx(0.3, abs=1e-6)
+    assert output_move(time, clock(time), quiet, cycles, VDD) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_output_move_is_the_largest_in_either_order():
+    time = grid(3)
+    small = steps(time, 1, [(rise(1) + 2e-9, 0.9), (rise(1) + 4e-9, 1.0)])
+    large = steps(time, 1, [(rise(1) + 2e-9, 0.6), (rise(1) + 4e-9, 1.0)])
+    rest = [steps(time, 1, []) for _ in range(14)]
+    cycles = held_cycles(3, reads={0})
+    for pair in ([small, large], [large, small]):
+        assert output_move(time, clock(time), pair + rest, cycles, VDD) == pytest.approx(0.4 * VDD, abs=1e-6)
+
+
+def test_output_move_needs_sixteen_outputs_and_a_held_cycle():
+    time = grid(3)
+    outputs = [steps(time, 0, []) for _ in range(16)]
+    with pytest.raises(MeasureError, match="15 outputs"):
+        output_move(time, clock(time), outputs[:15], held_cycles(3, reads={0}), VDD)
+    with pytest.raises(MeasureError, match="no cycle without a read"):
+        output_move(time, clock(time), outputs, held_cycles(3, reads={0, 1, 2}), VDD)
