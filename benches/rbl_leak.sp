@@ -19,9 +19,7 @@ set wr_vecnames
 set probes = ( v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
 + v(q13) v(q14) v(q15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6)
 + v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14)
-+ v(xdut.rbl15) v(xdut.lat_en1) v(xdut.lat_en2) v(xdut.lat_en3) v(xdut.lat_en4) v(xdut.lat_en5) v(xdut.lat_en6)
-+ v(xdut.lat_en7) v(xdut.lat_en8) v(xdut.lat_en9) v(xdut.lat_en10) v(xdut.lat_en11) v(xdut.lat_en12)
-+ v(xdut.lat_en13) v(xdut.lat_en14) v(xdut.lat_en15) v(xdut.lat_en16) )
++ v(xdut.rbl15) v(xdut.lat_en) )
 set sweep = ( v(xtrip.sns) )
 save $probes $sweep
 run

@@ -19,8 +19,8 @@ set wr_vecnames
 set probes = ( v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
 + v(q13) v(q14) v(q15) v(xdut.a_q0) v(xdut.a_q1) v(xdut.a_q2) v(xdut.a_q3) v(xdut.d_q0) v(xdut.d_q1) v(xdut.d_q2)
 + v(xdut.d_q3) v(xdut.d_q4) v(xdut.d_q5) v(xdut.d_q6) v(xdut.d_q7) v(xdut.d_q8) v(xdut.d_q9) v(xdut.d_q10)
-+ v(xdut.d_q11) v(xdut.d_q12) v(xdut.d_q13) v(xdut.d_q14) v(xdut.d_q15) v(xdut.pre_r0) v(xdut.pre_r_fb)
-+ v(xdut.pre_w0) v(xdut.pre_w_fb) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5)
++ v(xdut.d_q11) v(xdut.d_q12) v(xdut.d_q13) v(xdut.d_q14) v(xdut.d_q15) v(xdut.pre_r) v(xdut.pre_r_fb)
++ v(xdut.pre_w) v(xdut.pre_w_fb) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5)
 + v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13)
 + v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5)
 + v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13)

@@ -13,7 +13,7 @@ isalow reset pulse bench: RST_N pulsed in the high phase of a write and in a low
 .control
 set wr_singlescale
 set wr_vecnames
-set probes = ( v(clk) v(vdd) v(rst_n) v(xdut.pre_r0) v(xdut.pre_r_fb) v(xdut.pre_w0) v(xdut.pre_w_fb) v(xdut.a_q0)
+set probes = ( v(clk) v(vdd) v(rst_n) v(xdut.pre_r) v(xdut.pre_r_fb) v(xdut.pre_w) v(xdut.pre_w_fb) v(xdut.a_q0)
 + v(xdut.a_q1) v(xdut.a_q2) v(xdut.a_q3) v(xdut.d_q0) v(xdut.d_q1) v(xdut.d_q2) v(xdut.d_q3) v(xdut.d_q4)
 + v(xdut.d_q5) v(xdut.d_q6) v(xdut.d_q7) v(xdut.d_q8) v(xdut.d_q9) v(xdut.d_q10) v(xdut.d_q11) v(xdut.d_q12)
 + v(xdut.d_q13) v(xdut.d_q14) v(xdut.d_q15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4)

@@ -43,7 +43,7 @@ def rbl_leak(folder):
     index = next(i for i, cycle in enumerate(cycles) if cycle.op == "read" and cycle.data == sequence.MASK)
     start = clock_edges(table["time"], table["v(clk)"], vdd)[index]
     margin = held_one_margin(table["time"], columns(table, "xdut.rbl", 16),
-                             [table[f"v(xdut.lat_en{column + 1})"] for column in range(16)], trip, vdd, start)
+                             [table["v(xdut.lat_en)"]] * 16, trip, vdd, start)
     print(f"sense_trip_mv = {trip * 1e3:.2f}")
     print(f"rbl_margin_mv = {margin * 1e3:.2f}")
     print(f"bit_errors = {bit_errors(table['time'], table['v(clk)'], columns(table, 'q', 16), sequence.reads(cycles), vdd)}")

@@ -144,7 +144,7 @@ def first(times, what):
 
 
 FRONT_COLUMNS = ["time", "v(clk)", "v(xdut.rd_ph)", "v(xdut.rwl15)", "v(xdut.rwl_fb)", "v(xdut.lat_ens)",
-                 "v(xdut.lat_en1)", "v(xdut.lat_en16)", "v(xdut.lat_fb)", "v(xdut.xrrepcol.rbl)",
+                 "v(xdut.lat_en)", "v(xdut.lat_fb)", "v(xdut.xrrepcol.rbl)",
                  *[f"v(q{column})" for column in DISCHARGING], *[f"v(xdut.rbl{column})" for column in DISCHARGING]]
 
 
@@ -168,9 +168,7 @@ def front_figures(folder, volts, trip):
     # The model opens the latches t_lgate after the real bitlines trip, so lgate is taken from the slowest of them;
     # the replica, whose wordline leads, trips a little earlier.
     tripped = max(edge(f"xdut.rbl{column}", trip, -1, f"RBL{column} reaching the trip") for column in DISCHARGING)
-    # the two ends of the column latch enable, the later of which opens the last latch
-    opened = max(edge("xdut.lat_en1", volts / 2, 1, "LAT_EN1 rising"),
-                 edge("xdut.lat_en16", volts / 2, 1, "LAT_EN16 rising"))
+    opened = edge("xdut.lat_en", volts / 2, 1, "LAT_EN rising")
     # The model's LAT_FB follows its column latch enable, which already carries the gate's delay, so lat is the
     # return from the far end alone.
     returned = edge("xdut.lat_fb", volts / 2, 1, "LAT_FB rising")

@@ -16,8 +16,8 @@ WRITE_WORDLINES = [f"v(xdut.wwl{row})" for row in range(16)]
 WORDLINES = READ_WORDLINES + WRITE_WORDLINES
 
 # Each precharge line at its driver and at its far end
-READ_PRECHARGE = ["v(xdut.pre_r0)", "v(xdut.pre_r_fb)"]
-WRITE_PRECHARGE = ["v(xdut.pre_w0)", "v(xdut.pre_w_fb)"]
+READ_PRECHARGE = ["v(xdut.pre_r)", "v(xdut.pre_r_fb)"]
+WRITE_PRECHARGE = ["v(xdut.pre_w)", "v(xdut.pre_w_fb)"]
 PORTS = {"read": (READ_PRECHARGE, READ_WORDLINES), "write": (WRITE_PRECHARGE, WRITE_WORDLINES)}
 
 LATCHED = [f"v(xdut.a_q{i})" for i in range(4)] + [f"v(xdut.d_q{i})" for i in range(16)]

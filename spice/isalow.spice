@@ -54,16 +54,16 @@ XDLAT14 D14 DATA_GATE_HIGH D_Q14 VDD VSS isalow_input_latch
 XDLAT15 D15 DATA_GATE_HIGH D_Q15 VDD VSS isalow_input_latch
 
 * write line drivers above the channel
-XBUF_PREW PRE_W0 PRE_WBS VDD VSS sg13g2_buf_4
-XBUF_WR WR_EN0 WR_PH VDD VSS sg13g2_buf_4
+XBUF_PREW PRE_W PRE_WBS VDD VSS sg13g2_buf_4
+XBUF_WR WR_EN WR_PH VDD VSS sg13g2_buf_4
 
 * read line drivers below the channel, their inputs carried down from the sequencer
 * LAT_EN opens only once the replica column has seen its zero, so Q never shows the precharged bitline first
 XWPRE_DOWN PRE_RBS PRE_RBT VSS isalow_wire length=45 width=0.2 cap_per_um={m2_cap}
 XWLAT_DOWN LAT_ENS LAT_ENT VSS isalow_wire length=45 width=0.2 cap_per_um={m2_cap}
-XBUF_PRER PRE_R0 PRE_RBT VDD VSS sg13g2_buf_4
+XBUF_PRER PRE_R PRE_RBT VDD VSS sg13g2_buf_4
 XLAT_NAND LAT_ENB LAT_ENT REP_SNS_C VDD VSS sg13g2_nand2_2
-XLAT_INV LAT_EN0 LAT_ENB VDD VSS sg13g2_inv_4
+XLAT_INV LAT_EN LAT_ENB VDD VSS sg13g2_inv_4
 
 * predecode above the channel, its lines down the row driver column
 XWAQ0 A_Q0 A_QP0 VSS isalow_wire length=10 width=0.2 cap_per_um={m2_cap}
@@ -140,22 +140,22 @@ XARRAY WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13
 + RWL13 RWL14 RWL15 VDDA VSS isalow_array
 
 * write columns, their data carried out along the columns
-XWCOL0 WBL0 WBLB0 D_QW0 WR_EN1 PRE_W1 VDD VDDA VSS isalow_write_column
-XWCOL1 WBL1 WBLB1 D_QW1 WR_EN2 PRE_W2 VDD VDDA VSS isalow_write_column
-XWCOL2 WBL2 WBLB2 D_QW2 WR_EN3 PRE_W3 VDD VDDA VSS isalow_write_column
-XWCOL3 WBL3 WBLB3 D_QW3 WR_EN4 PRE_W4 VDD VDDA VSS isalow_write_column
-XWCOL4 WBL4 WBLB4 D_QW4 WR_EN5 PRE_W5 VDD VDDA VSS isalow_write_column
-XWCOL5 WBL5 WBLB5 D_QW5 WR_EN6 PRE_W6 VDD VDDA VSS isalow_write_column
-XWCOL6 WBL6 WBLB6 D_QW6 WR_EN7 PRE_W7 VDD VDDA VSS isalow_write_column
-XWCOL7 WBL7 WBLB7 D_QW7 WR_EN8 PRE_W8 VDD VDDA VSS isalow_write_column
-XWCOL8 WBL8 WBLB8 D_QW8 WR_EN9 PRE_W9 VDD VDDA VSS isalow_write_column
-XWCOL9 WBL9 WBLB9 D_QW9 WR_EN10 PRE_W10 VDD VDDA VSS isalow_write_column
-XWCOL10 WBL10 WBLB10 D_QW10 WR_EN11 PRE_W11 VDD VDDA VSS isalow_write_column
-XWCOL11 WBL11 WBLB11 D_QW11 WR_EN12 PRE_W12 VDD VDDA VSS isalow_write_column
-XWCOL12 WBL12 WBLB12 D_QW12 WR_EN13 PRE_W13 VDD VDDA VSS isalow_write_column
-XWCOL13 WBL13 WBLB13 D_QW13 WR_EN14 PRE_W14 VDD VDDA VSS isalow_write_column
-XWCOL14 WBL14 WBLB14 D_QW14 WR_EN15 PRE_W15 VDD VDDA VSS isalow_write_column
-XWCOL15 WBL15 WBLB15 D_QW15 WR_EN16 PRE_W16 VDD VDDA VSS isalow_write_column
+XWCOL0 WBL0 WBLB0 D_QW0 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL1 WBL1 WBLB1 D_QW1 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL2 WBL2 WBLB2 D_QW2 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL3 WBL3 WBLB3 D_QW3 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL4 WBL4 WBLB4 D_QW4 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL5 WBL5 WBLB5 D_QW5 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL6 WBL6 WBLB6 D_QW6 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL7 WBL7 WBLB7 D_QW7 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL8 WBL8 WBLB8 D_QW8 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL9 WBL9 WBLB9 D_QW9 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL10 WBL10 WBLB10 D_QW10 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL11 WBL11 WBLB11 D_QW11 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL12 WBL12 WBLB12 D_QW12 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL13 WBL13 WBLB13 D_QW13 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL14 WBL14 WBLB14 D_QW14 WR_EN PRE_W VDD VDDA VSS isalow_write_column
+XWCOL15 WBL15 WBLB15 D_QW15 WR_EN PRE_W VDD VDDA VSS isalow_write_column
 XWDQ0 D_Q0 D_QW0 VSS isalow_wire length=56.33 width=0.3 cap_per_um={m3_cap}
 XWDQ1 D_Q1 D_QW1 VSS isalow_wire length=49.61 width=0.3 cap_per_um={m3_cap}
 XWDQ2 D_Q2 D_QW2 VSS isalow_wire length=42.91 width=0.3 cap_per_um={m3_cap}
@@ -174,98 +174,34 @@ XWDQ14 D_Q14 D_QW14 VSS isalow_wire length=49.61 width=0.3 cap_per_um={m3_cap}
 XWDQ15 D_Q15 D_QW15 VSS isalow_wire length=56.33 width=0.3 cap_per_um={m3_cap}
 
 * read columns and the replica column beside column 15
-XRCOL0 RBL0 PRE_R1 LAT_EN1 Q0 VDD VDDA VSS isalow_read_column
-XRCOL1 RBL1 PRE_R2 LAT_EN2 Q1 VDD VDDA VSS isalow_read_column
-XRCOL2 RBL2 PRE_R3 LAT_EN3 Q2 VDD VDDA VSS isalow_read_column
-XRCOL3 RBL3 PRE_R4 LAT_EN4 Q3 VDD VDDA VSS isalow_read_column
-XRCOL4 RBL4 PRE_R5 LAT_EN5 Q4 VDD VDDA VSS isalow_read_column
-XRCOL5 RBL5 PRE_R6 LAT_EN6 Q5 VDD VDDA VSS isalow_read_column
-XRCOL6 RBL6 PRE_R7 LAT_EN7 Q6 VDD VDDA VSS isalow_read_column
-XRCOL7 RBL7 PRE_R8 LAT_EN8 Q7 VDD VDDA VSS isalow_read_column
-XRCOL8 RBL8 PRE_R9 LAT_EN9 Q8 VDD VDDA VSS isalow_read_column
-XRCOL9 RBL9 PRE_R10 LAT_EN10 Q9 VDD VDDA VSS isalow_read_column
-XRCOL10 RBL10 PRE_R11 LAT_EN11 Q10 VDD VDDA VSS isalow_read_column
-XRCOL11 RBL11 PRE_R12 LAT_EN12 Q11 VDD VDDA VSS isalow_read_column
-XRCOL12 RBL12 PRE_R13 LAT_EN13 Q12 VDD VDDA VSS isalow_read_column
-XRCOL13 RBL13 PRE_R14 LAT_EN14 Q13 VDD VDDA VSS isalow_read_column
-XRCOL14 RBL14 PRE_R15 LAT_EN15 Q14 VDD VDDA VSS isalow_read_column
-XRCOL15 RBL15 PRE_R16 LAT_EN16 Q15 VDD VDDA VSS isalow_read_column
-XRREPCOL RWL_REPCOL PRE_R_REP REP_SNS VDD VDDA VSS isalow_replica_column
+XRCOL0 RBL0 PRE_R LAT_EN Q0 VDD VDDA VSS isalow_read_column
+XRCOL1 RBL1 PRE_R LAT_EN Q1 VDD VDDA VSS isalow_read_column
+XRCOL2 RBL2 PRE_R LAT_EN Q2 VDD VDDA VSS isalow_read_column
+XRCOL3 RBL3 PRE_R LAT_EN Q3 VDD VDDA VSS isalow_read_column
+XRCOL4 RBL4 PRE_R LAT_EN Q4 VDD VDDA VSS isalow_read_column
+XRCOL5 RBL5 PRE_R LAT_EN Q5 VDD VDDA VSS isalow_read_column
+XRCOL6 RBL6 PRE_R LAT_EN Q6 VDD VDDA VSS isalow_read_column
+XRCOL7 RBL7 PRE_R LAT_EN Q7 VDD VDDA VSS isalow_read_column
+XRCOL8 RBL8 PRE_R LAT_EN Q8 VDD VDDA VSS isalow_read_column
+XRCOL9 RBL9 PRE_R LAT_EN Q9 VDD VDDA VSS isalow_read_column
+XRCOL10 RBL10 PRE_R LAT_EN Q10 VDD VDDA VSS isalow_read_column
+XRCOL11 RBL11 PRE_R LAT_EN Q11 VDD VDDA VSS isalow_read_column
+XRCOL12 RBL12 PRE_R LAT_EN Q12 VDD VDDA VSS isalow_read_column
+XRCOL13 RBL13 PRE_R LAT_EN Q13 VDD VDDA VSS isalow_read_column
+XRCOL14 RBL14 PRE_R LAT_EN Q14 VDD VDDA VSS isalow_read_column
+XRCOL15 RBL15 PRE_R LAT_EN Q15 VDD VDDA VSS isalow_read_column
+XRREPCOL RWL_REPCOL PRE_R REP_SNS VDD VDDA VSS isalow_replica_column
 XWREPSNS REP_SNS REP_SNS_C VSS isalow_wire length=58.0 width=0.3 cap_per_um={m3_cap}
 
-* read precharge along the read columns and the replica column, returned from the replica and up the channel
-XWPR7 PRE_R0 PRE_R8 VSS isalow_wire length=4.355 width=0.3 cap_per_um={m3_cap}
-XWPR6 PRE_R8 PRE_R7 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR5 PRE_R7 PRE_R6 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR4 PRE_R6 PRE_R5 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR3 PRE_R5 PRE_R4 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR2 PRE_R4 PRE_R3 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR1 PRE_R3 PRE_R2 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR0 PRE_R2 PRE_R1 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR8 PRE_R0 PRE_R9 VSS isalow_wire length=4.355 width=0.3 cap_per_um={m3_cap}
-XWPR9 PRE_R9 PRE_R10 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR10 PRE_R10 PRE_R11 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR11 PRE_R11 PRE_R12 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR12 PRE_R12 PRE_R13 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR13 PRE_R13 PRE_R14 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR14 PRE_R14 PRE_R15 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPR15 PRE_R15 PRE_R16 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPRX PRE_R16 PRE_R_REP VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPRF PRE_R_REP PRE_R_FB VSS isalow_wire length=103.0 width=0.3 cap_per_um={m3_cap}
-
-* latch enable along the read columns, returned from column 15 and up the channel
-XWLE7 LAT_EN0 LAT_EN8 VSS isalow_wire length=4.355 width=0.3 cap_per_um={m3_cap}
-XWLE6 LAT_EN8 LAT_EN7 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE5 LAT_EN7 LAT_EN6 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE4 LAT_EN6 LAT_EN5 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE3 LAT_EN5 LAT_EN4 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE2 LAT_EN4 LAT_EN3 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE1 LAT_EN3 LAT_EN2 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE0 LAT_EN2 LAT_EN1 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE8 LAT_EN0 LAT_EN9 VSS isalow_wire length=4.355 width=0.3 cap_per_um={m3_cap}
-XWLE9 LAT_EN9 LAT_EN10 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE10 LAT_EN10 LAT_EN11 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE11 LAT_EN11 LAT_EN12 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE12 LAT_EN12 LAT_EN13 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE13 LAT_EN13 LAT_EN14 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE14 LAT_EN14 LAT_EN15 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLE15 LAT_EN15 LAT_EN16 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWLEF LAT_EN16 LAT_FB VSS isalow_wire length=96.3 width=0.3 cap_per_um={m3_cap}
-
-* write precharge along the write columns, returned from column 15
-XWPW7 PRE_W0 PRE_W8 VSS isalow_wire length=4.355 width=0.3 cap_per_um={m3_cap}
-XWPW6 PRE_W8 PRE_W7 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW5 PRE_W7 PRE_W6 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW4 PRE_W6 PRE_W5 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW3 PRE_W5 PRE_W4 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW2 PRE_W4 PRE_W3 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW1 PRE_W3 PRE_W2 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW0 PRE_W2 PRE_W1 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW8 PRE_W0 PRE_W9 VSS isalow_wire length=4.355 width=0.3 cap_per_um={m3_cap}
-XWPW9 PRE_W9 PRE_W10 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW10 PRE_W10 PRE_W11 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW11 PRE_W11 PRE_W12 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW12 PRE_W12 PRE_W13 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW13 PRE_W13 PRE_W14 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW14 PRE_W14 PRE_W15 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPW15 PRE_W15 PRE_W16 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWPWF PRE_W16 PRE_W_FB VSS isalow_wire length=51.3 width=0.3 cap_per_um={m3_cap}
-
-* write enable along the write columns
-XWWE7 WR_EN0 WR_EN8 VSS isalow_wire length=4.355 width=0.3 cap_per_um={m3_cap}
-XWWE6 WR_EN8 WR_EN7 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE5 WR_EN7 WR_EN6 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE4 WR_EN6 WR_EN5 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE3 WR_EN5 WR_EN4 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE2 WR_EN4 WR_EN3 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE1 WR_EN3 WR_EN2 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE0 WR_EN2 WR_EN1 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE8 WR_EN0 WR_EN9 VSS isalow_wire length=4.355 width=0.3 cap_per_um={m3_cap}
-XWWE9 WR_EN9 WR_EN10 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE10 WR_EN10 WR_EN11 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE11 WR_EN11 WR_EN12 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE12 WR_EN12 WR_EN13 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE13 WR_EN13 WR_EN14 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE14 WR_EN14 WR_EN15 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
-XWWE15 WR_EN15 WR_EN16 VSS isalow_wire length=6.710 width=0.3 cap_per_um={m3_cap}
+* Lines along the columns, fed at the centre channel. Each is one net with the capacitance of its Metal3 run, 2 x 4.355
+* um to the first columns and 14 pitches of 6.71 um (PRE_R one pitch more, to the replica column). Drawn as 2-ohm
+* sections they stopped KLU in long runs, and their RC is under a picosecond (doc/notes/timestep-too-small.md).
+* The returns to the sequencer stay wire sections from the line's far end.
+XCPRE_R PRE_R VSS cparasitic c={m3_cap*109.36e-15}
+XWPRF PRE_R PRE_R_FB VSS isalow_wire length=103.0 width=0.3 cap_per_um={m3_cap}
+XCLAT_EN LAT_EN VSS cparasitic c={m3_cap*102.65e-15}
+XWLEF LAT_EN LAT_FB VSS isalow_wire length=96.3 width=0.3 cap_per_um={m3_cap}
+XCPRE_W PRE_W VSS cparasitic c={m3_cap*102.65e-15}
+XWPWF PRE_W PRE_W_FB VSS isalow_wire length=51.3 width=0.3 cap_per_um={m3_cap}
+XCWR_EN WR_EN VSS cparasitic c={m3_cap*102.65e-15}
 .ends isalow

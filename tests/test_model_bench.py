@@ -27,10 +27,9 @@ REPLICA_TRIP = 11.85e-9  # the replica bitline's fall through TRIP
 BITLINE_TRIP = 11.9e-9  # the slowest real bitline's, the others 20 ps earlier
 
 
-def front_columns(time, near=12.10e-9, far=12.15e-9, slow_column=14, early_column=None):
-    """One read of word 15: the latch enable ends at half swing at near (LAT_EN1) and far (LAT_EN16), LAT_FB 20 ps
-    after the later, and every zero of 0xAAAA at half swing 0.3 ns after it, slow_column 0.4 ns."""
-    opened = max(near, far)
+def front_columns(time, opened=12.15e-9, slow_column=14, early_column=None):
+    """One read of word 15: the latch enable at half swing at opened, LAT_FB 20 ps after it, and every zero of
+    0xAAAA at half swing 0.3 ns after it, slow_column 0.4 ns."""
     columns = {
         "time": time,
         "v(clk)": ramp(time, 0, [(10e-9, 1), (20e-9, 0)]),
@@ -38,8 +37,7 @@ def front_columns(time, near=12.10e-9, far=12.15e-9, slow_column=14, early_colum
         "v(xdut.rwl15)": ramp(time, 0, [(11.3e-9, 1), (20.5e-9, 0)]),
         "v(xdut.rwl_fb)": ramp(time, 0, [(11.25e-9, 1), (20.4e-9, 0)]),
         "v(xdut.lat_ens)": ramp(time, 0, [(11.05e-9, 1), (20.1e-9, 0)]),
-        "v(xdut.lat_en1)": ramp(time, 0, [(near - EDGE / 2, 1), (20.3e-9, 0)]),
-        "v(xdut.lat_en16)": ramp(time, 0, [(far - EDGE / 2, 1), (20.3e-9, 0)]),
+        "v(xdut.lat_en)": ramp(time, 0, [(opened - EDGE / 2, 1), (20.3e-9, 0)]),
         "v(xdut.lat_fb)": ramp(time, 0, [(opened + 20e-12 - EDGE / 2, 1), (20.35e-9, 0)]),
         # a straight fall of 1.2 V/ns from the precharged level
         "v(xdut.xrrepcol.rbl)": np.clip(TRIP - 1.2e9 * (time - REPLICA_TRIP), 0, VDD),
@@ -59,15 +57,15 @@ def front_table(tmp_path, **options):
     write_table(tmp_path / "front.txt", front_columns(np.arange(0, 25e-9, 5e-12), **options))
 
 
-@pytest.mark.parametrize("near, far, slow_column", [(12.10e-9, 12.15e-9, 14), (12.15e-9, 12.10e-9, 0)])
-def test_front_segments(tmp_path, near, far, slow_column):
-    front_table(tmp_path, near=near, far=far, slow_column=slow_column)
+@pytest.mark.parametrize("slow_column", [14, 0])
+def test_front_segments(tmp_path, slow_column):
+    front_table(tmp_path, slow_column=slow_column)
     figures = model_bench.front_figures(tmp_path, VDD, TRIP)
     assert figures["seq"] == pytest.approx(1.0e-9, abs=2e-12)  # both at half swing
     assert figures["dec"] == pytest.approx(0.3e-9, abs=2e-12)
     # RD_PH at half swing (20.2 + 0.025 ns) to RWL15 below 10% (20.5 + 0.045 ns)
     assert figures["fall"] == pytest.approx(0.32e-9, abs=2e-12)
-    # the later end of the latch enable, at 12.15 ns, against the slowest real bitline's trip and LAT_FB
+    # the latch enable at 12.15 ns against the slowest real bitline's trip and LAT_FB
     assert figures["lgate"] == pytest.approx(0.25e-9, abs=2e-12)
     assert figures["lat"] == pytest.approx(0.02e-9, abs=2e-12)
     assert figures["sense"] == pytest.approx(0.4e-9, abs=2e-12)
@@ -107,7 +105,7 @@ def test_front_refuses_an_output_that_never_falls(tmp_path):
         model_bench.front_figures(tmp_path, VDD, TRIP)
 
 
-@pytest.mark.parametrize("missing", ["v(xdut.lat_en16)", "v(xdut.xrrepcol.rbl)", "v(q14)"])
+@pytest.mark.parametrize("missing", ["v(xdut.lat_en)", "v(xdut.xrrepcol.rbl)", "v(q14)"])
 def test_front_without_a_column_fails(tmp_path, missing):
     columns = front_columns(np.arange(0, 25e-9, 5e-12))
     del columns[missing]

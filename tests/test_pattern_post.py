@@ -29,13 +29,13 @@ def test_wordlines_are_the_row_driver_nets():
 
 def test_each_port_has_its_own_lines():
     read, write = pattern_post.PORTS["read"], pattern_post.PORTS["write"]
-    assert read[0] == ["v(xdut.pre_r0)", "v(xdut.pre_r_fb)"] and write[0] == ["v(xdut.pre_w0)", "v(xdut.pre_w_fb)"]
+    assert read[0] == ["v(xdut.pre_r)", "v(xdut.pre_r_fb)"] and write[0] == ["v(xdut.pre_w)", "v(xdut.pre_w_fb)"]
     assert all("rwl" in name for name in read[1]) and all("wwl" in name for name in write[1])
     assert len(read[1]) == len(write[1]) == 16
     assert not any("pre_b0" in name or "pre_fb" in name for name in pattern_post.MACRO)
 
 
-@pytest.mark.parametrize("missing", ["v(xdut.wwl7)", "v(xdut.rwl0)", "v(q3)", "v(xdut.pre_r_fb)", "v(xdut.pre_w0)"])
+@pytest.mark.parametrize("missing", ["v(xdut.wwl7)", "v(xdut.rwl0)", "v(q3)", "v(xdut.pre_r_fb)", "v(xdut.pre_w)"])
 def test_a_missing_probe_fails(tmp_path, missing):
     write_table(tmp_path / "pattern.txt", [name for name in pattern_post.MACRO if name != missing])
     with pytest.raises(WaveError, match=r"missing column"):
@@ -86,9 +86,9 @@ def port_table(time):
     table |= {name: shut(time) for name in pattern_post.WORDLINES}
     table["v(xdut.rwl3)"] = steps(time, 0, [(rise(2) + 1e-9, 1), (rise(2) + 5e-9, 0)], edge=100e-12)
     table["v(xdut.wwl0)"] = steps(time, 0, [(rise(1) + 1e-9, 1), (rise(1) + 5e-9, 0)], edge=100e-12)
-    table["v(xdut.pre_r0)"] = gate(read_offs, read_ons)
+    table["v(xdut.pre_r)"] = gate(read_offs, read_ons)
     table["v(xdut.pre_r_fb)"] = gate(read_offs, read_ons, 0.3e-9)
-    table["v(xdut.pre_w0)"] = gate(write_offs, write_ons)
+    table["v(xdut.pre_w)"] = gate(write_offs, write_ons)
     table["v(xdut.pre_w_fb)"] = gate(write_offs, write_ons, 0.3e-9)
     return table
 

@@ -44,7 +44,7 @@ VD15 D15 0 0
 
 * the maximum step stays at 1 ns
 .tran 5p {1.25*period_ns*1e-9} 0 1n
-.save v(clk) v(xdut.rd_ph) v(xdut.rwl15) v(xdut.rwl_fb) v(xdut.lat_ens) v(xdut.lat_en1) v(xdut.lat_en16)
+.save v(clk) v(xdut.rd_ph) v(xdut.rwl15) v(xdut.rwl_fb) v(xdut.lat_ens) v(xdut.lat_en)
 + v(xdut.lat_fb) v(xdut.xrrepcol.rbl) v(q0) v(q2) v(q4) v(q6) v(q8) v(q10) v(q12) v(q14) v(xdut.rbl0) v(xdut.rbl2)
 + v(xdut.rbl4) v(xdut.rbl6) v(xdut.rbl8) v(xdut.rbl10) v(xdut.rbl12) v(xdut.rbl14)
 
@@ -52,7 +52,7 @@ VD15 D15 0 0
 set wr_singlescale
 set wr_vecnames
 run
-wrdata front.txt v(clk) v(xdut.rd_ph) v(xdut.rwl15) v(xdut.rwl_fb) v(xdut.lat_ens) v(xdut.lat_en1) v(xdut.lat_en16)
+wrdata front.txt v(clk) v(xdut.rd_ph) v(xdut.rwl15) v(xdut.rwl_fb) v(xdut.lat_ens) v(xdut.lat_en)
 + v(xdut.lat_fb) v(xdut.xrrepcol.rbl) v(q0) v(q2) v(q4) v(q6) v(q8) v(q10) v(q12) v(q14) v(xdut.rbl0) v(xdut.rbl2)
 + v(xdut.rbl4) v(xdut.rbl6) v(xdut.rbl8) v(xdut.rbl10) v(xdut.rbl12) v(xdut.rbl14)
 .endc
