@@ -1,7 +1,7 @@
 isalow setup and hold bench: requests held in windows around the rising CLK edges
 .include macro.inc
 .include ../build/stim/setup_hold.inc
-.param vdd=1.2 period_ns=20 setup_ns=0.3 hold_ns=0.3
+.param vdd=1.2 period_ns=20 setup_ns=0.3 hold_ns=0.3 we_setup_ns=1
 
 * kit flip-flop on CLK for its clock-to-output, its Q loaded by the input latch that each macro pin drives
 VFLOP_D FLOP_D_SRC 0 PULSE(0 {vdd} {0.25*period_ns*1e-9} 1e-10 1e-10 {period_ns*1e-9} {2*period_ns*1e-9})

@@ -241,15 +241,17 @@ def expected_words(cycles, contents):
 # Setup and hold of the inputs against CLK's rising edge
 WINDOWED = ("setup_hold",)  # sequences whose requests sit in windows around the rising edges
 SPARE = 0.25  # the untested side of a window, in periods
+SIDES = ("we_setup", "setup", "hold")  # in the order the setup and hold sequence tests them
 
 
 @dataclass(frozen=True)
 class Trial:
     """A request held in a window around its cycle's rising edge, and the request that follows it.
 
-    The window spans a quarter period on each side unless tested names the side ("setup" or "hold") that the
-    bench's parameter sets. The D pins carry pins_data in place of the request's data where it is given, which a
-    read needs, because a read's data is the word it expects on Q.
+    The window spans a quarter period on each side unless tested names the side that the bench's parameter of the
+    same name with _ns sets: "setup" or "hold" for every pin, "we_setup" for the setup of WE alone. The D pins carry
+    pins_data in place of the request's data where it is given, which a read needs, because a read's data is the word
+    it expects on Q.
     """
     request: Cycle
     after: Cycle
@@ -257,10 +259,16 @@ class Trial:
     pins_data: int | None = None
 
     def __post_init__(self):
-        if self.tested not in (None, "setup", "hold"):
+        if self.tested not in (None, *SIDES):
             raise ValueError(f"unknown side {self.tested!r}")
         if self.request.op == "reset" or self.after.op == "reset":
             raise ValueError("a trial holds requests, not reset")
+        if self.tested == "we_setup" and self.request.op != "write":
+            raise ValueError("a late WE needs a write")
+
+    def tests_pin(self, name):
+        """Whether the tested side's parameter, not a quarter period, sets this pin's window."""
+        return self.tested in ("setup", "hold") or (self.tested == "we_setup" and name == "WE")
 
 
 def request_levels(cycle, data=None):
@@ -275,21 +283,31 @@ def request_levels(cycle, data=None):
 # Word roles of the setup and hold bench. Every word is distinct from both tested reads, so a read of any other
 # address shows, and a write target starts as the inverse of its data, so a write that misses it shows.
 SETUP_WRITE, SETUP_READ, HOLD_WRITE, HOLD_READ, CONTROL_READ = 1, 2, 4, 8, 6
+# The primed word's write leaves the inverse of the late WE's data in the data latches, and the late WE write
+# leaves the inverse of the setup write's data, so data latches that never open show in all 16 bits.
+PRIMED, LATE_WE_WRITE = 5, 3
 
 
 def setup_hold():
-    """A plain read, a write and a read whose setup is tested, then a write and a read whose hold is tested.
+    """A write that primes the data latches and a plain read, a write with WE alone late, a write and a read whose
+    setup is tested, then a write and a read whose hold is tested.
 
     Outside each tested window the pins carry another request that differs in every pin: the complement address,
     the inverted data and the other request. A short setup takes that request in place of the intended one, and so
-    does a short hold.
+    does a short hold. The late WE write follows a read, so WE rises alone, the other pins a quarter period ahead of
+    the edge. A WE too late for the request latch makes the cycle idle, and data latches that open too briefly keep
+    the primed word's data. Either way the written word keeps its old value.
     """
     stored = setup_hold_contents()
     far = lambda address: ~address & (WORDS - 1)
     return [
         Trial(Cycle("idle"), Cycle("idle")),
+        Trial(Cycle("write", PRIMED, inverse(stored[PRIMED])),
+              Cycle("read", far(PRIMED), stored[PRIMED])),
         Trial(Cycle("read", CONTROL_READ, stored[CONTROL_READ]),
-              Cycle("read", far(SETUP_WRITE), stored[SETUP_WRITE])),
+              Cycle("read", far(LATE_WE_WRITE), stored[LATE_WE_WRITE])),
+        Trial(Cycle("write", LATE_WE_WRITE, inverse(stored[LATE_WE_WRITE])),
+              Cycle("read", far(SETUP_WRITE), stored[SETUP_WRITE]), tested="we_setup"),
         Trial(Cycle("write", SETUP_WRITE, inverse(stored[SETUP_WRITE])),
               Cycle("write", far(SETUP_READ), inverse(stored[far(SETUP_READ)])), tested="setup"),
         Trial(Cycle("read", SETUP_READ, stored[SETUP_READ]),
@@ -313,6 +331,8 @@ def setup_hold_contents():
     words[HOLD_WRITE] = 0x6969
     words[HOLD_READ] = 0xF0F0
     words[~HOLD_READ & (WORDS - 1)] = 0x1E1E
+    words[LATE_WE_WRITE] = inverse(words[SETUP_WRITE])
+    words[PRIMED] = inverse(words[LATE_WE_WRITE])
     return words
 
 

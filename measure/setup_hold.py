@@ -17,6 +17,7 @@ PINS = ["v(re)", "v(we)"] + [f"v(a{i})" for i in range(4)] + [f"v(d{i})" for i i
 OUTPUTS = [f"v(q{i})" for i in range(16)]
 GATES = ["v(xdut.address_gate)", "v(xdut.data_gate_low)", "v(xdut.data_gate_high)"]
 SEARCH = 0.2  # share of a period on each side of a tested edge in which the pins' moves are sought
+PRINTED = ("setup", "hold", "we_setup")
 
 
 def rising_edges(time, clock, vdd, count):
@@ -86,55 +87,58 @@ def words_of(bits):
     return [None if (row < 0).any() else sum(int(bit) << column for column, bit in enumerate(row)) for row in bits]
 
 
-def groups(trials):
-    """Indices of the control, setup and hold trials; the hold trials must come after every setup trial."""
-    found = {side: [index for index, trial in enumerate(trials) if trial.tested == side]
-             for side in (None, "setup", "hold")}
-    if not found["setup"] or not found["hold"]:
-        raise MeasureError("the sequence tests no setup or no hold")
-    if max(found["setup"]) > min(found["hold"]):
-        raise MeasureError("a setup trial follows a hold trial")
-    return found
+def segments(trials):
+    """Indices of each side's trials, the sides in the order the sequence tests them.
+
+    The trials before the first tested one are the control, and each side runs up to the next side's first trial,
+    the last one to the end. A side that is missing, or whose trials another side splits, is an error.
+    """
+    tested = {side: [index for index, trial in enumerate(trials) if trial.tested == side] for side in sequence.SIDES}
+    missing = [side for side, indices in tested.items() if not indices]
+    if missing:
+        raise MeasureError(f"the sequence tests no {', '.join(missing)}")
+    order = sorted(tested, key=lambda side: tested[side][0])
+    for side, following in zip(order, order[1:]):
+        if tested[side][-1] > tested[following][0]:
+            raise MeasureError(f"a {side} trial follows the {following} trials")
+    return {side: tested[side] for side in order}
 
 
 def figures(folder, trials, contents):
     table = read_wrdata(Path(folder) / "setup_hold.txt", ["time", "v(clk)", "v(vdd)", "v(flop_q)"] + GATES
                         + OUTPUTS + PINS)
     time, clock, vdd = table["time"], table["v(clk)"], float(table["v(vdd)"].mean())
-    indices = groups(trials)
+    tested = segments(trials)
     edges = rising_edges(time, clock, vdd, len(trials))
     period = float(np.median(np.diff(edges)))
     outputs, pins = [table[name] for name in OUTPUTS], [table[name] for name in PINS]
     cycles = sequence.trial_cycles(trials)
+    cells = Path(folder) / "setup_hold_cells.txt"
 
     def read_errors(side):
-        reads = [read for read in sequence.reads(cycles) if read[0] in indices[side]]
+        reads = [read for read in sequence.reads(cycles) if trials[read[0]].tested == side]
         return bit_errors(time, clock, outputs, reads, vdd) if reads else 0
 
-    # Words after the setup trials, taken before the first hold window opens
-    first_hold = min(indices["hold"])
-    snapshot_at = edges[first_hold] - sequence.SPARE * period
-    cells = Path(folder) / "setup_hold_cells.txt"
-    snapshot = storage_at(cells, snapshot_at, vdd)
-    final = storage_at(cells, float(time[-1]), vdd)
-    after_setup = sequence.expected_words(cycles[:first_hold], contents)
-    after_hold = sequence.expected_words(cycles[first_hold:], words_of(snapshot))
+    # Words of each part, taken before the next part's first window opens and at the end
+    bounds = [0, *(indices[0] for indices in tested.values()), len(trials)]
+    errors, words = {}, list(contents)
+    for part, first, end in zip([None, *tested], bounds, bounds[1:]):
+        when = float(time[-1]) if end == len(trials) else edges[end] - sequence.SPARE * period
+        snapshot = storage_at(cells, when, vdd)
+        errors[part] = read_errors(part) + storage_errors(sequence.expected_words(cycles[first:end], words), snapshot)
+        words = words_of(snapshot)
 
-    control = read_errors(None)
-    setup = read_errors("setup") + storage_errors(after_setup, snapshot)
-    hold = read_errors("hold") + storage_errors(after_hold, final)
-    return {
-        "setup_ok": int(setup == 0 and control == 0),
-        "hold_ok": int(hold == 0 and control == 0),
-        "bit_errors": control + setup + hold,
-        "control_bit_errors": control,
-        "setup_bit_errors": setup,
-        "hold_bit_errors": hold,
-        "setup_pin_ns": pin_setup(time, clock, pins, vdd, edges, indices["setup"]) * 1e9,
-        "hold_pin_ns": pin_hold(time, clock, pins, vdd, edges, indices["hold"]) * 1e9,
-        "latch_close_ns": max(latch_close(time, clock, table[name], vdd) for name in GATES) * 1e9,
-        "clock_to_output_ns": clock_to_output(time, clock, [table["v(flop_q)"]], vdd) * 1e9,
-    }
+    control = errors[None]
+    found = {f"{side}_ok": int(errors[side] == 0 and control == 0) for side in PRINTED}
+    found["bit_errors"] = sum(errors.values())
+    found["control_bit_errors"] = control
+    found.update({f"{side}_bit_errors": errors[side] for side in PRINTED})
+    found["setup_pin_ns"] = pin_setup(time, clock, pins, vdd, edges, tested["setup"]) * 1e9
+    found["hold_pin_ns"] = pin_hold(time, clock, pins, vdd, edges, tested["hold"]) * 1e9
+    found["we_setup_pin_ns"] = pin_setup(time, clock, [table["v(we)"]], vdd, edges, tested["we_setup"]) * 1e9
+    found["latch_close_ns"] = max(latch_close(time, clock, table[name], vdd) for name in GATES) * 1e9
+    found["clock_to_output_ns"] = clock_to_output(time, clock, [table["v(flop_q)"]], vdd) * 1e9
+    return found
 
 
 def main(folder):

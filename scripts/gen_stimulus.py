@@ -152,13 +152,16 @@ def window_instant(periods, parameter=None, sign=1, later=0.0):
     return "{" + text + "}"
 
 
-def window_edges(trials):
-    """(start, end) of every trial's window, each a pair of periods and the side's parameter or None."""
+def window_edges(trials, name):
+    """(start, end) of every trial's window on one pin, each a pair of periods and the side's parameter or None."""
     edges = []
     for index, trial in enumerate(trials):
         rise = index + sequence.RISE_AT
-        start = (rise, "setup_ns") if trial.tested == "setup" else (rise - sequence.SPARE, None)
-        end = (rise, "hold_ns") if trial.tested == "hold" else (rise + sequence.SPARE, None)
+        start, end = (rise - sequence.SPARE, None), (rise + sequence.SPARE, None)
+        if trial.tests_pin(name) and trial.tested == "hold":
+            end = (rise, "hold_ns")
+        elif trial.tests_pin(name):
+            start = (rise, f"{trial.tested}_ns")
         edges.append((start, end))
     return edges
 
@@ -169,7 +172,7 @@ def windowed_pwl(name, trials):
     inside = [sequence.request_levels(trial.request, trial.pins_data)[name] for trial in trials]
     outside = [sequence.request_levels(trial.after)[name] for trial in trials]
     points, previous = [f"0 {level(inside[0])}"], inside[0]
-    for index, ((start, end), trial) in enumerate(zip(window_edges(trials), trials)):
+    for index, ((start, end), trial) in enumerate(zip(window_edges(trials, name), trials)):
         for (periods, parameter), bit, sign in ((start, inside[index], -1), (end, outside[index], 1)):
             if bit != previous:
                 points += [f"{window_instant(periods, parameter, sign)} {level(previous)}",
@@ -179,7 +182,8 @@ def windowed_pwl(name, trials):
 
 
 def write_windowed(trials, path, contents):
-    """Sources for requests held in windows around the rising edges, sized by the deck's setup_ns and hold_ns."""
+    """Sources for requests held in windows around the rising edges, sized by the deck's setup_ns, hold_ns and
+    we_setup_ns."""
     names = ["RE", "WE", *(f"A{i}" for i in range(4)), *(f"D{i}" for i in range(16))]
     lines = [f"* Input sources for {len(trials)} cycles, written by scripts/gen_stimulus.py; do not edit.",
              f".param stop_periods={len(trials)}",

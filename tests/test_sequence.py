@@ -119,13 +119,26 @@ def test_setup_hold_moves_every_pin_at_each_tested_side():
     trials = sequence.setup_hold()
     for index, trial in enumerate(trials):
         inside = sequence.request_levels(trial.request, trial.pins_data)
-        if trial.tested == "setup":
+        if trial.tested in ("setup", "we_setup"):
             before = sequence.request_levels(trials[index - 1].after)
             assert all(before[name] != level for name, level in inside.items())
         if trial.tested == "hold":
             after = sequence.request_levels(trial.after)
             assert all(after[name] != level for name, level in inside.items())
-    assert {trial.tested for trial in trials} == {None, "setup", "hold"}
+    assert {trial.tested for trial in trials} == {None, "setup", "hold", "we_setup"}
+
+
+def test_setup_writes_find_the_data_latches_holding_their_inverse():
+    trials = sequence.setup_hold()
+    late = [index for index, trial in enumerate(trials) if trial.tested == "we_setup"]
+    assert len(late) == 1 and trials[late[0] - 1].after.op == "read"
+    assert not trials[late[0]].tests_pin("D0") and trials[late[0]].tests_pin("WE")
+    for index, trial in enumerate(trials):
+        if trial.tested in ("we_setup", "setup") and trial.request.op == "write":
+            # the data latches open only while WE is high, so they keep the last word presented with WE
+            presented = [cycle for earlier in trials[:index] for cycle in (earlier.request, earlier.after)]
+            last = [cycle for cycle in presented if cycle.op in ("write", "both")][-1]
+            assert last.data == sequence.inverse(trial.request.data)
 
 
 def test_setup_hold_words_show_every_wrong_access():
@@ -147,3 +160,5 @@ def test_bad_trials_are_refused():
         sequence.Trial(sequence.Cycle("read", 1, 0), sequence.Cycle("idle"), tested="both")
     with pytest.raises(ValueError):
         sequence.Trial(sequence.Cycle("reset"), sequence.Cycle("idle"))
+    with pytest.raises(ValueError):
+        sequence.Trial(sequence.Cycle("read", 1, 0), sequence.Cycle("idle"), tested="we_setup")

@@ -11,23 +11,25 @@ STEP = 20e-12
 TRIALS = sequence.setup_hold()
 CONTENTS = sequence.setup_hold_contents()
 CYCLES = sequence.trial_cycles(TRIALS)
-FIRST_HOLD = 4
+LATE_WE, FIRST_SETUP, FIRST_HOLD = 3, 4, 6
 
 
 def bench_grid():
     return np.arange(0, len(TRIALS) * PERIOD + STEP / 2, STEP)
 
 
-def pin_levels(setups, holds, late=0.0):
+def pin_levels(setups, holds, we_setup, late=0.0):
     """Every pin's moves as the bench makes them: each trial's window, its follower outside.
 
-    setups and holds map a trial index to its window side in seconds; late delays one pin (D3) by that much.
+    setups and holds map a trial index to its window side in seconds, we_setup is WE's setup in the late WE trial,
+    and late delays one pin (D3) by that much.
     """
     moves = {}
     for name in ["RE", "WE", *(f"A{i}" for i in range(4)), *(f"D{i}" for i in range(16))]:
         changes, previous = [], sequence.request_levels(TRIALS[0].request)[name]
         for index, trial in enumerate(TRIALS):
-            start = rise(index) - setups.get(index, sequence.SPARE * PERIOD)
+            setup = we_setup if index == LATE_WE and name == "WE" else setups.get(index, sequence.SPARE * PERIOD)
+            start = rise(index) - setup
             end = rise(index) + holds.get(index, sequence.SPARE * PERIOD)
             shift = late if name == "D3" else 0.0
             for when, bit in ((start, sequence.request_levels(trial.request, trial.pins_data)[name]),
@@ -49,10 +51,21 @@ def output_words(wrong_reads=()):
     return changes
 
 
-def write_run(folder, setups=None, holds=None, wrong_reads=(), snapshot_words=None, final_words=None,
-              late=0.0, flop_delay=200e-12, gate_close=100e-12):
-    setups = {2: 300e-12, 3: 300e-12} if setups is None else setups
-    holds = {4: 300e-12, 5: 300e-12} if holds is None else holds
+def stored_words(changed=None):
+    """The words after each part (control, late WE, setup, hold), with changed mapping a part to its own words."""
+    changed = changed or {}
+    parts, words = [], list(CONTENTS)
+    for part, (first, end) in enumerate(((0, LATE_WE), (LATE_WE, FIRST_SETUP), (FIRST_SETUP, FIRST_HOLD),
+                                         (FIRST_HOLD, len(TRIALS)))):
+        words = changed.get(part, sequence.expected_words(CYCLES[first:end], words))
+        parts.append((end, words))
+    return parts
+
+
+def write_run(folder, setups=None, holds=None, we_setup=300e-12, wrong_reads=(), changed=None, late=0.0,
+              flop_delay=200e-12, gate_close=100e-12):
+    setups = {4: 300e-12, 5: 300e-12} if setups is None else setups
+    holds = {6: 300e-12, 7: 300e-12} if holds is None else holds
     time = bench_grid()
     columns = {"time": time, "v(clk)": clock(time), "v(vdd)": np.full_like(time, VDD)}
     toggles = [(rise(index) + flop_delay, (index + 1) % 2) for index in range(len(TRIALS))]
@@ -66,15 +79,16 @@ def write_run(folder, setups=None, holds=None, wrong_reads=(), snapshot_words=No
     words = output_words(wrong_reads)
     for bit in range(16):
         columns[f"v(q{bit})"] = steps(time, 0, [(when, word >> bit & 1) for when, word in words])
-    for name, (start, changes) in pin_levels(setups, holds, late).items():
+    for name, (start, changes) in pin_levels(setups, holds, we_setup, late).items():
         columns[f"v({name.lower()})"] = steps(time, start, changes)
     table = np.column_stack(list(columns.values()))
     np.savetxt(folder / "setup_hold.txt", table, header=" ".join(columns), comments="", fmt="%.6e")
 
-    after_setup = sequence.expected_words(CYCLES[:FIRST_HOLD], CONTENTS) if snapshot_words is None else snapshot_words
-    after_hold = sequence.expected_words(CYCLES[FIRST_HOLD:], after_setup) if final_words is None else final_words
-    write_cells(folder / "setup_hold_cells.txt", [(0.0, CONTENTS), (3.9 * PERIOD, after_setup),
-                                                   (4.45 * PERIOD, after_setup), (time[-1], after_hold)])
+    # each part's words from just after its last access to just past the next part's snapshot
+    points = [(0.0, CONTENTS)]
+    for end, words in stored_words(changed):
+        points += [(min(end - 0.1, len(TRIALS) - 0.2) * PERIOD, words), (min(end + 0.3, len(TRIALS)) * PERIOD, words)]
+    write_cells(folder / "setup_hold_cells.txt", points)
 
 
 def write_cells(path, points, columns=None):
@@ -93,68 +107,131 @@ def write_cells(path, points, columns=None):
 
 
 def test_a_clean_run_passes_with_its_pin_windows(tmp_path):
-    write_run(tmp_path, setups={2: 300e-12, 3: -50e-12}, holds={4: 150e-12, 5: 200e-12})
+    write_run(tmp_path, setups={4: 300e-12, 5: -50e-12}, holds={6: 150e-12, 7: 200e-12}, we_setup=120e-12)
     found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
-    assert found["setup_ok"] == 1 and found["hold_ok"] == 1 and found["bit_errors"] == 0
+    assert found["setup_ok"] == 1 and found["hold_ok"] == 1 and found["we_setup_ok"] == 1
+    assert found["bit_errors"] == 0
     assert found["setup_pin_ns"] == pytest.approx(-0.05, abs=2e-3)
     assert found["hold_pin_ns"] == pytest.approx(0.15, abs=2e-3)
+    assert found["we_setup_pin_ns"] == pytest.approx(0.12, abs=2e-3)
     assert found["clock_to_output_ns"] == pytest.approx(0.2, abs=2e-3)
     assert found["latch_close_ns"] == pytest.approx(0.1 - 0.015, abs=2e-3)
 
 
 def test_the_least_window_is_taken_in_either_order(tmp_path):
-    for setups, holds in (({2: 400e-12, 3: 100e-12}, {4: 250e-12, 5: 50e-12}),
-                          ({2: 100e-12, 3: 400e-12}, {4: 50e-12, 5: 250e-12})):
+    for setups, holds in (({4: 400e-12, 5: 100e-12}, {6: 250e-12, 7: 50e-12}),
+                          ({4: 100e-12, 5: 400e-12}, {6: 50e-12, 7: 250e-12})):
         write_run(tmp_path, setups=setups, holds=holds)
         found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
         assert found["setup_pin_ns"] == pytest.approx(0.1, abs=2e-3)
         assert found["hold_pin_ns"] == pytest.approx(0.05, abs=2e-3)
 
 
+def test_the_late_we_and_the_setup_cycles_keep_their_own_windows(tmp_path):
+    for setup, we_setup in ((50e-12, 200e-12), (200e-12, 50e-12)):
+        write_run(tmp_path, setups={4: setup, 5: setup}, we_setup=we_setup)
+        found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+        assert found["setup_pin_ns"] == pytest.approx(setup * 1e9, abs=2e-3)
+        assert found["we_setup_pin_ns"] == pytest.approx(we_setup * 1e9, abs=2e-3)
+
+
+def test_a_we_after_the_edge_gives_a_negative_setup(tmp_path):
+    write_run(tmp_path, we_setup=-80e-12)
+    assert setup_hold.figures(tmp_path, TRIALS, CONTENTS)["we_setup_pin_ns"] == pytest.approx(-0.08, abs=2e-3)
+
+
 def test_the_latest_pin_sets_the_setup_and_the_earliest_the_hold(tmp_path):
-    write_run(tmp_path, setups={2: 300e-12, 3: 300e-12}, holds={4: 300e-12, 5: 300e-12}, late=120e-12)
+    write_run(tmp_path, setups={4: 300e-12, 5: 300e-12}, holds={6: 300e-12, 7: 300e-12}, late=120e-12)
     found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
     assert found["setup_pin_ns"] == pytest.approx(0.18, abs=2e-3)
     assert found["hold_pin_ns"] == pytest.approx(0.3, abs=2e-3)
+    assert found["we_setup_pin_ns"] == pytest.approx(0.3, abs=2e-3)
 
 
 def test_a_wrong_setup_read_fails_setup_alone(tmp_path):
-    write_run(tmp_path, wrong_reads=(3,))
+    write_run(tmp_path, wrong_reads=(5,))
     found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
-    assert (found["setup_ok"], found["hold_ok"]) == (0, 1)
+    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (0, 1, 1)
     assert found["setup_bit_errors"] == 16 and found["bit_errors"] == 16
 
 
 def test_a_wrong_hold_read_fails_hold_alone(tmp_path):
-    write_run(tmp_path, wrong_reads=(5,))
+    write_run(tmp_path, wrong_reads=(7,))
     found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
-    assert (found["setup_ok"], found["hold_ok"]) == (1, 0)
+    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (1, 0, 1)
     assert found["hold_bit_errors"] == 16
 
 
 def test_a_missed_setup_write_fails_setup_alone(tmp_path):
-    stored = sequence.expected_words(CYCLES[:FIRST_HOLD], CONTENTS)
-    stored[sequence.SETUP_WRITE] = CONTENTS[sequence.SETUP_WRITE]
-    write_run(tmp_path, snapshot_words=stored)
+    parts = stored_words()
+    words = list(parts[2][1])
+    words[sequence.SETUP_WRITE] = CONTENTS[sequence.SETUP_WRITE]
+    write_run(tmp_path, changed={2: words})
     found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
-    assert (found["setup_ok"], found["hold_ok"]) == (0, 1)
+    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (0, 1, 1)
     assert found["setup_bit_errors"] == 16
 
 
-def test_a_stray_write_in_a_hold_cycle_fails_hold_alone(tmp_path):
-    final = sequence.expected_words(CYCLES, CONTENTS)
-    far = ~sequence.HOLD_READ & 15
-    final[far] = sequence.inverse(final[far])
-    write_run(tmp_path, final_words=final)
+def test_a_missed_late_we_write_fails_we_setup_alone(tmp_path):
+    parts = stored_words()
+    words = list(parts[1][1])
+    words[sequence.LATE_WE_WRITE] = CONTENTS[sequence.LATE_WE_WRITE]
+    write_run(tmp_path, changed={1: words})
     found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
-    assert (found["setup_ok"], found["hold_ok"]) == (1, 0)
+    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (1, 1, 0)
+    assert found["we_setup_bit_errors"] == 16 and found["bit_errors"] == 16
+
+
+def test_late_we_data_that_lands_in_one_half_counts_the_other_half(tmp_path):
+    parts = stored_words()
+    words = list(parts[1][1])
+    words[sequence.LATE_WE_WRITE] = words[sequence.LATE_WE_WRITE] & 0x00FF | CONTENTS[sequence.LATE_WE_WRITE] & 0xFF00
+    write_run(tmp_path, changed={1: words})
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert found["we_setup_ok"] == 0 and found["we_setup_bit_errors"] == 8
+
+
+def test_a_stray_write_in_a_hold_cycle_fails_hold_alone(tmp_path):
+    parts = stored_words()
+    words = list(parts[3][1])
+    far = ~sequence.HOLD_READ & 15
+    words[far] = sequence.inverse(words[far])
+    write_run(tmp_path, changed={3: words})
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (1, 0, 1)
     assert found["hold_bit_errors"] == 16
 
 
-def test_a_wrong_control_read_fails_both(tmp_path):
-    write_run(tmp_path, wrong_reads=(1,))
+def test_a_wrong_control_read_fails_every_side(tmp_path):
+    write_run(tmp_path, wrong_reads=(2,))
     found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
-    assert (found["setup_ok"], found["hold_ok"]) == (0, 0)
+    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (0, 0, 0)
+    assert found["control_bit_errors"] == 16
+
+
+def test_a_missed_priming_write_fails_every_side(tmp_path):
+    words = list(stored_words()[0][1])
+    words[sequence.PRIMED] = CONTENTS[sequence.PRIMED]
+    write_run(tmp_path, changed={0: words})
+    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (0, 0, 0)
+    assert found["control_bit_errors"] == 16
+
+
+def test_a_we_that_moves_far_from_its_edge_fails(tmp_path):
+    write_run(tmp_path, we_setup=sequence.SPARE * PERIOD)
+    with pytest.raises(MeasureError):
+        setup_hold.figures(tmp_path, TRIALS, CONTENTS)
+
+
+def test_a_side_that_is_missing_or_split_fails(tmp_path):
+    write_run(tmp_path)
+    untested = [sequence.Trial(trial.request, trial.after, None if trial.tested == "we_setup" else trial.tested,
+                               trial.pins_data) for trial in TRIALS]
+    split = TRIALS[:FIRST_SETUP] + TRIALS[FIRST_SETUP + 1:FIRST_HOLD + 1] + [TRIALS[FIRST_SETUP]] + TRIALS[FIRST_HOLD + 1:]
+    for trials in (untested, split):
+        with pytest.raises(MeasureError):
+            setup_hold.figures(tmp_path, trials, CONTENTS)
 
 
 def test_missing_or_garbled_tables_fail(tmp_path):

@@ -145,12 +145,17 @@ def test_windows_follow_the_setup_and_hold_parameters(tmp_path):
     path = tmp_path / "stim.inc"
     gen_stimulus.write_windowed(sequence.setup_hold(), path, sequence.setup_hold_contents())
     text = path.read_text()
-    assert ".param stop_periods=7" in text
-    we = text.split("VWE ")[1].split("VA0 ")[0].replace("\n+ ", " ")
+    assert ".param stop_periods=9" in text
+    source = lambda name, following: text.split(f"V{name} ")[1].split(f"V{following} ")[0].replace("\n+ ", " ")
+    we, d0 = source("WE", "A0"), source("D0", "D1")
     # the setup write's window opens setup_ns before its edge, the hold write's closes hold_ns after its edge
-    assert "{period_ns*1e-9*2.5-setup_ns*1e-9} 0 {period_ns*1e-9*2.5-setup_ns*1e-9+1e-10} {vdd}" in we
-    assert "{period_ns*1e-9*4.5+hold_ns*1e-9} {vdd} {period_ns*1e-9*4.5+hold_ns*1e-9+1e-10} 0" in we
-    assert "{period_ns*1e-9*4.25} 0 {period_ns*1e-9*4.25+1e-10} {vdd}" in we
+    assert "{period_ns*1e-9*4.5-setup_ns*1e-9} 0 {period_ns*1e-9*4.5-setup_ns*1e-9+1e-10} {vdd}" in we
+    assert "{period_ns*1e-9*6.5+hold_ns*1e-9} {vdd} {period_ns*1e-9*6.5+hold_ns*1e-9+1e-10} 0" in we
+    assert "{period_ns*1e-9*6.25} 0 {period_ns*1e-9*6.25+1e-10} {vdd}" in we
+    # in the late WE write, WE rises we_setup_ns before the edge and the data a quarter period before it
+    assert "{period_ns*1e-9*3.5-we_setup_ns*1e-9} 0 {period_ns*1e-9*3.5-we_setup_ns*1e-9+1e-10} {vdd}" in we
+    assert "{period_ns*1e-9*3.25} 0 {period_ns*1e-9*3.25+1e-10} {vdd}" in d0
+    assert we.count("we_setup_ns") == 2 and text.count("we_setup_ns") == 2
     assert text.count("sg13g2_buf_1") == 24
     assert len([line for line in text.splitlines() if line.startswith(".ic")]) == 256
     assert "wrdata" not in text and "set storage = ( )" in text
