@@ -22,10 +22,10 @@ MISMATCH_SAMPLES = 8
 
 INTERLOCK = ["order_margin_ns", "precharge_clearance_read_ns", "precharge_clearance_write_ns"]
 
-# group: (configuration, bench, figures, [(corner, vdd, period_ns, samples)])
+# group: (configuration, bench, figures, [(corner, vdd, period_ns, samples)]), the longest runs first
 GROUPS = {
     "march": (RECORDS, "march", ["bit_errors", "output_move_mv", "second_wordline_peak"] + INTERLOCK,
-              [(corner, 1.08, 20, 0) for corner in CORNERS] + [("ss_cold", 0.9, 100, 0), ("sf_cold", 0.9, 100, 0)]),
+              [("ss_cold", 0.9, 100, 0), ("sf_cold", 0.9, 100, 0)] + [(corner, 1.08, 20, 0) for corner in CORNERS]),
     "pattern_0v8": (SIGNOFF, "pattern", ["bit_errors"] + INTERLOCK,
                     [(corner, 0.8, 200, 0) for corner in CORNERS if corner != "tt"]),
     "read_mismatch": (SIGNOFF, "read", ["bit_errors", "access_ns"] + INTERLOCK,
