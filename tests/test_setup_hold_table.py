@@ -9,6 +9,14 @@ table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(table)
 
 
+@pytest.fixture(autouse=True)
+def fixed_grid(monkeypatch):
+    """The cases below are written against this grid, whatever the generator's own."""
+    monkeypatch.setattr(table, "CANDIDATES",
+                        [(0.3, 0.3), (0.15, 0.25), (0.1, 0.2), (0.05, 0.15), (0.0, 0.1), (-0.05, 0.05), (-0.1, 0.0)])
+    monkeypatch.setattr(table, "WE_CANDIDATES", [0.6, 0.5, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15])
+
+
 def write_run(out, corner, setup, hold, setup_ok, hold_ok, output=0.2, post=True, we_setup=None, we_setup_ok=1):
     name = table.tag(corner, setup, hold, we_setup)
     (out / f"{name}.log").write_text("")
