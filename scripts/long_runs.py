@@ -42,7 +42,7 @@ def tag(bench, corner, vdd, samples=0):
 def command(out, group, corner, vdd, period, samples):
     config, bench, _, _ = GROUPS[group]
     name = tag(bench, corner, vdd, samples)
-    workers = min(samples, 4) or 1
+    workers = min(samples, 2) or 1
     words = ["signoff", "sim", config, bench, "--corner", corner, "-j", str(workers), "--out", f"{out}/{name}",
              "--at", f"vdd={vdd:g}", "--at", f"period_ns={period}", "--samples", str(samples)]
     return " ".join(words) + f" > {out}/{name}.log 2>&1"
