@@ -37,3 +37,35 @@ stopped one or two of them, and remapping the sequencer's gates only moved the s
 solver ran every failing case, so for a while the runs below 1 V took it, at about 40 s a cycle against 18 s for KLU.
 We suspected KLU's pivot order, because the sparse solver held the same wordlines at 1.1 nV, but the drift was the
 cells resolving.
+
+## Long runs and the lines along the columns
+
+With every cell started from a stored word, the pattern runs finished, but a longer sequence still stopped. The
+march bench (March C- word-wide, 160 accesses, benches/march.sp) at ss_cold, 1.08 V and 20 ns stopped with
+"Timestep too small" at 442.4 ns, a step of 2.5e-21 s, in cycle 22. That is the write of word 2 after the read of
+zeros from it, 2.4 ns after CLK fell, as the read precharge came back. The node named was again in the sequencer,
+xdut.xseq.xn0.net4, the NAND output inside the sg13g2_and2_1 of CLK and RST_N, which is quiet at that moment. The
+sparse solver had run the same kind of sequence to its end, so the stop is numerical and belongs to KLU.
+
+We think the cause is the pivot order. KLU keeps the order of its first factorisation and only refactors with it.
+The four lines along the columns (PRE_R, LAT_EN, PRE_W and WR_EN) were drawn as 66 wire sections of 1.3 to 2.0 ohm,
+so the matrix held conductances of 0.5 to 0.77 S beside off devices of 1e-12 S. When PRE_R's buffer swings sixteen
+precharge gates and the replica's at once, pivots chosen at the operating point lose their precision, Newton stops
+converging and the step collapses. Every one of those lines has an RC under a picosecond, so the sections bought no
+accuracy.
+
+Fix: each line along the columns is one net carrying the capacitance of its whole Metal3 run (109.36 um for PRE_R
+with the replica column, 102.65 um for the others). The returns to the sequencer (PRE_R_FB, LAT_FB, PRE_W_FB) stay
+wire sections of 51 to 103 um from that net, so the interlock still sees their delay. The probes of the LAT_EN taps
+became the one net LAT_EN.
+
+| Netlist, march at ss_cold, 1.08 V, 20 ns | End | Time points to 442 ns | Time points in all | Bit errors | Order margin (ns) | Write clearance (ns) |
+|---|---|---|---|---|---|---|
+| Wire sections along the columns (817b14e) | stopped at 442.4 ns | 2,390 | | | | |
+| Lines along the columns as one net (8cf58ff) | 3.24 us, every cycle | 2,529 | 20,079 | 0 of 1,280 | 0.5496 | 0.2911 |
+| Every wire section merged, returns included (trial only) | 3.24 us, every cycle | 2,469 | 20,248 | 0 of 1,280 | 0.5609 | 0.2987 |
+
+Both merged netlists ran the march to its end in about 72 minutes each, with ten runs sharing the 8 cores. The
+trial that merged every section, the returns and the predecoder lines included, also ran, but it drops the far-end
+probes that the interlock figures need, so it was not kept. The march at every corner and the comparison of every
+sign-off figure before and after are in doc/long_runs.rst and the run-time note.
