@@ -150,15 +150,18 @@ def setup_hold(path):
     rows = list(csv.DictReader(line for line in Path(path).open() if not line.startswith("#")))
     if sorted(row["corner"] for row in rows) != sorted(CORNERS):
         raise TableError(f"{path} does not hold one row a corner")
-    lines = ["| Corner | VDD (V) | Setup (ns) | Hold (ns) | sg13g2_dfrbp_1 clock to Q (ns) | Clock to Q less hold (ns) |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Corner | VDD (V) | Setup (ns) | WE alone late, setup (ns) | Hold (ns) | sg13g2_dfrbp_1 clock to Q (ns) "
+             "| Clock to Q less hold (ns) |",
+             "|---|---|---|---|---|---|---|"]
+    names = ("setup_pin_ns", "we_setup_pin_ns", "hold_pin_ns", "clock_to_output_ns")
     for corner in CORNERS:
         row = next(row for row in rows if row["corner"] == corner)
         try:
-            setup, hold, flop = (float(row[name]) for name in ("setup_pin_ns", "hold_pin_ns", "clock_to_output_ns"))
-        except ValueError:
+            setup, late, hold, flop = (float(row[name]) for name in names)
+        except (KeyError, TypeError, ValueError):
             raise TableError(f"{path}: no figure at {corner}") from None
-        lines.append(f"| {corner} | {float(row['vdd']):.2f} | {setup:.3f} | {hold:.3f} | {flop:.3f} | {flop - hold:.3f} |")
+        lines.append(f"| {corner} | {float(row['vdd']):.2f} | {setup:.3f} | {late:.3f} | {hold:.3f} | {flop:.3f} "
+                     f"| {flop - hold:.3f} |")
     return "\n".join(lines)
 
 

@@ -60,10 +60,13 @@ def test_a_log_without_the_latch_gate_segment_fails(tmp_path):
 
 def test_setup_hold_table(tmp_path):
     path = tmp_path / "setup_hold.csv"
-    lines = ["# generated", "corner,vdd,setup_ns,hold_ns,setup_pin_ns,hold_pin_ns,clock_to_output_ns"]
-    lines += [f"{corner},1.08,0,0.1,0.03,0.12,0.30" for corner in datasheet_tables.CORNERS]
+    lines = ["# generated", "corner,vdd,setup_ns,hold_ns,setup_pin_ns,hold_pin_ns,clock_to_output_ns,we_setup_pin_ns"]
+    lines += [f"{corner},1.08,0,0.1,0.03,0.12,0.30,0.45" for corner in datasheet_tables.CORNERS]
     path.write_text("\n".join(lines) + "\n")
-    assert "| fs_hot | 1.08 | 0.030 | 0.120 | 0.300 | 0.180 |" in datasheet_tables.setup_hold(path)
+    assert "| fs_hot | 1.08 | 0.030 | 0.450 | 0.120 | 0.300 | 0.180 |" in datasheet_tables.setup_hold(path)
+    path.write_text("\n".join(lines[:2] + [line.rsplit(",", 1)[0] + "," for line in lines[2:]]) + "\n")
+    with pytest.raises(datasheet_tables.TableError, match="no figure"):
+        datasheet_tables.setup_hold(path)
     path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.setup_hold(path)
