@@ -55,13 +55,13 @@ setup-hold: all
 	&& exit $$status
 
 # Long macro runs outside sign-off: the march at every corner, the 0.8 V pattern beside tt and the read bench under
-# mismatch. Each target runs its group, LONG_JOBS at a time, and rewrites the one table from every run found.
+# mismatch. Each target runs its group, LONG_JOBS at a time, and rewrites the datasheet's tables from every run found.
 LONG_JOBS ?= 4
 LONG_RUNS = $(BUILD)/long_runs
 march pattern-0v8 read-mismatch: all
 	mkdir -p $(LONG_RUNS)
 	$(PYTHON) scripts/long_runs.py commands $(subst -,_,$@) $(LONG_RUNS) | xargs -P $(LONG_JOBS) -I{} sh -c '{}'; \
-	status=$$?; $(PYTHON) scripts/long_runs.py table $(LONG_RUNS) doc/long_runs.rst && exit $$status
+	status=$$?; $(PYTHON) scripts/long_runs.py table $(LONG_RUNS) doc/datasheet.md && exit $$status
 
 # Bit cell plots for the datasheet, from fresh runs at 0.9 V, three at a time
 cell-plots:

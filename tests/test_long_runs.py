@@ -67,3 +67,14 @@ def test_a_missing_sample_or_figure_fails(tmp_path):
     assert "7 run folders, expected 8" in long_runs.Run(tmp_path, "read_mismatch", "ff_hot", 1.08, 20, 8).failure
     make_call(tmp_path, "read", "sf_cold", 0.9, 8, [("sf_cold_sample_1", {"bit_errors": "nan"})])
     assert "no " in long_runs.Run(tmp_path, "read_mismatch", "sf_cold", 0.9, 100, 8).failure
+
+
+def test_tables_replace_their_markers_and_need_them(tmp_path):
+    names = ["march", "pattern at 0.8 V", "clearance under mismatch"]
+    document = "".join(f"{long_runs.BEGIN.format(name)}\nstale\n{long_runs.END.format(name)}\n" for name in names)
+    for name, generated in long_runs.tables(tmp_path, "commit nokit").items():
+        document = long_runs.replace(document, name, generated)
+    assert "stale" not in document and document.count("not run") == 7 + 4 + 4
+    assert document.count("From the runs of commit nokit") == 3
+    with pytest.raises(ValueError, match="markers"):
+        long_runs.replace("no markers", "march", "new")
