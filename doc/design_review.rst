@@ -7,7 +7,8 @@ did not contain, measured its run times and read the plan's new sections, and ad
 with the model, the sequencer's views and the flow, and added DR18 to DR20. A fourth round, at the review of the built
 specification, ran worst-case data and sequences on the landed macro. Its findings on the supply current, the
 periphery's wires, the model's fit points, the precharge clearance, the read path under mismatch and CI's CPU time
-are DR21 to DR26 and DR31. Each finding below is kept with its failing case, its severity, the fix, and the test
+are DR21 to DR26 and DR31. A fifth round ran a march and mismatch samples through the repaired macro and
+gave DR37 to DR39. Each finding below is kept with its failing case, its severity, the fix, and the test
 or run that covers it. "In place" means the covering test or run exists and runs in CI now; "pending" means it
 waits for a part that is not built yet and stands in ``signoff/pending``.
 
@@ -294,6 +295,34 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
        factor the pattern runs cost about 15% less and the model bench, fitted at five supplies for DR23, about 50%
        more, so the total is about where it was. The datasheet's run-time table gives every bench, and the note gives
        the trials and the before and after comparison of every macro bench.
+   * - DR37
+     - risks a check
+     - A March C- of 160 accesses through the macro top at ss_cold, 1.08 V and 20 ns stopped with "Timestep too
+       small" as the read precharge came back after a read of zeros, naming the NAND output inside the sequencer's
+       sg13g2_and2_1 of CLK and RST_N. The sparse solver ran the same sequence to its end, so the stop is numerical.
+     - The lines along the columns (PRE_R, LAT_EN, PRE_W, WR_EN), 66 wire sections of 1.3 to 2.0 ohm with an RC
+       under a picosecond, are one net each with their Metal3 capacitance; the returns stay wire sections
+       (doc/notes/timestep-too-small.md).
+     - In place: the march bench (``make march``) at every corner at 1.08 V and at ss_cold and sf_cold at 0.9 V,
+       and the 0.8 V pattern at the four corners beside tt (``make pattern-0v8``), both recorded in the
+       datasheet's long runs. The march at ss_cold, 1.08 V stopped at 442.4 ns before the fix and ran its 162
+       cycles after it with no bit error.
+   * - DR38
+     - risks a row
+     - The setup and hold table was measured on kit latches. The hand-written data latches open only while WE is
+       high in the low phase, so a late WE shortens their window.
+     - The setup and hold bench gains a write in which WE alone moves late, with its own candidates, and the
+       candidates of all pins start higher, where the WE path sets the setup.
+     - In place: ``make setup-hold`` and the datasheet's setup and hold table with the WE column. At tt a WE that
+       reached the pin 0.35 ns before the edge wrote the word and one at 0.30 ns did not. The hold rows run in
+       sign-off.
+   * - DR39
+     - minor
+     - The write port's precharge clearance is the interlock's thinnest figure, and under mismatch it moved by
+       about 18 ps of sigma at ff_hot, 1.08 V.
+     - None in the design. The figure under mismatch is recorded beside the nominal.
+     - In place: ``make read-mismatch``, eight samples of the read bench at ff_hot, 1.08 V and at sf_cold, 0.9 V,
+       in the datasheet's long runs.
 
 6T read SNM and the interlock
 -----------------------------

@@ -99,8 +99,9 @@ and generators:
 `signoff run signoff/isalow_array.toml` judges the drawn array and `signoff run signoff/isalow.toml` the whole macro
 over every corner and mismatch, as CI does (`.ci/run`). Only a last line of SIGNOFF PASS is a sign-off. Anything not
 met or not built yet stands in `signoff/pending` with its reason, and is still run and printed. The records that are
-run by hand (`make crossings`, `make setup-hold`, `make cell-plots`, `make model-records`, `make layout-png` and the
-datasheet's tables) are described in doc/verification.md.
+run by hand (`make crossings`, `make setup-hold`, `make march`, `make pattern-0v8`, `make read-mismatch`,
+`make cell-plots`, `make model-records`, `make layout-png` and the datasheet's tables) are described in
+doc/verification.md.
 
 ## Ports and timing
 

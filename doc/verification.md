@@ -54,7 +54,10 @@ the crossings of process, temperature, supply and passives that the locked corne
 `python3 scripts/wire_ratio.py build/extracted/isalow_array.spice build/gds/isalow_array.gds --write doc/wire_rc.rst`
 writes the table of estimate against extraction after `signoff extract signoff/isalow_array.toml`. `make setup-hold`
 runs the setup and hold bench (records/isalow_records.toml, outside sign-off) at every corner for a fixed list of
-windows, with further runs in which WE alone arrives late, and writes model/setup_hold.csv and doc/setup_hold.rst. `make cell-plots` draws the bit cell's hold butterfly
+windows, with further runs in which WE alone arrives late, and writes model/setup_hold.csv and doc/setup_hold.rst.
+`make march`, `make pattern-0v8` and `make read-mismatch` run the long macro runs (the march bench at every corner,
+the 0.8 V pattern beside tt and the read bench with eight mismatch samples) and write their tables into the
+datasheet's long runs, failed runs included. `make cell-plots` draws the bit cell's hold butterfly
 and write margin spread at 0.9 V (doc/plot_butterfly.png, doc/plot_write_margin.png) from fresh runs. After a sign-off
 run of the macro, `make model-records` fits the model at every corner into model/params (or takes the fits of the
 model bench runs named in MODEL_RUNS), runs it from 0.8 to 1.4 V into doc/model_sweep.csv and draws
