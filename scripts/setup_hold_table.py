@@ -25,10 +25,10 @@ PERIOD_NS = 20
 CORNERS = {name: corner.vdd for name, corner in corners().items()}
 
 # (setup_ns, hold_ns) of each run, both shrinking, so one run gives one candidate of each
-CANDIDATES = [(0.8, 0.3), (0.6, 0.25), (0.5, 0.2), (0.4, 0.15), (0.3, 0.1), (0.2, 0.05), (0.1, 0.0)]
+CANDIDATES = [(0.8, 0.3), (0.6, 0.25), (0.5, 0.2), (0.3, 0.1), (0.1, 0.0)]
 
 # we_setup_ns of the runs that move WE alone late, with setup and hold at the widest candidate
-WE_CANDIDATES = [0.8, 0.6, 0.5, 0.4, 0.3, 0.2]
+WE_CANDIDATES = [0.8, 0.6, 0.45, 0.3]
 # we_setup_ns of the runs of CANDIDATES
 WE_SETUP_WIDE = 1.0
 
