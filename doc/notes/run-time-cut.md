@@ -78,3 +78,13 @@ run of f40626e, so the machine, not the design, sets most of that. Scaled by abo
 5 CPU minutes, so the total is about where it was. The cut of a quarter is not reached. What is left to try is the
 cause of the stop on the inner node of the and2 gate, which would let trapezoidal integration and a looser truncation
 be judged on their accuracy alone, and fewer block runs in the model bench.
+
+## After the lines along the columns became one net
+
+Merging the 66 column-line sections (doc/notes/timestep-too-small.md) took points away from nothing: the read bench
+at ss_cold, 1.08 V took 1,186 time points against 1,145 before, and the march took 2,529 points to 442 ns where the
+old netlist had taken 2,390 before it stopped. With the stop gone, a higher order of the gear method was tried on that
+read run, `.options maxord=3` and `maxord=4` beside the sign-off's options. Both runs took the same 1,186 points and
+printed the same figures to the last digit as the plain run, so ngspice's gear stayed at its second order and the
+option buys nothing. Trapezoidal integration and looser truncation stay out for the reasons above: they moved the
+interlock figures by 15 to 18%, which is a matter of accuracy and not of the stop.
