@@ -100,7 +100,7 @@ def cpu_minutes(run):
 
 
 def nominal_table(out, group, columns):
-    header = ["Corner", "VDD (V)", "Period (ns)"] + [title for title, *_ in columns] + ["CPU minutes", "Status"]
+    header = ["Corner", "VDD (V)", "Period (ns)"] + [title for title, *_ in columns] + ["Minutes", "Status"]
     rows = []
     for run in runs(out, group):
         cells = [run.corner, f"{run.vdd:g}", str(run.period)]
@@ -121,7 +121,7 @@ PATTERN_COLUMNS = [column for column in MARCH_COLUMNS if column[1] in ["bit_erro
 
 def mismatch_table(out):
     header = ["Corner", "VDD (V)", "Port", "Nominal clearance (ns)", "Mean (ns)", "Sigma (ns)", "Least (ns)",
-              "Access, slowest sample (ns)", "Bit errors, all samples", "CPU minutes"]
+              "Access, slowest sample (ns)", "Bit errors, all samples", "Minutes"]
     rows = []
     found = {(run.corner, run.samples): run for run in runs(out, "read_mismatch")}
     for corner, vdd, _, samples in GROUPS["read_mismatch"][3]:
@@ -154,7 +154,8 @@ def replace(document, name, generated):
 
 def tables(out, source):
     """Each generated table by its marker's name, each ending with the line that names its runs."""
-    note = f"From the runs of {source}, extracted array."
+    note = (f"From the runs of {source}, extracted array. Minutes are the span of each run folder, with other runs "
+            "sharing the machine.")
     return {
         "march": "\n".join(nominal_table(out, "march", MARCH_COLUMNS) + ["", note]),
         "pattern at 0.8 V": "\n".join(nominal_table(out, "pattern_0v8", PATTERN_COLUMNS) + ["", note]),
