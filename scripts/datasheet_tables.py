@@ -165,8 +165,8 @@ def setup_hold(path):
     return "\n".join(lines)
 
 
-def replace(document, name, generated):
-    begin, end = BEGIN.format(name), END.format(name)
+def replace(document, name, generated, markers=(BEGIN, END)):
+    begin, end = (marker.format(name) for marker in markers)
     if document.count(begin) != 1 or document.count(end) != 1:
         raise TableError(f"the datasheet needs exactly one pair of markers for the {name} table")
     head, rest = document.split(begin)

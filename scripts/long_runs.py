@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crossings_table import first_error, revision  # noqa: E402
+from datasheet_tables import replace as replace_table  # noqa: E402
 from measure import corners  # noqa: E402
 from measure.waves import FigureError, read_figures  # noqa: E402
 
@@ -143,15 +144,6 @@ def mismatch_table(out):
     return markdown(header, rows)
 
 
-def replace(document, name, generated):
-    begin, end = BEGIN.format(name), END.format(name)
-    if document.count(begin) != 1 or document.count(end) != 1:
-        raise ValueError(f"the datasheet needs exactly one pair of markers for the {name} table")
-    head, rest = document.split(begin)
-    _, tail = rest.split(end)
-    return f"{head}{begin}\n{generated}\n{end}{tail}"
-
-
 def tables(out, source):
     """Each generated table by its marker's name, each ending with the line that names its runs."""
     note = (f"From the runs of {source}, extracted array. Minutes are the span of each run folder, with other runs "
@@ -171,7 +163,7 @@ def main(argv):
             sys.exit(f"no run folder {argv[2]}")
         document = Path(argv[3]).read_text()
         for name, generated in tables(argv[2], argv[4] if len(argv) == 5 else f"commit {revision()}").items():
-            document = replace(document, name, generated)
+            document = replace_table(document, name, generated, (BEGIN, END))
         Path(argv[3]).write_text(document)
     else:
         sys.exit(__doc__)

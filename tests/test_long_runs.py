@@ -73,8 +73,8 @@ def test_tables_replace_their_markers_and_need_them(tmp_path):
     names = ["march", "pattern at 0.8 V", "clearance under mismatch"]
     document = "".join(f"{long_runs.BEGIN.format(name)}\nstale\n{long_runs.END.format(name)}\n" for name in names)
     for name, generated in long_runs.tables(tmp_path, "commit nokit").items():
-        document = long_runs.replace(document, name, generated)
+        document = long_runs.replace_table(document, name, generated, (long_runs.BEGIN, long_runs.END))
     assert "stale" not in document and document.count("not run") == 7 + 4 + 4
     assert document.count("From the runs of commit nokit") == 3
     with pytest.raises(ValueError, match="markers"):
-        long_runs.replace("no markers", "march", "new")
+        long_runs.replace_table("no markers", "march", "new", (long_runs.BEGIN, long_runs.END))
