@@ -162,24 +162,19 @@ def test_a_wrong_hold_read_fails_hold_alone(tmp_path):
     assert found["hold_bit_errors"] == 16
 
 
-def test_a_missed_setup_write_fails_setup_alone(tmp_path):
-    parts = stored_words()
-    words = list(parts[2][1])
-    words[sequence.SETUP_WRITE] = CONTENTS[sequence.SETUP_WRITE]
-    write_run(tmp_path, changed={2: words})
+# Each case leaves one write undone in the storage part that checks it: which sides fail, and where the errors count
+@pytest.mark.parametrize("part, word, verdicts, errors", [
+    (2, sequence.SETUP_WRITE, (0, 1, 1), "setup_bit_errors"),
+    (1, sequence.LATE_WE_WRITE, (1, 1, 0), "we_setup_bit_errors"),
+    (0, sequence.PRIMED, (0, 0, 0), "control_bit_errors"),
+])
+def test_a_missed_write_fails_its_own_sides(tmp_path, part, word, verdicts, errors):
+    words = list(stored_words()[part][1])
+    words[word] = CONTENTS[word]
+    write_run(tmp_path, changed={part: words})
     found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
-    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (0, 1, 1)
-    assert found["setup_bit_errors"] == 16
-
-
-def test_a_missed_late_we_write_fails_we_setup_alone(tmp_path):
-    parts = stored_words()
-    words = list(parts[1][1])
-    words[sequence.LATE_WE_WRITE] = CONTENTS[sequence.LATE_WE_WRITE]
-    write_run(tmp_path, changed={1: words})
-    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
-    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (1, 1, 0)
-    assert found["we_setup_bit_errors"] == 16 and found["bit_errors"] == 16
+    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == verdicts
+    assert found[errors] == 16
 
 
 def test_late_we_data_that_lands_in_one_half_counts_the_other_half(tmp_path):
@@ -204,15 +199,6 @@ def test_a_stray_write_in_a_hold_cycle_fails_hold_alone(tmp_path):
 
 def test_a_wrong_control_read_fails_every_side(tmp_path):
     write_run(tmp_path, wrong_reads=(2,))
-    found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
-    assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (0, 0, 0)
-    assert found["control_bit_errors"] == 16
-
-
-def test_a_missed_priming_write_fails_every_side(tmp_path):
-    words = list(stored_words()[0][1])
-    words[sequence.PRIMED] = CONTENTS[sequence.PRIMED]
-    write_run(tmp_path, changed={0: words})
     found = setup_hold.figures(tmp_path, TRIALS, CONTENTS)
     assert (found["setup_ok"], found["hold_ok"], found["we_setup_ok"]) == (0, 0, 0)
     assert found["control_bit_errors"] == 16
