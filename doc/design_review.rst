@@ -313,16 +313,19 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
        high in the low phase, so a late WE shortens their window.
      - The setup and hold bench gains a write in which WE alone moves late, with its own candidates, and the
        candidates of all pins start higher, where the WE path sets the setup.
-     - In place: ``make setup-hold`` and the datasheet's setup and hold table with the WE column. At tt a WE that
-       reached the pin 0.35 ns before the edge wrote the word and one at 0.30 ns did not. The hold rows run in
-       sign-off.
+     - In place: ``make setup-hold`` on b6b0a98 and the datasheet's setup and hold table with the WE column. At the
+       pins the setup is 0.34 to 0.57 ns (018697f's kit latches needed 0.01 to 0.05 ns), WE alone 0.34 to 0.51 ns,
+       and the hold 0.03 to 0.13 ns, at least 0.10 ns below the kit flip-flop's clock to output. The hold rows run
+       in sign-off.
    * - DR39
      - minor
      - The write port's precharge clearance is the interlock's thinnest figure, and under mismatch it moved by
        about 18 ps of sigma at ff_hot, 1.08 V.
      - None in the design. The figure under mismatch is recorded beside the nominal.
      - In place: ``make read-mismatch``, eight samples of the read bench at ff_hot, 1.08 V and at sf_cold, 0.9 V,
-       in the datasheet's long runs.
+       in the datasheet's long runs. On 8cf58ff the write port's clearance at ff_hot was 0.122 ns nominal and
+       0.129 ns mean with 14.9 ps of sigma (least 0.102 ns), and at sf_cold 0.389 ns nominal and 0.409 ns mean with
+       76.5 ps of sigma (least 0.268 ns), with no bit error in 16 samples.
 
 6T read SNM and the interlock
 -----------------------------
