@@ -68,4 +68,4 @@ became the one net LAT_EN.
 Both merged netlists ran the march to its end in about 72 minutes each, with ten runs sharing the 8 cores. The
 trial that merged every section, the returns and the predecoder lines included, also ran, but it drops the far-end
 probes that the interlock figures need, so it was not kept. The march at every corner and the comparison of every
-sign-off figure before and after are in doc/long_runs.rst and the run-time note.
+sign-off figure before and after are in the datasheet's long runs and below.
