@@ -69,3 +69,15 @@ Both merged netlists ran the march to its end in about 72 minutes each, with ten
 trial that merged every section, the returns and the predecoder lines included, also ran, but it drops the far-end
 probes that the interlock figures need, so it was not kept. The march at every corner and the comparison of every
 sign-off figure before and after are in the datasheet's long runs and below.
+
+Every row of the sign-off was met on the merged lines, in the clean-clone CI run of 2546231 (spec 40 of 40, goals
+4 of 4). Against the run of f097a22, the read access moved by 0.6% at most (3.0677 to 3.0544 ns at ss_cold), the
+supply by 0.2% (86.47 to 86.32 uA), the order margins by 4% at most, and the write port's clearance by -4.8% to +15%,
+most of it up: the thinnest, pattern at ff_hot and 1.08 V, went from 0.1012 to 0.1120 ns. Those figures are
+crossings of slow edges and move by a few percent with the time points, so we read no trend into them.
+
+One case is left. The planted fault write_precharge_oversized (every write precharge device at 5.0 by 0.50 um) makes
+its supply run at tt stop with "Timestep too small" at 31.4 ns, naming xbclk.net1 inside the bench's clock buffer,
+where the sectioned lines had let it run and exceed 100 uA. The fault therefore gives no figure, and it stands in
+signoff/pending until the stop is understood. So merging the lines removed the stop in every run of the design itself,
+but KLU can still stop on a circuit with much larger switched loads.
