@@ -305,8 +305,9 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
        (doc/notes/timestep-too-small.md).
      - In place: the march bench (``make march``) at every corner at 1.08 V and at ss_cold and sf_cold at 0.9 V,
        and the 0.8 V pattern at the four corners beside tt (``make pattern-0v8``), both recorded in the
-       datasheet's long runs. The march at ss_cold, 1.08 V stopped at 442.4 ns before the fix and ran its 162
-       cycles after it with no bit error.
+       datasheet's long runs. The march at ss_cold, 1.08 V stopped at 442.4 ns before the fix, and after it every
+       march and every 0.8 V pattern ran to its end with no bit error. Pending: the planted fault
+       ``write_precharge_oversized`` still stops its supply run at tt on the merged lines, so it gives no figure.
    * - DR38
      - risks a row
      - The setup and hold table was measured on kit latches. The hand-written data latches open only while WE is

@@ -43,7 +43,11 @@ from the kit's PCells by a KLayout script, and every macro run simulates its ext
 ## Results
 
 Every figure below comes from `signoff run signoff/isalow.toml` in the clean-clone CI run of f097a22, which ended
-SIGNOFF PASS with every row and goal met, the four planted faults caught and nothing in `signoff/pending`. The macro
+SIGNOFF PASS with every row and goal met, the four planted faults caught and nothing in `signoff/pending`. Since then
+the lines along the columns are one net each (doc/notes/timestep-too-small.md). The clean-clone CI run of 2546231 met
+every row and goal again, with the figures within a few percent of those below, but the planted fault
+`write_precharge_oversized` gave no figure because its supply run stopped, so it ended SIGNOFF FAIL and that fault
+now stands in `signoff/pending`. The macro
 runs use the C-only extraction of the drawn array in place of its schematic, and the rest of the macro as schematic
 SPICE with wire sections at the drawn lengths. The tool labels those rows "met on the schematic" for that reason. The
 bit cell figures come from the cell's schematic, the model's from the real-number model, and the logic's from Icarus

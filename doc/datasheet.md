@@ -314,6 +314,8 @@ model bench's own read, which keep 5e-4 (doc/notes/reltol.md).
 
 In the clean-clone CI run of f097a22, eight one-thread runs at a time on 8 cores, the macro's sign-off took 5,180 s
 (4,488 s for the rows and 691 s for the planted faults), the drawn array's 167 s, and the whole `.ci/run` 5,396 s.
+The table below is that run's. The CI run of 2546231, with the lines along the columns as one net each and up to four
+low-priority runs beside it, took 4,421 s for the rows, 715 s for the faults, 144 s for the array and 5,302 s in all.
 That is past the 60 minutes that CI is allowed. The machine of that run is slower than the one of the earlier
 sign-off run of f40626e (2,652 s for the rows, 346 CPU minutes before the faults): benches whose work did not change
 took 1.6 to 1.9 times as long (flow 89 s against 46 s, supply 660 s against 366 s, reset 772 s against 404 s,
