@@ -81,3 +81,8 @@ its supply run at tt stop with "Timestep too small" at 31.4 ns, naming xbclk.net
 where the sectioned lines had let it run and exceed 100 uA. The fault therefore gives no figure, and it stands in
 signoff/pending until the stop is understood. So merging the lines removed the stop in every run of the design itself,
 but KLU can still stop on a circuit with much larger switched loads.
+
+One trial on that fault: with the fault applied and only the write precharge line put back as its 17 wire sections
+(the other three lines merged), the supply run at tt ran to its end and drew 111.7 uA, so the fault was caught. The
+stop therefore comes with the merged PRE_W line under forty times its gate load. Whether PRE_W can go back to
+sections without bringing back the march's stop has not been run.
