@@ -84,5 +84,19 @@ but KLU can still stop on a circuit with much larger switched loads.
 
 One trial on that fault: with the fault applied and only the write precharge line put back as its 17 wire sections
 (the other three lines merged), the supply run at tt ran to its end and drew 111.7 uA, so the fault was caught. The
-stop therefore comes with the merged PRE_W line under forty times its gate load. Whether PRE_W can go back to
-sections without bringing back the march's stop has not been run.
+stop therefore comes with the merged PRE_W line under forty times its gate load.
+
+PRE_W cannot go back to sections. With the fault-free design and only PRE_W as its 17 sections (PRE_R, LAT_EN and
+WR_EN merged), the 0.8 V pattern at sf_cold and 200 ns stopped with "Timestep too small" at 504.8 ns, in its third
+cycle, on xdut.xseq.xn0.net4 again, where the merged netlist runs all 66 cycles (datasheet, long runs). The read at
+ss_cold 1.08 V on that netlist gave 3.0544 ns, as on the merged one. So the fault and the design want opposite forms
+of the same line, and the fault stays a listed miss in signoff/pending.
+
+The mechanism is now clear from the solver's code. ngspice hands KLU a fresh pivot search only at the first Newton
+iteration of the operating point and of the transient, and after a refactorisation that meets an exactly zero pivot.
+Every other step refactors with the pivots of that first factorisation, and KLU returns no warning when one of them
+has become small. A circuit whose state moves far from the operating point, as a heavily loaded precharge line does,
+then gets an inaccurate solution, Newton stops converging, and the step collapses. The node named in the message is
+only the last one that failed the convergence test, which is why it is a quiet node of the clock path in every case.
+No ngspice option asks KLU for a pivot check, and the sparse solver, which does repivot, costs two to three times
+the run time.
