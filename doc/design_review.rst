@@ -306,8 +306,10 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
      - In place: the march bench (``make march``) at every corner at 1.08 V and at ss_cold and sf_cold at 0.9 V,
        and the 0.8 V pattern at the four corners beside tt (``make pattern-0v8``), both recorded in the
        datasheet's long runs. The march at ss_cold, 1.08 V stopped at 442.4 ns before the fix, and after it every
-       march and every 0.8 V pattern ran to its end with no bit error. Pending: the planted fault
-       ``write_precharge_oversized`` still stops its supply run at tt on the merged lines, so it gives no figure.
+       march and every 0.8 V pattern ran to its end with no bit error. Listed miss in ``signoff/pending``: the
+       planted fault ``write_precharge_oversized`` stops its supply run at tt on the merged lines and gives no
+       figure. With PRE_W back as its 17 sections the fault ran and drew 111.7 uA, but the fault-free 0.8 V pattern
+       at sf_cold then stopped at 504.8 ns, so the merged line stays.
    * - DR38
      - risks a row
      - The setup and hold table was measured on kit latches. The hand-written data latches open only while WE is
@@ -317,7 +319,9 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
      - In place: ``make setup-hold`` on b6b0a98 and the datasheet's setup and hold table with the WE column. At the
        pins the setup is 0.34 to 0.57 ns (018697f's kit latches needed 0.01 to 0.05 ns), WE alone 0.34 to 0.51 ns,
        and the hold 0.03 to 0.13 ns, at least 0.10 ns below the kit flip-flop's clock to output. The hold rows run
-       in sign-off.
+       in sign-off. ``make crossings`` on 6480663 (doc/crossings.rst) met every row that applies at all seven
+       crossings, the thinnest figure being the precharge clearance of 0.090 ns at ff with worst-case passives,
+       85 C and 1.32 V.
    * - DR39
      - minor
      - The write port's precharge clearance is the interlock's thinnest figure, and under mismatch it moved by
