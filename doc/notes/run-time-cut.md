@@ -88,3 +88,23 @@ read run, `.options maxord=3` and `maxord=4` beside the sign-off's options. Both
 printed the same figures to the last digit as the plain run, so ngspice's gear stayed at its second order and the
 option buys nothing. Trapezoidal integration and looser truncation stay out for the reasons above: they moved the
 interlock figures by 15 to 18%, which is a matter of accuracy and not of the stop.
+
+## Where a run's time goes
+
+To see what is left to cut, the first 6 of the pattern's 66 cycles at ff_hot, 1.08 V and 20 ns ran alone on a quiet
+machine with `rusage all` after the run (one thread, the sign-off's options). It took 158 CPU s:
+
+| Part | Figure |
+|---|---|
+| Circuit equations | 11,784 (73,131 non-zeros, 25,623 fill-ins) |
+| Operating point | 684 Newton iterations, about 32 s, with gmin stepping after a singular matrix at a read-stack node |
+| Transient | 682 time points (582 accepted, 100 rejected), 3,118 Newton iterations, 116 s |
+| Device load in the transient | 100 s of the 116 s, 32 ms an iteration |
+| KLU factor and solve in the transient | 12 s |
+
+So 86% of the transient is the evaluation of the PSP devices, and the matrix work is a tenth of it. ngspice has no
+device bypass for models loaded through OSDI, so every one of the 2,048 array devices and the periphery's is
+evaluated at every Newton iteration, whether its row moves or not, and any device whose voltages were limited calls
+for one more iteration. The time is set by the number of time points and the 4.6 iterations each, and the only
+lever that kept every figure, the maximum step between edges, is already taken. The operating point costs about 30 s
+a run, about 25 CPU minutes over the 48 macro runs of a sign-off, which is 4% of it.
