@@ -14,16 +14,20 @@ STDCELL_LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQUENCER_RTL = rtl/isalow_sequencer.sv
 SEQUENCER = $(BUILD)/rtl/isalow_sequencer
 
+MARCH_RTL = rtl/isalow_march.sv
+MARCH_ENGINE = $(BUILD)/rtl/isalow_march
+
 STIMULI = pattern read_access rbl_leak standby supply reset hold reset_pulse setup_hold march
 STIMULUS_FILES = $(STIMULI:%=$(BUILD)/stim/%.inc)
 
-.PHONY: all clean test crossings layout-png setup-hold cell-plots model-records march pattern-0v8 read-mismatch
+.PHONY: all clean test crossings layout-png setup-hold cell-plots model-records march pattern-0v8 read-mismatch \
+	engine-bench engine-netlist-bench engine-flow
 
 ARRAY_GDS = $(BUILD)/gds/isalow_array.gds
 
 SPLIT_TOP = $(BUILD)/stim/isalow_split.spice
 
-all: $(SEQUENCER).spice $(STIMULUS_FILES) $(SPLIT_TOP) $(ARRAY_GDS)
+all: $(SEQUENCER).spice $(MARCH_ENGINE).v $(STIMULUS_FILES) $(SPLIT_TOP) $(ARRAY_GDS)
 
 # Sequencer
 $(SEQUENCER).json: $(SEQUENCER_RTL) scripts/synth_sequencer.tcl
@@ -32,6 +36,22 @@ $(SEQUENCER).json: $(SEQUENCER_RTL) scripts/synth_sequencer.tcl
 
 $(SEQUENCER).spice: $(SEQUENCER).json scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py $< $(STDCELL) $@
+
+# March engine of the 64-word bank: its synthesis, its testbench on the bank model (RTL, then the mapped netlist on
+# the kit's cell models with the netlist's reset test), and the stock flow
+$(MARCH_ENGINE).v: $(MARCH_RTL) scripts/synth_march.tcl
+	mkdir -p $(dir $@)
+	$(YOSYS) -q -l $(MARCH_ENGINE).log -c scripts/synth_march.tcl -- $(MARCH_RTL) $(STDCELL_LIBERTY) $(MARCH_ENGINE)
+
+engine-bench:
+	sh benches/march.sh
+
+engine-netlist-bench: $(MARCH_ENGINE).v
+	NETLIST=1 sh benches/march.sh
+	sh benches/march_reset.sh
+
+engine-flow: $(MARCH_ENGINE).v
+	bash scripts/flow_march.sh
 
 # Bench inputs
 $(BUILD)/stim/%.inc: scripts/gen_stimulus.py measure/sequence.py

@@ -1,18 +1,23 @@
 #!/bin/bash
-# The sequencer through the stock OpenROAD flow, timed at the slow and fast corners (run from the project root)
+# The sequencer, or the design named as the argument, through the stock OpenROAD flow, timed at the slow and fast
+# corners (run from the project root)
 set -euo pipefail
 
 : "${FLOW_HOME:?set FLOW_HOME to the flow folder of OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?set PDK_ROOT to the folder that holds ihp-sg13g2}"
 
+design=${1:-isalow_sequencer}
 root=$(pwd)
-netlist=$root/build/rtl/isalow_sequencer.v
-config=$root/flow/isalow_sequencer/config.mk
-sdc=$root/flow/isalow_sequencer/constraint.sdc
-work=$root/build/flow
+netlist=$root/build/rtl/$design.v
+config=$root/flow/$design/config.mk
+sdc=$root/flow/$design/constraint.sdc
+case $design in
+    isalow_sequencer) work=$root/build/flow ;;
+    *) work=$root/build/flow_$design ;;
+esac
 platform=ihp-sg13g2
-results=$work/results/$platform/isalow_sequencer/base
-logs=$work/logs/$platform/isalow_sequencer/base
+results=$work/results/$platform/$design/base
+logs=$work/logs/$platform/$design/base
 liberty=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 reports=${SIGNOFF_DIR:-$work}
 
@@ -46,18 +51,24 @@ python3 scripts/flow_figures.py route "$logs/5_2_route.json"
 
 # Timing, one corner at a time
 # The inputs' minimum delay is the clock to Q of sg13g2_dfrbp_1 at the same corner, the least entry of its CLK to Q
-# tables (CLK slew 18.6 ps, 1 fF).
+# tables (CLK slew 18.6 ps, 1 fF). A design that drives the macro's inputs takes the macro's hold time from the
+# model's corner of the same speed.
 for corner in slow fast; do
     case $corner in
-        slow) lib=$liberty/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-        fast) lib=$liberty/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+        slow) lib=$liberty/sg13g2_stdcell_slow_1p08V_125C.lib; model_corner=ss_cold ;;
+        fast) lib=$liberty/sg13g2_stdcell_fast_1p32V_m40C.lib; model_corner=ff_hot ;;
     esac
     ISALOW_FLOP_CLOCK_TO_Q_NS=$(python3 scripts/flow_figures.py clock-to-q "$lib")
-    export ISALOW_FLOP_CLOCK_TO_Q_NS
+    ISALOW_MACRO_HOLD_NS=$(sed -n 's/^localparam real hold_ns = \([0-9.e+-]*\);$/\1/p' "model/params/$model_corner.svh")
+    if [ -z "$ISALOW_MACRO_HOLD_NS" ]; then
+        echo "flow_sequencer: no hold time in model/params/$model_corner.svh" >&2
+        exit 1
+    fi
+    export ISALOW_FLOP_CLOCK_TO_Q_NS ISALOW_MACRO_HOLD_NS
     cat > "$reports/sta_$corner.tcl" <<EOF
 read_liberty $lib
 read_verilog $results/6_final.v
-link_design isalow_sequencer
+link_design $design
 read_sdc $sdc
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
@@ -78,6 +89,9 @@ EOF
         exit 1
     fi
     echo "flop_clock_to_q_${corner}_ns = $ISALOW_FLOP_CLOCK_TO_Q_NS"
+    if [ "$design" != isalow_sequencer ]; then
+        echo "macro_hold_${corner}_ns = $ISALOW_MACRO_HOLD_NS"
+    fi
     python3 scripts/flow_figures.py slack "$reports/sta_$corner.log" "$corner"
 
     # Failing paths in full

@@ -107,6 +107,10 @@ run by hand (`make crossings`, `make setup-hold`, `make march`, `make pattern-0v
 `make cell-plots`, `make model-records`, `make layout-png` and the datasheet's tables) are described in
 doc/verification.md.
 
+The march engine of the 64-word bank has its own targets: `make engine-bench` runs its testbench on the bank model,
+`make engine-netlist-bench` the same bench and a reset test on the mapped netlist, and `make engine-flow` the stock
+OpenROAD flow. doc/march.md describes the engine and gives their figures.
+
 ## Ports and timing
 
 | Port | Direction | Description |
@@ -169,9 +173,9 @@ doc/design_review.rst with its failing case, its fix and the test or run that co
 | Path | Contents |
 |---|---|
 | spice/ | One block a file, and the macro top `isalow.spice` |
-| rtl/ | The sequencer |
-| model/ | The real-number model, its fitted parameters at every corner, and the measured setup and hold |
-| flow/ | The sequencer's configuration and constraints for the stock OpenROAD flow |
+| rtl/ | The sequencer, and the march engine of the 64-word bank |
+| model/ | The real-number model, its fitted parameters at every corner, the measured setup and hold, and the 64-word bank's model |
+| flow/ | The sequencer's and the march engine's configurations and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks, one a bench, the model bench's block decks (benches/model), and the Icarus testbenches |
 | measure/ | Figures taken from the bench outputs, and the bench cycle sequences |
 | scripts/ | Array layout, array netlist and bench input generators, sequencer synthesis and flow, tables and plots |

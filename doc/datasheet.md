@@ -186,6 +186,11 @@ WR_EN and LAT_EN. The write columns' share is mostly the one bitline of each pai
 precharge restores, and the read columns' share on the zeros the sixteen read bitlines, which is why the zeros pattern
 costs more. doc/notes/supply-worst-data.md gives the split before the repair and each step of it.
 
+The 64-word bank adds the march engine, which is not in this table: of its 27 flip-flops only one (run_before) and the
+latch of its clock gate see CLK while no march runs, and the other 26 are clocked only during a march. The plan prices
+a free-running flip-flop at about 1.3 uA and the idle clock gate at about 0.7 uA at 50 MHz (estimates, not simulated).
+doc/march.md describes the engine.
+
 The model's leakage law, fitted to the array and its columns at the five fit supplies from 0.8 to 1.4 V, gives the
 standby current at any supply and corner. The 5 MHz sweep of `make model-records` (doc/model_sweep.csv) gives it at
 every corner from 0.8 to 1.4 V.
