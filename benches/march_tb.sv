@@ -417,7 +417,8 @@ module march_tb;
       aggressor_word = way ? first_address : second_address;
       aggressor_index = way ? first_bit : second_bit;
       for (int transition = 0; transition < 2; transition++)
-        inject(7 + class_offset, INVERSION, victim_address, victim_bit, aggressor_word, aggressor_index, transition, 1'bx);
+        inject(7 + class_offset, INVERSION, victim_address, victim_bit, aggressor_word, aggressor_index, transition,
+               1'bx);
       for (int transition = 0; transition < 2; transition++)
         for (int value = 0; value < 2; value++)
           inject(10 + class_offset, IDEMPOTENT, victim_address, victim_bit, aggressor_word, aggressor_index, transition,
