@@ -80,8 +80,8 @@ wordline's edge is set by its driver and its capacitance (doc/wire_rc.rst).
 
 ![Access against supply](plot_access.png)
 
-The plot shows the model's access from 0.8 to 1.4 V at the five corners (`make model-records` on 92dd989, with the
-fits and transistor reads of the model bench runs above). The crosses are the sums of the block runs' segments at the
+The plot shows the model's access from 0.8 to 1.4 V at the five corners (`make model-records` on ce8793f, with the
+fits and transistor reads of one model bench run a corner by `signoff sim`). The crosses are the sums of the block runs' segments at the
 fit supplies, and the circles the transistor read at each corner's compared supply. The model is fitted down to
 0.8 V, so the 0.8 V end is no longer an extrapolation.
 
