@@ -108,7 +108,7 @@ if {[llength [picked $top/t:sg13g2_dlh*]] != 2} {
 # Checks
 check -assert
 select -assert-none {t:$*}
-select -assert-none {t:* t:sg13g2_* %d}
+select -assert-none {*}{t:* t:sg13g2_* %d}
 
 tee -q -o $output.stat stat -liberty $liberty
 write_json $output.json

@@ -7,6 +7,6 @@ The same form with `-assert-none` therefore always passes: on the engine's netli
 %d}` gave 0 objects and `select -count {*}{t:* t:sg13g2_inv_1 %d}` gave 231.
 
 Fix: scripts/synth_march.tcl passes every selection of several terms as separate arguments with `{*}`, and a check
-with a wrong count was seen to stop the script. The sequencer's script has the one-argument form in `select
--assert-none {t:* t:sg13g2_* %d}`, so that check has never been able to fail. Run by hand with `{*}` on the current
-sequencer netlist it passes, and the script is left as it is here.
+with a wrong count was seen to stop the script. The sequencer's script had the one-argument form in `select
+-assert-none {t:* t:sg13g2_* %d}`, so that check had never been able to fail. It now takes `{*}` too, passes, and the
+sequencer's mapped netlist is the same file as before.
