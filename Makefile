@@ -44,10 +44,14 @@ $(MARCH_ENGINE).v: $(MARCH_RTL) scripts/synth_march.tcl
 	$(YOSYS) -q -l $(MARCH_ENGINE).log -c scripts/synth_march.tcl -- $(MARCH_RTL) $(STDCELL_LIBERTY) $(MARCH_ENGINE)
 
 engine-bench:
-	sh benches/march.sh
+	mkdir -p $(BUILD)
+	sh benches/march.sh | tee $(BUILD)/engine_bench.txt
+	grep -q '^march_failures = 0$$' $(BUILD)/engine_bench.txt && grep -q '^faults_missed = 0$$' $(BUILD)/engine_bench.txt
 
 engine-netlist-bench: $(MARCH_ENGINE).v
-	NETLIST=1 sh benches/march.sh
+	NETLIST=1 sh benches/march.sh | tee $(BUILD)/engine_netlist_bench.txt
+	grep -q '^march_failures = 0$$' $(BUILD)/engine_netlist_bench.txt
+	grep -q '^faults_missed = 0$$' $(BUILD)/engine_netlist_bench.txt
 	sh benches/march_reset.sh
 
 engine-flow: $(MARCH_ENGINE).v

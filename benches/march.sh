@@ -13,7 +13,7 @@ if [ "${NETLIST:-0}" = 1 ]; then
     engine=build/rtl/isalow_march.v
     name=march_netlist
     if [ ! -s "$engine" ]; then
-        echo "march: $engine is missing, run make march-netlist first" >&2
+        echo "march: $engine is missing, run make first" >&2
         exit 1
     fi
 else
@@ -40,6 +40,7 @@ grep ' = ' "$log"
 read -r user system < "$dir/$name.cpu"
 echo "${name}_cpu_s = $(python3 -c "print(round($user + $system, 1))")"
 
-# A run that stopped before its summary is a failure, not a pass, and so is a fault that the march missed
-grep -q '^march_failures = 0$' "$log"
-grep -q '^faults_missed = 0$' "$log"
+# A run that stopped before its summary is a failure, not a pass. The figures themselves are judged by the
+# sign-off's rows (and by the make targets), so that a missed fault shows as a figure rather than as a crash.
+grep -q '^march_failures = ' "$log"
+grep -q '^faults_missed = ' "$log"

@@ -7,8 +7,8 @@ did not contain, measured its run times and read the plan's new sections, and ad
 with the model, the sequencer's views and the flow, and added DR18 to DR20. A fourth round, at the review of the built
 specification, ran worst-case data and sequences on the landed macro. Its findings on the supply current, the
 periphery's wires, the model's fit points, the precharge clearance, the read path under mismatch and CI's CPU time
-are DR21 to DR26 and DR31. A fifth round ran a march and mismatch samples through the repaired macro and
-gave DR37 to DR39. Each finding below is kept with its failing case, its severity, the fix, and the test
+are DR21 to DR26 and DR31, and its reading of the 64-word bank's plan gave DR27 to DR30. A fifth round ran a march
+and mismatch samples through the repaired macro and gave DR37 to DR39. Each finding below is kept with its failing case, its severity, the fix, and the test
 or run that covers it. "In place" means the covering test or run exists and runs in CI now; "pending" means it
 waits for a part that is not built yet and stands in ``signoff/pending``.
 
@@ -283,6 +283,45 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
      - In place: the supply bench's energy split (``energy_*_pj``), the datasheet's energy table, and
        doc/notes/supply-worst-data.md with each attempt. The hold rows and the sequencer's flow cover the new latch
        gates.
+   * - DR27
+     - risks a row
+     - The bank's energy counted one core's access and nothing that switches every cycle outside it: free-running
+       engine flip-flops (about 24 uA), the input mux (about 6 uA) and the D_Q and A_Q buses to four sub-banks, so
+       the bank would draw 135 to 145 uA against its 100 uA row.
+     - The engine behind one kit clock gate that runs only during a march, data latches open only in writes, the
+       sequencer at the centre, and the bank's energy counted line by line before its benches.
+     - Pending: the bank's supply row waits for its transistor netlist. The engine has 26 of its 27 flip-flops behind
+       one sg13g2_lgcp_1 and one on the free clock (doc/march.md). doc/bank.md counts the bank line by line on a
+       floorplan of four cores around a central block and, with those fixes, still estimates 134.6 uA, the D_Q and
+       A_Q buses being 30 uA of it, so the levers it lists are chosen before the bank's netlist is written.
+   * - DR28
+     - risks CI
+     - Five corners of a 19-cycle bank sequence at 1.08 V, the 0.9 V corners, supply and standby come to about 236
+       CPU minutes, a CI of about 77 minutes.
+     - CI runs the bank sequence at tt 1.2 V and at ss_cold and ff_hot 1.08 V with supply and standby; the rest is a
+       recorded make target; one bank cycle is measured first.
+     - Pending: no bank cycle has run. doc/bank.md scales the 16-word pattern's 23 to 35 s a cycle in the CI run of
+       f097a22 to 90 to 140 s a bank cycle, 150 to 200 CPU minutes for the three corners with supply and standby,
+       which would take this machine's CI from about 90 to 110 to 115 minutes. The bank's engine benches and flow
+       add about 14 CPU minutes and run in CI (signoff/isalow_bank.toml).
+   * - DR29
+     - blocks
+     - A CPU that holds BIST_RUN high from a control bit and polls BIST_DONE would see the still-high BIST_RUN start
+       the march again at its end, clear DONE, FAIL and the failing address, and lock the user out again.
+     - The march starts on a rise of BIST_RUN, and DONE and FAIL hold until the next rise.
+     - In place: the march bench holds BIST_RUN high across the end of a march and reads the result 400 cycles
+       later, rows ``march_held_run`` (changes of DONE, FAIL or the address) and ``march_held_restart`` (requests
+       from the engine), both 0 on the RTL, and the same bench on the mapped netlist (``march_netlist_checks``).
+   * - DR30
+     - risks a row
+     - Word-wide March C- never changes one bit of a word while its neighbour holds, so of the idempotent and
+       inversion coupling faults between neighbouring bits of a word it detects 1 of 8 and 1 of 4.
+     - Two more elements with 0x5555 and 0xAAAA over 0x0000 and 0xFFFF, 2,432 operations in all.
+     - In place: the march bench's coupling classes within a word. March C- alone flags 2 of the 8 inversion and 2
+       of the 16 idempotent faults injected between neighbouring bits, and the two elements the other 6 and 14, so
+       every one of the 174 injected faults is flagged (row ``march_faults_missed``, RTL and mapped netlist). The
+       planted fault ``march_descending_ascends`` leaves 16 idempotent couplings between words unflagged and fails
+       that row.
    * - DR31
      - risks CI
      - The built macro's CI spent about 340 CPU minutes in its run folders, 2,817 to 3,679 s of wall time on 8

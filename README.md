@@ -88,6 +88,16 @@ the mean hold SNM under 100 mV, `write_precharge_oversized` (the write bitline p
 `busy_dropped` (the precharge lines without their replicas) fails the sequencer testbench, and in the drawn array
 `wwl_via2_missing` fails LVS.
 
+## The 64-word bank
+
+The same cell goes next into a 64-word bank of four 16-word cores with a march self-test. Its march engine
+(rtl/isalow_march.sv) is built. Synthesised to kit cells behind one clock gate, it runs March C- on solid and
+checkerboard words and two elements for coupling inside a word, 2,432 operations (48.66 us at 50 MHz), and flags all
+174 faults injected into the bank's real-number model, on the RTL and on the mapped netlist, and its routed netlist
+has no violation and positive slack at both corners (signoff/isalow_bank.toml, doc/march.md). The bank's transistor
+netlist is not built yet. doc/bank.md gives its floorplan and counts its energy line by line, which comes to an
+estimated 134.6 uA on the worst data against the bank's 100 uA, so the levers listed there come first.
+
 ## Use
 
 The tools are ngspice 45, Yosys with the kit's standard cells, KLayout with its Python module (`PYTHON_EXE` or
@@ -100,8 +110,9 @@ and generators:
     make && signoff sim signoff/isalow.toml pattern --corner tt --at vdd=1.2 --at period_ns=20
     make test
 
-`signoff run signoff/isalow_array.toml` judges the drawn array and `signoff run signoff/isalow.toml` the whole macro
-over every corner and mismatch, as CI does (`.ci/run`). Only a last line of SIGNOFF PASS is a sign-off. Anything not
+`signoff run signoff/isalow_array.toml` judges the drawn array, `signoff run signoff/isalow.toml` the whole macro
+over every corner and mismatch, and `signoff run signoff/isalow_bank.toml` the 64-word bank's march engine, as CI
+does (`.ci/run`). Only a last line of SIGNOFF PASS is a sign-off. Anything not
 met or not built yet stands in `signoff/pending` with its reason, and is still run and printed. The records that are
 run by hand (`make crossings`, `make setup-hold`, `make march`, `make pattern-0v8`, `make read-mismatch`,
 `make cell-plots`, `make model-records`, `make layout-png` and the datasheet's tables) are described in
@@ -166,7 +177,14 @@ doc/design_review.rst with its failing case, its fix and the test or run that co
 | DR24 | Precharge clearance taken at VDD/2 | clearance per port at VDD - abs(Vtp), `precharge_clearance_*`, `reset_pulse_clearance_*` |
 | DR25 | No bench sampled mismatch on the read path | read_path bench, `read_zero_*`, `held_one_*` and their goals |
 | DR26 | The plan's three levers left no supply margin | energy split, small input latches, datasheet energy table |
+| DR27 | The bank's energy counted one core's access alone | engine behind one clock gate, doc/bank.md's line-by-line count; the bank's supply row waits for its netlist |
+| DR28 | The bank's transistor runs against CI's time | doc/bank.md's arithmetic; one bank cycle is measured first, not yet |
+| DR29 | BIST_RUN held high restarted the march | start on a rise, `march_held_run`, `march_held_restart` |
+| DR30 | Word-wide March C- blind to coupling inside a word | two more elements, the march bench's coupling classes, `march_faults_missed` |
 | DR31 | CI's CPU time at the edge once the bank is added | maximum step a tenth of the period, run-time table; not met yet |
+| DR37 | A long march stopped on 'Timestep too small' | lines along the columns as one net, `make march` and `make pattern-0v8`; one planted fault listed as a miss |
+| DR38 | Setup and hold measured on the old kit latches | `make setup-hold` with WE late, `make crossings` |
+| DR39 | The write port's clearance under mismatch | `make read-mismatch` |
 
 ## Files
 
@@ -179,8 +197,8 @@ doc/design_review.rst with its failing case, its fix and the test or run that co
 | benches/ | ngspice decks, one a bench, the model bench's block decks (benches/model), and the Icarus testbenches |
 | measure/ | Figures taken from the bench outputs, and the bench cycle sequences |
 | scripts/ | Array layout, array netlist and bench input generators, sequencer synthesis and flow, tables and plots |
-| signoff/ | Sign-off configurations of the macro and the drawn array, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the macro, the drawn array and the 64-word bank, the locked limits and the pending list |
 | crossings/ | The crossing corners, outside sign-off |
 | records/ | Benches run by hand for records, outside sign-off |
-| doc/ | Datasheet, verification views, design review, array layout, wire RC, crossings, setup and hold, design notes |
+| doc/ | Datasheet, verification views, design review, array layout, wire RC, crossings, setup and hold, the bank and its march engine, design notes |
 | tests/ | Tests of the measurements and generators, and the planted faults (tests/faults) |
