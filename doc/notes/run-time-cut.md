@@ -92,7 +92,8 @@ interlock figures by 15 to 18%, which is a matter of accuracy and not of the sto
 ## Where a run's time goes
 
 To see what is left to cut, the first 6 of the pattern's 66 cycles at ff_hot, 1.08 V and 20 ns ran alone on a quiet
-machine with `rusage all` after the run (one thread, the sign-off's options). It took 158 CPU s:
+machine with `rusage all` after the run (one thread, the sign-off's options, on the trial netlist with PRE_W as
+its 17 sections, which differs from the landed one by 16 nodes). It took 158 CPU s:
 
 | Part | Figure |
 |---|---|
