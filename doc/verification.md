@@ -46,6 +46,19 @@ inputs' minimum delay at the kit flip-flop's clock-to-output, and a 5% derate. E
 routed netlist is the simulated one cell for cell, and the script prints the cells that repair inserted, resized or
 removed (none).
 
+## The bank's march engine
+
+rtl/isalow_march.sv is the 64-word bank's march self-test, and signoff/isalow_bank.toml judges it (doc/march.md).
+`benches/march_tb.sv` puts the engine in front of the bank's real-number model (model/isalow_bank.sv, four unchanged
+16-word models behind a sub-bank select, a read-select latch and a 4:1 output mux) and runs the fault-free march, a
+fixed list of 174 faults injected by the testbench into the sub-bank models' words (stuck-at, transition, address,
+and inversion, idempotent and state coupling inside a word, to the next word and to the same row of the next sub-bank),
+BIST_RUN held high for 400 cycles past the end of a march, and RST_N in the middle of one. The same bench runs on the
+mapped engine with the kit's cell models, `benches/march_reset_tb.sv` counts the mapped engine's unknown outputs after
+reset, and `scripts/flow_march.sh` takes the mapped engine through the stock flow by the sequencer's flow script. The
+planted fault `march_descending_ascends` runs the descending elements upward and leaves 16 couplings between words
+unflagged.
+
 ## Records run by hand
 
 Several targets are run by hand and their results committed. `make crossings` runs each block's shortest benches at
