@@ -178,7 +178,7 @@ doc/design_review.rst with its failing case, its fix and the test or run that co
 | DR25 | No bench sampled mismatch on the read path | read_path bench, `read_zero_*`, `held_one_*` and their goals |
 | DR26 | The plan's three levers left no supply margin | energy split, small input latches, datasheet energy table |
 | DR27 | The bank's energy counted one core's access alone | engine behind one clock gate, doc/bank.md's line-by-line count; the bank's supply row waits for its netlist |
-| DR28 | The bank's transistor runs against CI's time | doc/bank.md's arithmetic; one bank cycle is measured first, not yet |
+| DR28 | The bank's transistor runs against CI's time | doc/bank.md: a stand-in of four cores at 65 s a cycle, CI arithmetic; the bank's own netlist not yet |
 | DR29 | BIST_RUN held high restarted the march | start on a rise, `march_held_run`, `march_held_restart` |
 | DR30 | Word-wide March C- blind to coupling inside a word | two more elements, the march bench's coupling classes, `march_faults_missed` |
 | DR31 | CI's CPU time at the edge once the bank is added | maximum step a tenth of the period, run-time table; not met yet |
