@@ -301,7 +301,7 @@ waits for a part that is not built yet and stands in ``signoff/pending``.
      - CI runs the bank sequence at tt 1.2 V and at ss_cold and ff_hot 1.08 V with supply and standby; the rest is a
        recorded make target; one bank cycle is measured first.
      - Pending: the bank's netlist is not built. A stand-in of four macro instances (three idle) ran 6 cycles of the
-       pattern at ff_hot, 1.08 V at 65 CPU s a cycle against 19.3 s for one macro (doc/bank.md). Scaled to the
+       pattern at ff_hot, 1.08 V at 65 CPU s a cycle against 18.3 s for one macro (doc/bank.md). Scaled to the
        16-word pattern's 23 to 35 s a cycle in the CI run of f097a22, the three corners with supply and standby come
        to about 130 to 190 CPU minutes, which would take this machine's CI from about 90 to 105 to 115 minutes. The bank's engine benches and flow
        add about 14 CPU minutes and run in CI (signoff/isalow_bank.toml).

@@ -91,21 +91,21 @@ interlock figures by 15 to 18%, which is a matter of accuracy and not of the sto
 
 ## Where a run's time goes
 
-To see what is left to cut, the first 6 of the pattern's 66 cycles at ff_hot, 1.08 V and 20 ns ran alone on a quiet
-machine with `rusage all` after the run (one thread, the sign-off's options, on the trial netlist with PRE_W as
-its 17 sections, which differs from the landed one by 16 nodes). It took 158 CPU s:
+To see what is left to cut, the first 6 of the pattern's 66 cycles at ff_hot, 1.08 V and 20 ns ran on a quiet
+machine with `rusage all` after the run (one thread, the sign-off's options, on the trial netlist with PRE_W as its
+17 sections, which differs from the landed one by 16 nodes). It took 143 CPU s:
 
 | Part | Figure |
 |---|---|
 | Circuit equations | 11,784 (73,131 non-zeros, 25,623 fill-ins) |
-| Operating point | 684 Newton iterations, about 32 s, with gmin stepping after a singular matrix at a read-stack node |
-| Transient | 682 time points (582 accepted, 100 rejected), 3,118 Newton iterations, 116 s |
-| Device load in the transient | 100 s of the 116 s, 32 ms an iteration |
-| KLU factor and solve in the transient | 12 s |
+| Operating point | 684 Newton iterations, about 24 s, with gmin stepping after a singular matrix at a read-stack node |
+| Transient | 682 time points (582 accepted, 100 rejected), 3,118 Newton iterations, 109.6 s |
+| Device load in the transient | 93.2 s of the 109.6 s, 30 ms an iteration |
+| KLU factor and solve in the transient | 13.2 s |
 
-So 86% of the transient is the evaluation of the PSP devices, and the matrix work is a tenth of it. ngspice has no
+So 85% of the transient is the evaluation of the PSP devices, and the matrix work is a tenth of it. ngspice has no
 device bypass for models loaded through OSDI, so every one of the 2,048 array devices and the periphery's is
 evaluated at every Newton iteration, whether its row moves or not, and any device whose voltages were limited calls
 for one more iteration. The time is set by the number of time points and the 4.6 iterations each, and the only
-lever that kept every figure, the maximum step between edges, is already taken. The operating point costs about 30 s
-a run, about 25 CPU minutes over the 48 macro runs of a sign-off, which is 4% of it.
+lever that kept every figure, the maximum step between edges, is already taken. The operating point costs about 24 s
+a run, about 20 CPU minutes over the 48 macro runs of a sign-off, which is 3% of it.
