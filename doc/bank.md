@@ -75,7 +75,7 @@ a quiet machine. It has 45,921 circuit equations against 11,784 for one macro, a
 transient took 389.5 CPU s against 109.6 s for one macro in the same conditions (690 and 682 time points), 65 s a
 cycle against 18.3 s. The stand-in holds three sequencers and input latch sets more than the bank, so the bank will
 be a little cheaper. The 16-word pattern runs took 23 to 35 s a cycle in the CI run of f097a22 with eight runs
-sharing 8 cores, so a bank cycle would take about 80 to 125 s there, and the 19-cycle bank sequence 25 to 38 minutes
+sharing 8 cores, so a bank cycle would take about 80 to 125 s there, and the 19-cycle bank sequence 25 to 40 minutes
 a run. Three corners of it with the bank's supply and standby runs come to
 about 130 to 190 CPU minutes. The 16-word sign-off already spends 644 CPU minutes and takes about 90 minutes on this
 machine, so with the bank CI would take 105 to 115 minutes, near the 120 minutes that a landing is allowed and twice
