@@ -153,6 +153,7 @@ data-retention faults, and an in-word coupling that acts against a write flippin
 | 0 unknown outputs after reset, 0 failed checks of 313 | mapped netlist on the kit's cell models | `make engine-netlist-bench` (`benches/march_reset.sh`) | under 1 s |
 | Flip-flop count, cell count, area | mapped netlist | `make build/rtl/isalow_march.v` | under 1 s |
 | Routing and slack | routed engine, slow and fast Liberty, 5% derate | `make engine-flow` | 365 s (235 s wall) |
+| Every row of the bank's configuration met, the planted fault caught, SIGNOFF PASS | all of the above | `signoff run signoff/isalow_bank.toml` on the tree of ba541e6 | 10.9 min (5 min 20 s wall) |
 
 In the fault-free run BIST_RUN stays high for 400 cycles after DONE, and the user side drives random requests through
 the whole march. The result did not move, the engine sent the bank no request in those 400 cycles, and the march
@@ -185,7 +186,7 @@ and the Icarus runs above simulate the mapped netlist without them.
 
 `tests/faults/march_descending_ascends.patch` makes the descending elements of both March C- passes count up. Applied
 to a scratch copy of the project, the bench (`sh benches/march.sh`, RTL on the bank model) still ran the fault-free
-march in 2,433 edges with no failure, but missed 16 of the 174 faults and exited with status 1:
+march in 2,433 edges with no failure, but missed 16 of the 174 faults:
 
 ```
 idempotent_next_word_injected = 16
@@ -202,4 +203,6 @@ march_cpu_s = 150.4
 The missed faults are idempotent couplings between words, four at each of the four pairs, both ways round. With every
 element ascending, each of those aggressor changes comes while the victim already holds the value that it would be
 forced to. Every other class, the address faults included, was still caught in this run, so in this sample it is the
-idempotent coupling between words, not an address fault, that needs the descending order.
+idempotent coupling between words, not an address fault, that needs the descending order. The sign-off applies the
+same patch as the fault `march_descending_ascends` of signoff/isalow_bank.toml, whose row `march_faults_missed` then
+fails (16 against at most 0), and the fault counts as caught.
