@@ -4,7 +4,7 @@ The 64-word bank puts four 16-word cores of the macro's own blocks around one se
 of its inputs (doc/march.md). A 2-to-4 decode of A_Q[5:4] lets only the selected core's precharge release, phase
 lines and LAT_EN move, a read-select latch loaded in reads picks the core whose read latches drive Q, and BUSY_FB
 covers all four cores. This page gives the floorplan that the bank's wire loads will follow and the energy and run
-time that we count before its transistor benches are written. The engine is built and runs on the bank's model; the
+time that we count before its transistor benches are written. The engine is built and runs on the bank's model. The
 bank's transistor netlist is not built yet, so every figure below is an estimate and says what it rests on.
 
 ## Floorplan
