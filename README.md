@@ -42,12 +42,11 @@ from the kit's PCells by a KLayout script, and every macro run simulates its ext
 
 ## Results
 
-Every figure below comes from `signoff run signoff/isalow.toml` in the clean-clone CI run of f097a22, which ended
-SIGNOFF PASS with every row and goal met, the four planted faults caught and nothing in `signoff/pending`. Since then
-the lines along the columns are one net each (doc/notes/timestep-too-small.md). The clean-clone CI run of 2546231 met
-every row and goal again, with the figures within a few percent of those below, but the planted fault
-`write_precharge_oversized` gave no figure because its supply run stopped, so it ended SIGNOFF FAIL and that fault
-now stands in `signoff/pending`. The macro
+Every figure below comes from `signoff run signoff/isalow.toml` in the clean-clone CI run of 8fe5652, which met
+every row and goal and caught three of the four planted faults. It ended SIGNOFF OPEN, not a sign-off, because the
+fourth, `write_precharge_oversized`, stands in `signoff/pending` as a listed miss: its faulted supply run stops with
+"Timestep too small" since the lines along the columns became one net each (doc/notes/timestep-too-small.md). The
+bank's configuration ended SIGNOFF PASS and the drawn array's SIGNOFF PASS in the same run. The macro
 runs use the C-only extraction of the drawn array in place of its schematic, and the rest of the macro as schematic
 SPICE with wire sections at the drawn lengths. The tool labels those rows "met on the schematic" for that reason. The
 bit cell figures come from the cell's schematic, the model's from the real-number model, and the logic's from Icarus
@@ -60,23 +59,23 @@ times.
 | Checkerboard and inverse, 16 words | 0 bit errors | 0 | tt 1.2 V 50 MHz; every corner at 1.08 V 50 MHz | extracted array | pattern |
 | The same at 0.9 V, 10 MHz | 0 bit errors | 0 | every corner | extracted array | pattern |
 | Stretch: 0.8 V, 5 MHz | 0 bit errors | 0 | tt | extracted array | pattern |
-| Read access, clock to Q | 5 ns at most | 3.07 ns | ss_cold 1.08 V, the worst of five corners (tt 2.28 ns, ff_hot 1.73 ns) | extracted array | read |
+| Read access, clock to Q | 5 ns at most | 3.05 ns | ss_cold 1.08 V, the worst of five corners (tt 2.28 ns, ff_hot 1.73 ns) | extracted array | read |
 | Write margin, mean minus 4 sigma | 100 mV at least | 188.9 mV | worst mean 235.7 mV (sf_cold), worst sigma 11.7 mV, 0.9 V, 30 samples a corner | cell schematic | write_margin |
 | Hold SNM, mean minus 4 sigma | 100 mV at least | 303.0 mV | worst mean 337.5 mV (ff_hot), worst sigma 8.6 mV, 0.9 V, 30 samples a corner | cell schematic | snm |
 | Held one above the sense trip | 150 mV at least | 569.6 mV | ff_hot 1.32 V 50 MHz | extracted array | rbl_leak |
 | Array standby current (VDDA) | 1.5 uA at most | 1.05 uA (VDD 1.04 uA, total 2.09 uA) | ff_hot 1.32 V, every word holding zeros | extracted array | standby |
-| Average supply current, worst data | 100 uA at most (our aim 90 uA) | 86.5 uA (checkerboard 81.7 uA) | tt 1.2 V 50 MHz | extracted array | supply |
-| Model access against the transistors | within 10% | 2.1% at most | ss_cold (tt 1.6%, ff_hot 1.3%, sf_cold 1.8%, fs_hot 1.0%), laws fitted off the compared supplies | model and extracted array | model |
+| Average supply current, worst data | 100 uA at most (our aim 90 uA) | 86.3 uA (checkerboard 81.5 uA) | tt 1.2 V 50 MHz | extracted array | supply |
+| Model access against the transistors | within 10% | 3.3% at most | ss_cold (tt 1.4%, ff_hot 1.3%, sf_cold 2.1%, fs_hot 1.4%), laws fitted off the compared supplies | model and extracted array | model |
 | Sequencer testbench around the model | 0 failed checks | 0 of 12,301 | random reads, writes, idles, double requests and resets | RTL in the model | sequencer |
 | Reset test of the mapped netlist | 0 unknown outputs | 0 | every output bit after reset, kit cell models | mapped netlist | sequencer |
 | Stock OpenROAD flow: routing | 0 violations | 0 | | routed sequencer | flow |
 | Setup and hold slack, 5% derate | 0 ns at least | setup 0.048 ns, hold 0.086 ns (slow); setup 0.135 ns, hold 0.046 ns (fast) | 50 MHz | routed sequencer | flow |
 | Interlock: wordline down to inputs moving | 0 ns at least | 0.28 ns (0.41 ns at 0.9 V) | ff_hot 1.08 V | extracted array | pattern |
-| Interlock: open wordline to its port's precharge | 0 ns at least | 0.10 ns (0.16 ns at 0.9 V) | ff_hot 1.08 V, write port, at VDD - abs(Vtp) | extracted array | pattern |
+| Interlock: open wordline to its port's precharge | 0 ns at least | 0.11 ns (0.18 ns at 0.9 V) | ff_hot 1.08 V, write port, at VDD - abs(Vtp) | extracted array | pattern |
 | Reset released in a high phase | 0 bits changed | 0 | tt 1.2 V 50 MHz, four release points | extracted array | reset |
 | Inputs from kit flip-flops on CLK, no hold buffer | 0 bit errors | 0 | every corner at 1.08 V, ff_hot at 1.32 V | extracted array | hold |
 | RST_N pulses in a write and in a low phase: other words changed, extra wordlines | 0 | 0 and 0 | every corner at 1.08 V 50 MHz and 0.9 V 10 MHz | extracted array | reset_pulse |
-| The same: open wordline to its port's precharge | 0 ns at least | 0.11 ns (0.16 ns at 0.9 V) | ff_hot 1.08 V | extracted array | reset_pulse |
+| The same: open wordline to its port's precharge | 0 ns at least | 0.11 ns (0.18 ns at 0.9 V) | ff_hot 1.08 V | extracted array | reset_pulse |
 | Read of zero under mismatch, below the column's own trip | mean minus 4 sigma above 0 mV | 421.2 mV | worst mean 483.4 mV, worst sigma 15.5 mV (ss_cold), sf_cold too, 0.9 V 10 MHz, 30 samples | schematic column, extracted bitline load | read_path |
 | Held one under mismatch, above the column's own trip | mean minus 4 sigma above 0 mV | 519.6 mV | mean 567.9 mV, sigma 12.1 mV, ff_hot 1.32 V 50 MHz, 30 samples | schematic column, extracted bitline load | read_path |
 | Read bitline fall to the sense trip, far cells | 1.0 ns at most | 0.47 ns | ss_cold 1.08 V (tt 0.25 ns) | extracted array | array_rbl |
