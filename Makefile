@@ -52,7 +52,7 @@ engine-netlist-bench: $(MARCH_ENGINE).v
 	NETLIST=1 sh benches/march.sh | tee $(BUILD)/engine_netlist_bench.txt
 	grep -q '^march_failures = 0$$' $(BUILD)/engine_netlist_bench.txt
 	grep -q '^faults_missed = 0$$' $(BUILD)/engine_netlist_bench.txt
-	sh benches/march_reset.sh
+	sh benches/netlist_reset.sh march
 
 engine-flow: $(MARCH_ENGINE).v
 	bash scripts/flow_march.sh

@@ -150,7 +150,7 @@ data-retention faults, and an in-word coupling that acts against a write flippin
 |---|---|---|---|
 | Every figure of the coverage table, 2,433 edges to DONE, fault-free run passing, held result, reset | RTL engine, bank model at tt 1.08 V | `make engine-bench` | 106 s alone, 178 s beside the netlist run |
 | The same figures, line for line | mapped netlist on the kit's cell models, bank model at tt 1.08 V | `make engine-netlist-bench` | 110 s alone, 183 s beside the RTL run |
-| 0 unknown outputs after reset, 0 failed checks of 313 | mapped netlist on the kit's cell models | `make engine-netlist-bench` (`benches/march_reset.sh`) | under 1 s |
+| 0 unknown outputs after reset, 0 failed checks of 313 | mapped netlist on the kit's cell models | `make engine-netlist-bench` (`benches/netlist_reset.sh march`) | under 1 s |
 | Flip-flop count, cell count, area | mapped netlist | `make build/rtl/isalow_march.v` | under 1 s |
 | Routing and slack | routed engine, slow and fast Liberty, 5% derate | `make engine-flow` | 365 s (235 s wall) |
 | Every row of the bank's configuration met, the planted fault caught, SIGNOFF PASS | all of the above | `signoff run signoff/isalow_bank.toml` on the tree of ba541e6 | 10.9 min (5 min 20 s wall) |
