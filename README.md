@@ -87,6 +87,18 @@ the mean hold SNM under 100 mV, `write_precharge_oversized` (the write bitline p
 `busy_dropped` (the precharge lines without their replicas) fails the sequencer testbench, and in the drawn array
 `wwl_via2_missing` fails LVS.
 
+### Run time
+
+The clean-clone CI run of 87086f1 on 8 cores (doc/datasheet.md gives every bench's CPU minutes):
+
+| Part | Wall time |
+|---|---|
+| Build | about 5 minutes |
+| Drawn array, `signoff run signoff/isalow_array.toml` | 117 s |
+| Macro, `signoff run signoff/isalow.toml` | 5,177 s |
+| Bank's march engine, `signoff run signoff/isalow_bank.toml`, beside the macro | 394 s |
+| Whole `.ci/run` | 5,362 s (89 minutes), over the 60 minutes that CI is allowed |
+
 ## The 64-word bank
 
 The same cell goes next into a 64-word bank of four 16-word cores with a march self-test. Its march engine
